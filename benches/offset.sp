@@ -1,0 +1,26 @@
+offset: held output with zero differential input
+.include $ROOT/benches/harness.spice
+.include $ROOT/spice/sampler.spice
+.include $ROOT/build/rtl/sequencer.spice
+
+vdd vdd 0 {vdd}
+vddclk vddclk 0 {vdd}
+vpd pd 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
+vclock clock 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
+vinp inp_level 0 {vdd/2}
+vinn inn_level 0 {vdd/2}
+
+xbench clock inp_level inn_level inp inn vcmi vcmo clk outp outn vddclk 0 environment
+xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready sampler
+
+.option method=gear reltol=1e-4
+.control
+save v(outp) v(outn) v(ready)
+tran 1n 2.6u 0 1n
+meas tran offset_v find v(outp,outn) at=2.595u
+meas tran ready_v find v(ready) at=2.595u
+let offset_mv = offset_v * 1e3
+print offset_mv
+print ready_v
+.endc
+.end

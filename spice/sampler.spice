@@ -1,0 +1,34 @@
+.subckt sampler VDD VSS INP INN OUTP OUTN VCMI VCMO CLK PD READY
+
+* wake-up sequencer
+xsequencer CLK PD bias_en clock_en cmfb_reset READY VDD VSS sequencer
+xbias_enb bias_enb bias_en VDD VSS sg13g2_inv_1
+xreset_b cmfb_resetb cmfb_reset VDD VSS sg13g2_inv_1
+
+* bias and phases
+xbias VDD VSS bias_en bias_enb VBP VBN VBPC VBNC VBCM bias
+xclock VDD VSS CLK clock_en PH1 PH1B PH1E PH1EB PH2 PH2B clockgen
+
+* The OTA inputs are crossed so that each capacitor flips around from its own
+* output back to the summing node that drives the inverting input.
+xsampling INP INN SUMP SUMN OUTP OUTN VCMI PH1 PH1B PH1E PH1EB PH2 PH2B VDD VSS sampling
+xcore VDD VSS SUMN SUMP OUTP OUTN VBP VBN VBPC VBNC VCMO VBCM VCMFB
++ PH1 PH1B PH2 PH2B cmfb_reset cmfb_resetb bias_enb ota_cmfb
+
+* wiring between blocks
+xwire_outp OUTP VSS cparasitic c=40f
+xwire_outn OUTN VSS cparasitic c=40f
+xwire_sump SUMP VSS cparasitic c=10f
+xwire_sumn SUMN VSS cparasitic c=10f
+xwire_ph1 PH1 VSS cparasitic c=15f
+xwire_ph1b PH1B VSS cparasitic c=15f
+xwire_ph2 PH2 VSS cparasitic c=15f
+xwire_ph2b PH2B VSS cparasitic c=15f
+xwire_ph1e PH1E VSS cparasitic c=10f
+xwire_ph1eb PH1EB VSS cparasitic c=10f
+xwire_vbp VBP VSS cparasitic c=20f
+xwire_vbn VBN VSS cparasitic c=20f
+xwire_vbpc VBPC VSS cparasitic c=20f
+xwire_vbnc VBNC VSS cparasitic c=20f
+xwire_vbcm VBCM VSS cparasitic c=20f
+.ends
