@@ -6,7 +6,7 @@ function: held value against input over full scale
 vdd vdd 0 {vdd}
 vddclk vddclk 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
-vclock clock 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
+vclock clock 0 pulse({vdd} 0 100n 100p 100p 99.9n 200n)
 
 * 16 levels -0.5 + j/15 V in bit-reversed order of j, level k sampled from
 * 2.4 + 0.2 k us and changed in the middle of the hold before

@@ -12,9 +12,9 @@ set lsb [expr {1.0 / 1024}]
 set inputs {}
 set held {}
 for {set k 0} {$k < 16} {incr k} {
-    set end [expr {2.4e-6 + 0.2e-6 * $k + 0.195e-6}]
-    lappend inputs [measure::interpolate $time $level $end]
-    lappend held [measure::interpolate $time $diff $end]
+    set start [expr {2.4e-6 + 0.2e-6 * $k}]
+    lappend inputs [measure::interpolate $time $level [expr {$start + 0.05e-6}]]
+    lappend held [measure::interpolate $time $diff [expr {$start + 0.195e-6}]]
 }
 
 set fit [measure::line_fit $inputs $held]

@@ -1,8 +1,10 @@
 * sampler bench environment
 
-* SOURCE is an ideal pulse, high to sample. The kit inverters run on the
-* bench's own supply VDDCLK so that the clock driver's current is not the
-* macro's. HOLDEN closes the ADC switch while CLK is low.
+* SOURCE is an ideal pulse, high to sample. Start it high, because with CLK
+* low at the operating point the clock gate's latch has no unique solution at
+* ss. The kit inverters run on the bench's own supply VDDCLK so that the clock
+* driver's current is not the macro's. HOLDEN closes the ADC switch while CLK
+* is low.
 .subckt clock_driver SOURCE CLK HOLDEN HOLDENB VDDCLK VSS
 xfirst clkb SOURCE VDDCLK VSS sg13g2_inv_2
 xsecond CLK clkb VDDCLK VSS sg13g2_inv_4

@@ -6,7 +6,7 @@ offset: held output with zero differential input
 vdd vdd 0 {vdd}
 vddclk vddclk 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
-vclock clock 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
+vclock clock 0 pulse({vdd} 0 100n 100p 100p 99.9n 200n)
 vinp inp_level 0 {vdd/2}
 vinn inn_level 0 {vdd/2}
 
@@ -17,10 +17,10 @@ xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready sampler
 .control
 save v(outp) v(outn) v(ready)
 tran 1n 2.6u 0 1n
-meas tran offset_v find v(outp,outn) at=2.595u
+meas tran held_p find v(outp) at=2.595u
+meas tran held_n find v(outn) at=2.595u
 meas tran ready_v find v(ready) at=2.595u
-let offset_mv = offset_v * 1e3
+let offset_mv = (held_p - held_n) * 1e3
 print offset_mv
-print ready_v
 .endc
 .end

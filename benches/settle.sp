@@ -8,7 +8,7 @@ vddclk vddclk 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
 
 * The second test hold is stretched to 1 us to give the final value.
-vpulse clock_pulse 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
+vpulse clock_pulse 0 pulse({vdd} 0 100n 100p 100p 99.9n 200n)
 bclock clock 0 v = time < 2.7u ? v(clock_pulse) : 0
 
 * -FS sampled 2.4 to 2.5 us and held into the ADC load, +FS sampled 2.6 to 2.7 us

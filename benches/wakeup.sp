@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vddclk vddclk 0 {vdd}
 vpd pd 0 pwl(0 {vdd} {release} {vdd} {release+0.1n} 0 {second_pd} 0 {second_pd+0.1n} {vdd}
 + {second_release} {vdd} {second_release+0.1n} 0)
-vclock clock 0 pulse(0 {vdd} 0 100p 100p 99.9n 200n)
+vclock clock 0 pulse({vdd} 0 100n 100p 100p 99.9n 200n)
 vinp inp_level 0 {vdd/2+0.2}
 vinn inn_level 0 {vdd/2-0.2}
 

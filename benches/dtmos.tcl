@@ -1,0 +1,315 @@
+set root [file normalize [pwd]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts dtmos.tcl]
+
+set ports {VDD VSS INP INN OUTP OUTN VCMI VCMO CLK PD READY}
+set upper_levels {spice/sampler.spice build/rtl/sequencer.spice benches/harness.spice}
+set stdcell_library [file join ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+
+# timeline, in seconds
+set period 200e-9
+set clock_delay 50e-9
+set release 200e-9
+set wake_allowance 2.2e-6
+set input_lag 1e-9
+set edge 100e-12
+set hold_lead 1e-9
+
+# Held samples after the wake-up, as differential input in units of half
+# the full scale (0.25 V per side), or a rail. The ADC capacitor keeps the
+# previous sample, so each sign change is a loaded full-scale step.
+set samples {-1 1 -1 1 1.2 -1.2 rail_positive rail_negative 1 -1}
+
+proc slurp {path} {
+    if {![file isfile $path]} {
+        error "missing $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc in_range {sample} {
+    return [expr {[string is double -strict $sample] && abs($sample) <= 1}]
+}
+
+# side voltages of one sample, as ngspice expressions in vdd
+proc sides {sample} {
+    switch -- $sample {
+        rail_positive {
+            return [list "{vdd}" 0]
+        }
+        rail_negative {
+            return [list 0 "{vdd}"]
+        }
+    }
+    set swing [expr {0.25 * $sample}]
+    return [list "{vdd/2+($swing)}" "{vdd/2-($swing)}"]
+}
+
+proc first_sample_edge {} {
+    global period clock_delay release wake_allowance
+    # the small offset keeps an edge that falls exactly on the allowance
+    set cycles [expr {ceil(($release + $wake_allowance - $clock_delay) / $period - 1e-9)}]
+    return [expr {$clock_delay + $cycles * $period}]
+}
+
+proc input_sources {} {
+    global samples period input_lag edge
+    set start [first_sample_edge]
+    set last_positive "{vdd/2}"
+    set last_negative "{vdd/2}"
+    set positive [list 0 $last_positive]
+    set negative [list 0 $last_negative]
+    set index 0
+    foreach sample $samples {
+        set time [expr {$start + $index * $period + $input_lag}]
+        lassign [sides $sample] high low
+        lappend positive [format %.6e $time] $last_positive [format %.6e [expr {$time + $edge}]] $high
+        lappend negative [format %.6e $time] $last_negative [format %.6e [expr {$time + $edge}]] $low
+        set last_positive $high
+        set last_negative $low
+        incr index
+    }
+    return [list [join $positive] [join $negative]]
+}
+
+proc probe {net} {
+    return [expr {$net eq "0" ? "0" : "v($net)"}]
+}
+
+proc write_deck {path devices stdcells stop} {
+    global root upper_levels ports period clock_delay release edge
+    lassign [input_sources] positive negative
+    set high_time [expr {$period / 2 - $edge}]
+
+    set deck "* dtmos junction stress of the sampler at $::env(SIGNOFF_CORNER)\n"
+    append deck ".include $::env(SIGNOFF_HEADER)\n"
+    append deck ".include $::env(SIGNOFF_NETLIST)\n"
+    foreach level $upper_levels {
+        append deck ".include [file join $root $level]\n"
+    }
+    if {$stdcells ne ""} {
+        append deck ".include $stdcells\n"
+    }
+    append deck "\nxdut $ports sampler\n"
+    append deck "
+* supplies
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vclock VDDCLK 0 {vdd}
+
+* clock, high to sample and high at the operating point, where a low
+* clock leaves the clock gate's latch with no unique solution at ss
+vsource source 0 pulse({vdd} 0 [expr {$clock_delay + $period / 2}] $edge $edge $high_time $period)
+xclock source CLK holden holdenb VDDCLK VSS clock_driver
+
+* power-down, released at [expr {$release * 1e9}] ns
+vpd pdsource 0 pwl(0 {vdd} $release {vdd} [expr {$release + $edge}] 0)
+rpd pdsource PD 500
+
+* inputs
+vinp inpsource 0 pwl($positive)
+rinp inpsource INP 500
+vinn innsource 0 pwl($negative)
+rinn innsource INN 500
+
+* references
+vvcmi vcmilevel 0 0.56
+xvcmi vcmilevel VCMI VSS reference
+vvcmo vcmolevel 0 {vdd/2}
+xvcmo vcmolevel VCMO VSS reference
+
+* adc load on each output
+xloadp OUTP holden holdenb VDDCLK VSS adc_load
+xloadn OUTN holden holdenb VDDCLK VSS adc_load
+"
+    set saved {v(clk) v(pd) v(ready) v(outp) v(outn)}
+    foreach device $devices {
+        foreach key {gate source} {
+            set net [dict get $device $key]
+            if {$net ne "0" && "v($net)" ni $saved} {
+                lappend saved "v($net)"
+            }
+        }
+        foreach quantity {isb ids} {
+            lappend saved "@n.[dict get $device path].nsg13_lv_pmos\[$quantity\]"
+        }
+    }
+    append deck "\n.option method=gear reltol=1e-4\n"
+    append deck ".save [join $saved "\n+ "]\n"
+    append deck ".tran 1n [format %.6e $stop] 0 0.5n\n"
+
+    set lets {}
+    set columns {}
+    set index 0
+    foreach device $devices {
+        set at "@n.[dict get $device path].nsg13_lv_pmos"
+        lappend lets "let vsg_$index = [probe [dict get $device source]] - [probe [dict get $device gate]]"
+        lappend lets "let isb_$index = $at\[isb\]"
+        lappend lets "let ids_$index = $at\[ids\]"
+        lappend columns vsg_$index isb_$index ids_$index
+        incr index
+    }
+    append deck "
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+run
+[join $lets \n]
+wrdata [file join [file dirname $path] dtmos_wave.txt] v(clk) v(pd) v(ready) v(outp) v(outn)
+wrdata [file join [file dirname $path] dtmos_devices.txt] [join $columns]
+quit
+.endc
+.end
+"
+    spill $path $deck
+}
+
+proc simulate {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed ($message), see $log"
+    }
+    set text [slurp $log]
+    foreach pattern {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)simulation interrupted} {(?im)^\s*error}} {
+        if {[regexp -- $pattern $text line]} {
+            error "ngspice reports [list [string trim $line]], see $log"
+        }
+    }
+}
+
+proc evaluate {devices directory stop report notes} {
+    global period hold_lead samples
+    set vdd [need SIGNOFF_VDD]
+    set wave [measure::read_table [file join $directory dtmos_wave.txt]]
+    set table [measure::read_table [file join $directory dtmos_devices.txt]]
+    set time [measure::column $wave time]
+    if {[lindex $time end] < $stop - 1e-12} {
+        error "the run ended at [lindex $time end] s, short of $stop s"
+    }
+    if {[measure::column $table time] ne $time} {
+        error "the two tables of one run have different time points"
+    }
+
+    set ready [measure::crossings $time [measure::column $wave v(ready)] [expr {$vdd / 2}] rise]
+    if {[llength $ready] == 0} {
+        error "READY never rose"
+    }
+    set ready [lindex $ready 0]
+
+    # in-range holds after READY, each measured just before its closing edge
+    set start [first_sample_edge]
+    set ends {}
+    set names {}
+    foreach rising [measure::crossings $time [measure::column $wave v(clk)] [expr {$vdd / 2}] rise] {
+        if {$rising <= $ready} {
+            continue
+        }
+        set index [expr {round(($rising - $start) / $period) - 1}]
+        set sample [expr {$index < 0 ? 0 : [lindex $samples $index]}]
+        if {[in_range $sample]} {
+            lappend ends [expr {$rising - $hold_lead}]
+            lappend names "hold ending [format %.1f [expr {$rising * 1e9}]] ns, sample $sample"
+        }
+    }
+    if {[llength $ends] == 0} {
+        error "no in-range hold after READY"
+    }
+
+    set lines [concat $notes [list "READY rose at [format %.1f [expr {$ready * 1e9}]] ns" ""]]
+    set vsg_worst {}
+    set body_worst {}
+    set index 0
+    foreach device $devices {
+        set vsg [measure::column $table vsg_$index]
+        set isb [measure::interpolate $time [measure::column $table isb_$index] $ends]
+        set ids [measure::interpolate $time [measure::column $table ids_$index] $ends]
+        set shares {}
+        foreach body $isb drain $ids {
+            if {$drain == 0} {
+                error "[dict get $device path] carries no drain current at the end of a hold"
+            }
+            lappend shares [expr {100.0 * abs($body) / abs($drain)}]
+        }
+        set highest [measure::worst $vsg max]
+        set largest [measure::worst $shares max]
+        lappend vsg_worst $highest
+        lappend body_worst $largest
+        set at [lindex $time [lsearch -exact -real $vsg $highest]]
+        set hold [lindex $names [lsearch -exact -real $shares $largest]]
+        lappend lines "[dict get $device path]: source [dict get $device source], gate [dict get $device gate]"
+        lappend lines "  largest vsg [format %.4f $highest] V at [format %.2f [expr {$at * 1e9}]] ns"
+        lappend lines "  largest isb/ids [format %.4g $largest] % at the $hold"
+        incr index
+    }
+    spill $report "[join $lines \n]\n"
+    return [list [measure::worst $vsg_worst max] [measure::worst $body_worst max]]
+}
+
+proc main {} {
+    global root upper_levels stdcell_library ports samples period
+    set directory [need SIGNOFF_DIR]
+    need SIGNOFF_HEADER
+    need SIGNOFF_CORNER
+    need SIGNOFF_VDD
+
+    set text [slurp [need SIGNOFF_NETLIST]]
+    foreach level $upper_levels {
+        append text \n [slurp [file join $root $level]]
+    }
+
+    # Kit standard cells that no listed cell uses (the harness's inverters,
+    # the sequencer's gates) are not in the cells' netlist, so they are
+    # taken from the kit's library here.
+    set stdcells ""
+    set missing [dtmos::missing $text]
+    set kit_cells [lsearch -all -inline -glob $missing sg13g2_*]
+    if {[llength $kit_cells] > 0} {
+        set cells [dtmos::extract [slurp [file join [need PDK_ROOT] $stdcell_library]] $kit_cells]
+        set stdcells [file join $directory stdcells.spice]
+        spill $stdcells $cells
+        append text \n $cells
+    }
+    set missing [dtmos::missing $text]
+    if {[llength $missing] > 0} {
+        error "no definition of [join $missing {, }]"
+    }
+
+    set notes {}
+    set redefined [dict get [dtmos::parse $text] redefined]
+    if {[llength $redefined] > 0} {
+        lappend notes "defined twice, first definition kept as in ngspice: [join $redefined {, }]"
+    }
+    set devices [dtmos::find $text xdut sampler $ports]
+    if {[llength $devices] == 0} {
+        error "no DTMOS device in sampler"
+    }
+
+    set stop [expr {[first_sample_edge] + [llength $samples] * $period + 20e-9}]
+    set deck [file join $directory dtmos.sp]
+    write_deck $deck $devices $stdcells $stop
+    simulate $deck [file join $directory dtmos.log]
+    lassign [evaluate $devices $directory $stop [file join $directory dtmos_report.txt] $notes] vsg body
+    measure::figure vsg_max_v $vsg
+    measure::figure body_pct $body
+}
+
+if {[catch main message]} {
+    puts stderr "dtmos bench: $message"
+    exit 1
+}

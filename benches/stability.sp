@@ -1,0 +1,104 @@
+* stability: differential and common-mode loop gain in hold, by double injection
+.include $ROOT/benches/harness.spice
+
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+vpd pd 0 0
+
+* frozen in hold: ph2 closed, reset released, ADC switch closed
+vph1 ph1 0 0
+vph1b ph1b 0 {vdd}
+vph2 ph2 0 {vdd}
+vph2b ph2b 0 0
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+
+vcmi_level cmi_level 0 0.56
+xcmi cmi_level cmi 0 reference
+vcmo_level cmo_level 0 {vdd/2}
+xcmo cmo_level cmo 0 reference
+
+* differential loop, opened between each summing node and its OTA input
+xbiasdm vdd 0 en enb vbpdm vbndm vbpcdm vbncdm vbcmdm bias
+xcoredm vdd 0 inpdm inndm outpdm outndm vbpdm vbndm vbpcdm vbncdm cmo vbcmdm vcmfbdm ph1 ph1b ph2 ph2b rst rstb pd ota_cmfb
+xsamplep outndm sumpdm cap_cmim w=25.84u l=25.84u m=1
+xsamplen outpdm sumndm cap_cmim w=25.84u l=25.84u m=1
+xadcp outpdm vdd 0 vdd 0 adc_load
+xadcn outndm vdd 0 vdd 0 adc_load
+vinjectp inpdm sumpdm dc 0 ac 0
+vinjectn inndm sumndm dc 0 ac 0
+iinjectp 0 inpdm dc 0 ac 0
+iinjectn 0 inndm dc 0 ac 0
+
+* the common-mode loop needs VCMFB split, so this copy is built from ota and cmfb directly
+xbiascm vdd 0 en enb vbpcm vbncm vbpccm vbnccm vbcmcm bias
+xotacm vdd 0 inpcm inncm outpcm outncm vbpcm vbncm vbpccm vbnccm vcmfbota pd ota
+xcmfbcm vdd 0 outpcm outncm cmo vbcmcm vcmfbcmfb ph1 ph1b ph2 ph2b rst rstb cmfb
+xsamplepcm outncm inpcm cap_cmim w=25.84u l=25.84u m=1
+xsamplencm outpcm inncm cap_cmim w=25.84u l=25.84u m=1
+xadcpcm outpcm vdd 0 vdd 0 adc_load
+xadcncm outncm vdd 0 vdd 0 adc_load
+vinjectcm vcmfbota vcmfbcmfb dc 0 ac 0
+iinjectcm 0 vcmfbota dc 0 ac 0
+
+* DC paths that open above 1 kHz: summing nodes to VCMI, and a common-mode servo on VCMFB
+lsumpdm cmi sumpdm 1e8
+lsumndm cmi sumndm 1e8
+lsumpcm cmi inpcm 1e8
+lsumncm cmi inncm 1e8
+bservodm servodm 0 v={v(vbcmdm) + 10*((v(outpdm) + v(outndm))/2 - v(cmo))}
+lservodm servodm vcmfbdm 1e8
+bservocm servocm 0 v={v(vbcmcm) + 10*((v(outpcm) + v(outncm))/2 - v(cmo))}
+lservocm servocm vcmfbcmfb 1e8
+
+.control
+op
+
+* voltage injection
+alter vinjectp acmag=1
+alter vinjectn acmag=1
+alter @vinjectn[acphase]=180
+alter vinjectcm acmag=1
+ac dec 40 1k 10g
+let dm_vx = v(sumpdm) - v(sumndm)
+let dm_vy = v(inpdm) - v(inndm)
+let cm_vx = v(vcmfbcmfb)
+let cm_vy = v(vcmfbota)
+
+* current injection
+alter vinjectp acmag=0
+alter vinjectn acmag=0
+alter vinjectcm acmag=0
+alter iinjectp acmag=1
+alter iinjectn acmag=1
+alter @iinjectn[acphase]=180
+alter iinjectcm acmag=1
+ac dec 40 1k 10g
+let dm_ix = i(vinjectn) - i(vinjectp)
+let dm_iy = dm_ix + 2
+let cm_ix = -i(vinjectcm)
+let cm_iy = cm_ix + 1
+
+* loop gain from the two injections
+let dm_tv = -ac1.dm_vx/ac1.dm_vy
+let dm_ti = -dm_ix/dm_iy
+let dm_loop = (dm_tv*dm_ti - 1)/(dm_tv + dm_ti + 2)
+let cm_tv = -ac1.cm_vx/ac1.cm_vy
+let cm_ti = -cm_ix/cm_iy
+let cm_loop = (cm_tv*cm_ti - 1)/(cm_tv + cm_ti + 2)
+let dm_db = db(dm_loop)
+let dm_phase = cph(dm_loop)*180/pi
+let cm_db = db(cm_loop)
+let cm_phase = cph(cm_loop)*180/pi
+meas ac dm_loop_db find dm_db at=10k
+meas ac dm_ugf_hz when dm_db=0
+meas ac dm_phase_deg find dm_phase when dm_db=0
+meas ac cm_loop_db find cm_db at=10k
+meas ac cm_ugf_hz when cm_db=0
+meas ac cm_phase_deg find cm_phase when cm_db=0
+let pm_deg = 180 + dm_phase_deg
+let cm_pm_deg = 180 + cm_phase_deg
+print pm_deg cm_pm_deg
+.endc
+.end
