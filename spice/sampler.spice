@@ -5,6 +5,11 @@ xsequencer CLK PD bias_en clock_en cmfb_reset READY VDD VSS sequencer
 xbias_enb bias_enb bias_en VDD VSS sg13g2_inv_1
 xreset_b cmfb_resetb cmfb_reset VDD VSS sg13g2_inv_1
 
+* Keep the OTA clamped until the clock starts. Released with the bias, its
+* PMOS tail rises to VDD before the fold sinks conduct, and the DTMOS inputs
+* see 0.63 V of forward bias.
+xota_off ota_off clock_en VDD VSS sg13g2_inv_1
+
 * bias and phases
 xbias VDD VSS bias_en bias_enb VBP VBN VBPC VBNC VBCM bias
 xclock VDD VSS CLK clock_en PH1 PH1B PH1E PH1EB PH2 PH2B clockgen
@@ -13,7 +18,7 @@ xclock VDD VSS CLK clock_en PH1 PH1B PH1E PH1EB PH2 PH2B clockgen
 * output back to the summing node that drives the inverting input.
 xsampling INP INN SUMP SUMN OUTP OUTN VCMI PH1 PH1B PH1E PH1EB PH2 PH2B VDD VSS sampling
 xcore VDD VSS SUMN SUMP OUTP OUTN VBP VBN VBPC VBNC VCMO VBCM VCMFB
-+ PH1 PH1B PH2 PH2B cmfb_reset cmfb_resetb bias_enb ota_cmfb
++ PH1 PH1B PH2 PH2B cmfb_reset cmfb_resetb ota_off ota_cmfb
 
 * wiring between blocks
 xwire_outp OUTP VSS cparasitic c=40f
