@@ -4,7 +4,7 @@
 vcore vdd_core 0 {vdd}
 vbias vdd_bias 0 {vdd}
 
-* enable rises at 1 us after power-down; PD is its complement
+* enable rises at 1 us, after a time in power-down, with PD as its complement
 ven en 0 pwl(0 0 1u 0 1.0001u {vdd})
 venb enb 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
@@ -39,7 +39,7 @@ let final = reference[length(reference) - 1]
 let band = abs(reference - final) gt 0.01*final
 let settled = vecmax(time*band)
 
-* a core that never starts leaves only leakage on the resistor; report the whole run then
+* a core that never starts leaves only leakage on the resistor, so the whole run is reported
 if final lt 20m
   let settled = time[length(time) - 1]
 end

@@ -1,0 +1,183 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {inverter-based folded cascode, M1 (INP) folds into OUTN and M2 (INN) into OUTP} -1240 -1060 0 0 0.3 0.3 {}
+T {DTMOS devices M1P, M2P, MCASCHP, MCASCHN, MCLAMPP and MCLAMPN each sit in their own n-well} -1240 -1020 0 0 0.3 0.3 {}
+C {iopin.sym} -1200 -900 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -1200 -860 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -1200 -820 0 0 {name=p3 lab=INP}
+C {ipin.sym} -1200 -780 0 0 {name=p4 lab=INN}
+C {opin.sym} -1200 -740 0 0 {name=p5 lab=OUTP}
+C {opin.sym} -1200 -700 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} -1200 -660 0 0 {name=p7 lab=VBP}
+C {ipin.sym} -1200 -620 0 0 {name=p8 lab=VBN}
+C {ipin.sym} -1200 -580 0 0 {name=p9 lab=VBPC}
+C {ipin.sym} -1200 -540 0 0 {name=p10 lab=VBNC}
+C {ipin.sym} -1200 -500 0 0 {name=p11 lab=VCMFB}
+C {ipin.sym} -1200 -460 0 0 {name=p12 lab=PD}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MTAILP l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -770 0 1 {name=l1 lab=tail_p}
+C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} 20 -830 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=VDD}
+T {40 uA, same unit as the fold sources} 40 -860 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MSOURCEP l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -770 0 1 {name=l5 lab=fold_high_p}
+C {lab_pin.sym} 580 -800 0 0 {name=l6 lab=VBP}
+C {lab_pin.sym} 620 -830 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 620 -800 0 1 {name=l8 lab=VDD}
+T {40 uA; 40 um2 for offset, Vdsat 0.1 V at ss} 640 -860 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MSOURCEN l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -770 0 1 {name=l9 lab=fold_high_n}
+C {lab_pin.sym} 1180 -800 0 0 {name=l10 lab=VBP}
+C {lab_pin.sym} 1220 -830 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 1220 -800 0 1 {name=l12 lab=VDD}
+T {mirror of MSOURCEP} 1240 -860 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1P l=0.25u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -570 0 1 {name=l13 lab=fold_low_n}
+C {lab_pin.sym} -20 -600 0 0 {name=l14 lab=INP}
+C {lab_pin.sym} 20 -630 0 1 {name=l15 lab=tail_p}
+C {lab_pin.sym} 20 -600 0 1 {name=l16 lab=INP}
+T {DTMOS; Vsg 0.37 V at 13 uA at ss, -40 C; 10 um fingers} 40 -660 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M2P l=0.25u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -570 0 1 {name=l17 lab=fold_low_p}
+C {lab_pin.sym} 580 -600 0 0 {name=l18 lab=INN}
+C {lab_pin.sym} 620 -630 0 1 {name=l19 lab=tail_p}
+C {lab_pin.sym} 620 -600 0 1 {name=l20 lab=INN}
+T {matches M1P} 640 -660 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MCASCHP l=0.25u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -570 0 1 {name=l21 lab=OUTP}
+C {lab_pin.sym} 1180 -600 0 0 {name=l22 lab=VBPC}
+C {lab_pin.sym} 1220 -630 0 1 {name=l23 lab=fold_high_p}
+C {lab_pin.sym} 1220 -600 0 1 {name=l24 lab=VBPC}
+T {DTMOS cascode; Vsg 0.37 V at 12 uA at ss, -40 C} 1240 -660 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MCASCHN l=0.25u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -570 0 1 {name=l25 lab=OUTN}
+C {lab_pin.sym} 1780 -600 0 0 {name=l26 lab=VBPC}
+C {lab_pin.sym} 1820 -630 0 1 {name=l27 lab=fold_high_n}
+C {lab_pin.sym} 1820 -600 0 1 {name=l28 lab=VBPC}
+T {matches MCASCHP} 1840 -660 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MCLAMPP l=0.25u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -570 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 2380 -600 0 0 {name=l30 lab=VBPC}
+C {lab_pin.sym} 2420 -630 0 1 {name=l31 lab=OUTP}
+C {lab_pin.sym} 2420 -600 0 1 {name=l32 lab=VBPC}
+T {over-range clamp: with OUTP driven to the rail it takes the whole fold current at 0.41 V} 2440 -670 0 0 0.2 0.2 {}
+T {above VBPC and holds MCASCHP at 0.42 V (ss); 9 nA at full scale at tt, 41 nA at ff} 2440 -645 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=MCLAMPN l=0.25u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -570 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 2980 -600 0 0 {name=l34 lab=VBPC}
+C {lab_pin.sym} 3020 -630 0 1 {name=l35 lab=OUTN}
+C {lab_pin.sym} 3020 -600 0 1 {name=l36 lab=VBPC}
+T {matches MCLAMPP} 3040 -620 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1N l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l37 lab=fold_high_n}
+C {lab_pin.sym} -20 -400 0 0 {name=l38 lab=INP}
+C {lab_pin.sym} 20 -370 0 1 {name=l39 lab=tail_n}
+C {lab_pin.sym} 20 -400 0 1 {name=l40 lab=VSS}
+T {weak inversion, 10 um2 for offset; kept small for input capacitance} 40 -460 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M2N l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 1 {name=l41 lab=fold_high_p}
+C {lab_pin.sym} 580 -400 0 0 {name=l42 lab=INN}
+C {lab_pin.sym} 620 -370 0 1 {name=l43 lab=tail_n}
+C {lab_pin.sym} 620 -400 0 1 {name=l44 lab=VSS}
+T {matches M1N} 640 -460 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MCASCLP l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 1 {name=l45 lab=OUTP}
+C {lab_pin.sym} 1180 -400 0 0 {name=l46 lab=VBNC}
+C {lab_pin.sym} 1220 -370 0 1 {name=l47 lab=fold_low_p}
+C {lab_pin.sym} 1220 -400 0 1 {name=l48 lab=VSS}
+T {l=1u for gain; longer moves the fold pole into the hold crossover} 1240 -460 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MCASCLN l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -430 0 1 {name=l49 lab=OUTN}
+C {lab_pin.sym} 1780 -400 0 0 {name=l50 lab=VBNC}
+C {lab_pin.sym} 1820 -370 0 1 {name=l51 lab=fold_low_n}
+C {lab_pin.sym} 1820 -400 0 1 {name=l52 lab=VSS}
+T {matches MCASCLP} 1840 -460 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MTAILN l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l53 lab=tail_n}
+C {lab_pin.sym} -20 -200 0 0 {name=l54 lab=VBN}
+C {lab_pin.sym} 20 -170 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 20 -200 0 1 {name=l56 lab=VSS}
+T {40u against the 9u VBN diode} 40 -260 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MSINKP l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 1 {name=l57 lab=fold_low_p}
+C {lab_pin.sym} 580 -200 0 0 {name=l58 lab=VCMFB}
+C {lab_pin.sym} 620 -170 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 620 -200 0 1 {name=l60 lab=VSS}
+T {40 uA; l=2u for output resistance, kept at 80 um2 so that VBCM charges VCMFB quickly} 640 -260 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MSINKN l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 1 {name=l61 lab=fold_low_n}
+C {lab_pin.sym} 1180 -200 0 0 {name=l62 lab=VCMFB}
+C {lab_pin.sym} 1220 -170 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1220 -200 0 1 {name=l64 lab=VSS}
+T {matches MSINKP} 1240 -260 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MPOWERDOWN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 1 {name=l65 lab=tail_p}
+C {lab_pin.sym} 1780 -200 0 0 {name=l66 lab=PD}
+C {lab_pin.sym} 1820 -170 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1820 -200 0 1 {name=l68 lab=VSS}
+T {holds tail_p at VSS in power-down so that no DTMOS junction conducts; only leakage to sink} 1840 -260 0 0 0.2 0.2 {}
+
+T {estimated wire loads and n-wells} 0 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=CWIREINP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 1 {name=l69 lab=INP}
+C {lab_pin.sym} 0 30 0 1 {name=l70 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=CWIREINN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 1 {name=l71 lab=INN}
+C {lab_pin.sym} 300 30 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CWELLINP model=cparasitic C=118f spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 1 {name=l73 lab=INP}
+C {lab_pin.sym} 600 30 0 1 {name=l74 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CWELLINN model=cparasitic C=118f spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 1 {name=l75 lab=INN}
+C {lab_pin.sym} 900 30 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CWIREOUTP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 1 {name=l77 lab=OUTP}
+C {lab_pin.sym} 1200 30 0 1 {name=l78 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CWIREOUTN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 1 {name=l79 lab=OUTN}
+C {lab_pin.sym} 1500 30 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CWIREFOLDHP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 1 {name=l81 lab=fold_high_p}
+C {lab_pin.sym} 1800 30 0 1 {name=l82 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CWIREFOLDHN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 1 {name=l83 lab=fold_high_n}
+C {lab_pin.sym} 2100 30 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=CWIREFOLDLP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2400 -30 0 1 {name=l85 lab=fold_low_p}
+C {lab_pin.sym} 2400 30 0 1 {name=l86 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2700 0 0 0 {name=CWIREFOLDLN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2700 -30 0 1 {name=l87 lab=fold_low_n}
+C {lab_pin.sym} 2700 30 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3000 0 0 0 {name=CWIRETAILP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3000 -30 0 1 {name=l89 lab=tail_p}
+C {lab_pin.sym} 3000 30 0 1 {name=l90 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3300 0 0 0 {name=CWIRETAILN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3300 -30 0 1 {name=l91 lab=tail_n}
+C {lab_pin.sym} 3300 30 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3600 0 0 0 {name=CWELLVBPC model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 3600 -30 0 1 {name=l93 lab=VBPC}
+C {lab_pin.sym} 3600 30 0 1 {name=l94 lab=VSS}
+T {n-well to substrate estimated with the kit's deep n-well figures (0.07 fF/um2, 0.47 fF/um):} 0 80 0 0 0.2 0.2 {}
+T {eight 11 um x 2.5 um wells per input device (118 fF), one well per cascode (32 fF) and per clamp (17 fF)} 0 105 0 0 0.2 0.2 {}

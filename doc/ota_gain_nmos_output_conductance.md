@@ -1,0 +1,7 @@
+# OTA gain limited by the NMOS output conductance
+
+The first cut of the OTA gave a differential DC gain of 51.8 dB at tt, 1.2 V, 27 C in a scratch run with ideal bias currents and the outputs held at VCMO by a DC servo. It used 0.5 um NMOS fold sinks and 0.25 um NMOS cascodes, and the gain needed at the output common mode is 60 dB (55 dB is the specification's limit).
+
+The low-side output resistance set the gain. The sg13_lv_nmos output conductance barely falls with channel length: at 10 uA and 0.3 V drain-source voltage its intrinsic gain gm/gds is 12 at l=0.13u, 20 at l=0.5u and 29 at l=2u, against 40 to 60 for the PMOS at l=0.25u to 1u. The fold sink sits at about 0.16 V, close to its saturation voltage, where its conductance is highest. Estimated from the device conductances, the PMOS side, with its DTMOS cascode, had about five times the output resistance of the NMOS side.
+
+The fold sinks were lengthened to l=2u (w=40u) and the NMOS cascodes to l=1u (w=40u). The ota_ac bench now gives 58.6 dB at tt_1v20_27c, 59.5 dB at ss_1v14_m40c and 58.2 dB at ff_1v26_85c, and 56.5, 58.2 and 54.1 dB with the outputs at VCMO +/- 0.25 V. In a scratch run with 3 um sinks, cascodes of l=1.5u gave 59.3 dB at tt but moved the pole at the low fold node towards the hold crossover, and the hold phase margin at ss, -40 C fell to 63 deg. The 3 um sinks themselves gave 0.6 dB more than the present ones but loaded VCMFB too heavily (see the note on the fold-sink gate capacitance). The 60 dB aim is not reached at any corner, and 58.6 dB at tt is the best figure of this cut.
