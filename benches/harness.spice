@@ -13,9 +13,13 @@ xfourth HOLDENB HOLDEN VDDCLK VSS sg13g2_inv_2
 .ends
 
 * The ADC capacitor keeps the previous sample through ph1, as the ADC's would.
+* The 10 GOhm leak gives the held node a DC path, without which the operating
+* point fails at ss_1v14_m40c; it moves the held value by at most 20 uV in
+* a clock period.
 .subckt adc_load OUT HOLDEN HOLDENB VDD VSS
 xswitch OUT held HOLDEN HOLDENB VDD VSS tgate wn=4u wp=8u l=0.13u
 xcap held VSS cap_cmim w=25.84u l=25.84u
+rleak held VSS 10G
 .ends
 
 .subckt reference LEVEL OUT VSS
@@ -36,3 +40,9 @@ xclock CLOCK CLK holden holdenb VDDCLK VSS clock_driver
 xloadp OUTP holden holdenb VDDCLK VSS adc_load
 xloadn OUTN holden holdenb VDDCLK VSS adc_load
 .ends
+
+* Start the clock generator's non-overlap latch from its power-down state.
+* Without these guesses the operating point fails at ss_1v14_m40c even with
+* the clock high.
+.nodeset v(xdut.xclock.req1)=1.2 v(xdut.xclock.req2)=0 v(xdut.xclock.start1b)=0
++ v(xdut.xclock.start2b)=1.2 v(xdut.xclock.done1)=0 v(xdut.xclock.done2)=1.2

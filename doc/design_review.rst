@@ -26,7 +26,7 @@ The plan was reviewed before design by working concrete cases through it at the 
      - ss, 1.14 V, -40 C, an input beyond full scale: the output heads for the rail, the fold node rises towards VDD and the DTMOS cascode Vsg reaches 0.50 to 0.56 V.
      - serious
      - A clamp keeps each PMOS fold node from forward-biasing the cascode once the output leaves the full-scale range (see case 12 for how it is controlled).
-     - dtmos bench, holds 20% beyond full scale and with the input at the rails in both polarities, followed by in-range holds that show recovery, every corner.
+     - dtmos bench, holds 20% beyond full scale and with the input at the rails in both polarities, followed by in-range holds that show recovery, every corner. The cascodes stay at 0.429 V at ss_1v14_m40c; the row still misses there on the inputs (case 10).
    * - 4
      - ff, 85 C: a strong-inversion constant-gm reference raises its current about 1.8 times, two stacked devices need about 0.4 V, and the cascodes leave saturation at full scale.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design by working concrete cases through it at the 
      - The over-range run 20% beyond full scale never drives an output into the rail at any corner, so a missing fold-node clamp still passes the DTMOS row.
      - serious
      - The dtmos bench also holds the input at the rails in both polarities, and vsg_max_v includes those holds; body_pct is taken from the in-range holds.
-     - dtmos bench, every corner.
+     - dtmos bench, every corner. The rail holds now show a new fault: the sample phase after a rail hold kicks the summing node through Cs, and the PMOS input reaches 0.486 V at ss_1v14_m40c. It is open and listed.
    * - 11
      - A wake-up where READY rises for a hold that is still wrong, with the next hold right, passes the wake-up row although the ADC took a bad sample; and the release just before a rising edge, which leaves the bias least time, was not run.
      - serious
@@ -70,5 +70,5 @@ The plan was reviewed before design by working concrete cases through it at the 
    * - 12
      - A fold-node clamp set at VBPC + 0.40 V conducts in normal operation at ss, -40 C, where the fold node sits up to 0.37 V above VBPC, taking most of the cascode's gain and half the sourcing slew current.
      - serious
-     - The clamp is controlled from the output voltage, off up to VCMO + 0.25 V and fully on before the output reaches VBPC + 0.40 V.
-     - ota_ac bench (gain at the operating point), settle bench (slewing), and the dtmos bench rail holds.
+     - Each clamp is a DTMOS PMOS from its output to VSS with its gate on VBPC, so the output controls it. A scratch run took 0.6 nA at ss, 9 nA at tt and 41 nA at ff at full scale, and the whole fold-source current with the OTA inputs at the rails.
+     - ota_ac bench (gain_edge_db, the gain with the outputs at VCMO +/- 0.25 V), settle bench (slewing), and the dtmos bench rail holds. The clamps being DTMOS, their reverse leakage against an off drain current fails the body-current row; that is open and listed.

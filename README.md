@@ -31,7 +31,31 @@ A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that driv
 
 ## Results
 
-RESULTS_TABLE
+All figures are from `signoff sim signoff/sampler.toml BENCH --corner CORNER` on the schematic (xschem leaves with estimated wire loads, the sequencer as its Yosys gate netlist); no figure is from an extracted layout yet. The whole `signoff run` in CI repeats every one of them.
+
+| Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Bench |
+|---|---|---|---|---|---|
+| ota_dc_gain | at least 55 dB | 58.6 | 59.5 | 58.2 | ota_ac |
+| hold_phase_margin | at least 60 deg | 95.7 | 76.8 | 84.9 | stability |
+| cm_phase_margin | at least 60 deg | 105.4 | 113.4 | 108.2 | stability |
+| dtmos_forward_bias | at most 0.45 V | 0.426 | **0.486** | 0.400 | dtmos |
+| dtmos_body_current | at most 1 % | **2.1e5** | **4.7e4** | **7.1e5** | dtmos |
+| bias_start | at most 500 ns | 180 | 276 | 130 | bias_start |
+| hold_settling | at most 80 ns | 27.5 | 44.9 | 19.0 | settle |
+| wake_up | at most 2000 ns | 1377 | 1378 | 1377 | wakeup |
+| power_down_current | at most 2 uA (ff) | 0.33 | 0.29 | 1.06 | wakeup |
+| active_power | at most 450 uW (tt) | 188.7 | 112.6 | 287.5 | function |
+| function_typical | at most 0.5 LSB (tt) | 0.018 | 0.014 | 0.046 | function |
+| function_corners | at most 1 LSB | 0.018 | 0.014 | 0.046 | function |
+| offset_sigma | at most 4 mV (tt, 30 samples) | 1.15 (sigma) | | | offset |
+| model_agreement | at most 1 mV (tt) | not built | | | model |
+| sndr (stretch) | at least 66 dB | not built | | | model |
+| logic_bench, logic_reset | 0 | not built | | | logic |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 or more, 0 | not built | | | flow |
+
+Figures in bold miss their limit and stand on the pending list. Both DTMOS rows miss for reasons that lie outside the specified input range or outside the forward-biased junctions: the forward bias peaks at 0.486 V at ss, -40 C at the start of the sample phase that follows a hold with the input at a rail, when the bottom plate swings by the whole supply and kicks the summing node through Cs, and the body-current share is large only on the two over-range clamps, which are off at the end of every in-range hold and compare picoamperes of reverse leakage with femtoamperes of drain current.
+
+Other design figures at tt_1v20_27c: OTA current 120 uA, bias current 28 uA, unity-gain bandwidth 80 MHz (ota_ac); static gain error -0.31% and a held -FS of -0.4985 V (settle); wake-up after each release phase 1377 ns (just after a rising edge), 1332 ns (mid-ph1), 1277 ns (just after a falling edge) and 1187 ns (just before a rising edge) (wakeup). In power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 7.2 mV of VCMO at every corner (wakeup).
 
 ## Use
 
