@@ -7,6 +7,15 @@ proc write_table {path names rows} {
     close $channel
 }
 
+# writes one data file in build/tests/CASE and runs the post script on it
+proc post_case {script case file columns rows} {
+    set directory [file join $::root build tests $case]
+    file delete -force $directory
+    file mkdir $directory
+    if {$rows ne {}} { write_table [file join $directory $file] $columns $rows }
+    return [run_post $script $directory]
+}
+
 proc run_post {script directory} {
     set saved [array get ::env]
     set ::env(SIGNOFF_DIR) $directory
@@ -43,29 +52,20 @@ proc function_rows {bow} {
 
 # A bow c x^2 over the 16 levels leaves 0.15556 c at the ends of the fit.
 test function_known_bow {
-    set directory [file join [pwd] build tests function]
-    file mkdir $directory
     set bow [expr {0.3 / 1024 / 0.155556}]
-    write_table [file join $directory function.dat] {time diff level supply} [function_rows $bow]
-    set figures [run_post function.tcl $directory]
+    set figures [post_case function.tcl function function.dat {time diff level supply} [function_rows $bow]]
     near [dict get $figures inl_lsb] 0.3 0.005
     near [dict get $figures gain] 0.99 0.001
     near [dict get $figures power_uw] 180 0.01
 }
 
 test function_straight_line {
-    set directory [file join [pwd] build tests function_straight]
-    file mkdir $directory
-    write_table [file join $directory function.dat] {time diff level supply} [function_rows 0.0]
-    set figures [run_post function.tcl $directory]
+    set figures [post_case function.tcl function_straight function.dat {time diff level supply} [function_rows 0.0]]
     near [dict get $figures inl_lsb] 0 1e-3
 }
 
 test function_missing_data_fails {
-    set directory [file join [pwd] build tests function_missing]
-    file mkdir $directory
-    file delete -force [file join $directory function.dat]
-    fails {run_post function.tcl $directory}
+    fails {post_case function.tcl function_missing function.dat {} {}}
 }
 
 # The stretched hold starts at 2.7 us and settles as exp(-t/5 ns), so it
@@ -86,24 +86,15 @@ proc settle_rows {tau} {
 }
 
 test settle_known_time_constant {
-    set directory [file join [pwd] build tests settle]
-    file mkdir $directory
-    write_table [file join $directory settle.dat] {time diff ph2 ready} [settle_rows 5e-9]
-    set figures [run_post settle.tcl $directory]
+    set figures [post_case settle.tcl settle settle.dat {time diff ph2 ready} [settle_rows 5e-9]]
     near [dict get $figures settle_ns] [expr {5 * log(4000)}] 0.2
 }
 
 test settle_twice_the_time_constant {
-    set directory [file join [pwd] build tests settle_slow]
-    file mkdir $directory
-    write_table [file join $directory settle.dat] {time diff ph2 ready} [settle_rows 10e-9]
-    set figures [run_post settle.tcl $directory]
+    set figures [post_case settle.tcl settle_slow settle.dat {time diff ph2 ready} [settle_rows 10e-9]]
     near [dict get $figures settle_ns] [expr {10 * log(4000)}] 0.3
 }
 
 test settle_garbled_data_fails {
-    set directory [file join [pwd] build tests settle_garbled]
-    file mkdir $directory
-    write_table [file join $directory settle.dat] {time diff ph2 ready} {{0 1 x 1} {1e-9 1 1 1}}
-    fails {run_post settle.tcl $directory}
+    fails {post_case settle.tcl settle_garbled settle.dat {time diff ph2 ready} {{0 1 x 1} {1e-9 1 1 1}}}
 }

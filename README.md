@@ -31,7 +31,7 @@ A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that driv
 
 ## Results
 
-All figures are from `signoff sim signoff/sampler.toml BENCH --corner CORNER` on the schematic (xschem leaves with estimated wire loads, the sequencer as its Yosys gate netlist); no figure is from an extracted layout yet. The whole `signoff run` in CI repeats every one of them.
+The figures come from the whole `signoff run signoff/sampler.toml` of .ci/run in a clean clone, which took 11 minutes on 8 cores, and all are on the schematic: xschem leaves with estimated wire loads and the sequencer as its Yosys gate netlist. No figure is from an extracted layout yet. Active power at ss and ff and power-down current at tt and ss lie outside their rows' corners and come from `signoff sim signoff/sampler.toml BENCH --corner CORNER` of the same benches.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Bench |
 |---|---|---|---|---|---|
