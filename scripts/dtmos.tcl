@@ -86,6 +86,18 @@ proc dtmos::is_parameter {token} {
     return [expr {[string first = $token] >= 0 || $token eq "params:"}]
 }
 
+# the words before the first parameter
+proc dtmos::nodes {words} {
+    set nodes {}
+    foreach word $words {
+        if {[is_parameter $word]} {
+            break
+        }
+        lappend nodes $word
+    }
+    return $nodes
+}
+
 # subcircuits as a dict: name -> {ports {...} instances {{name nets callee} ...}}
 proc dtmos::parse {text} {
     set subckts [dict create]
@@ -121,13 +133,7 @@ proc dtmos::parse {text} {
                     lappend redefined $current
                     continue
                 }
-                set ports {}
-                foreach word [lrange $words 2 end] {
-                    if {[is_parameter $word]} {
-                        break
-                    }
-                    lappend ports $word
-                }
+                set ports [nodes [lrange $words 2 end]]
                 dict set subckts $current [dict create ports $ports instances {}]
             }
             .ends {
@@ -144,13 +150,7 @@ proc dtmos::parse {text} {
                 if {$current eq "" || $skipping || [string index $keyword 0] ne "x"} {
                     continue
                 }
-                set nets {}
-                foreach word [lrange $words 1 end] {
-                    if {[is_parameter $word]} {
-                        break
-                    }
-                    lappend nets $word
-                }
+                set nets [nodes [lrange $words 1 end]]
                 if {[llength $nets] < 2} {
                     error "instance $keyword in $current has no nets or no subcircuit: $line"
                 }
