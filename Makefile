@@ -1,8 +1,13 @@
 CELLS := tgate sampling clockgen ota cmfb ota_cmfb bias
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PDK_ROOT ?= /opt/pdk
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cells rtl test signoff clean
+# layout/ is also a folder, so its target must be phony to be made at all
+.PHONY: all cells rtl layout rules test signoff crossings mismatch plots clean
 
 all: signoff
 
@@ -16,11 +21,44 @@ rtl: build/rtl/sequencer.spice
 build/rtl/sequencer.spice: rtl/sequencer.sv scripts/synth.tcl scripts/gates.tcl
 	tclsh scripts/synth.tcl build/rtl
 
+layout: build/layout/ota_cmfb.gds
+
+# Magic goes on after an error in the script, so the GDS is removed first and
+# its absence fails the build
+build/layout/ota_cmfb.gds: layout/ota_cmfb.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/ota_cmfb.tcl </dev/null >build/layout/ota_cmfb.log 2>&1 && test -s $@ \
+		|| { cat build/layout/ota_cmfb.log; exit 1; }
+
 test:
 	tclsh tests/run.tcl
 
-signoff: cells rtl
+signoff: cells rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+rules: layout
+	tclsh layout/rules.tcl build/layout/ota_cmfb.gds ota_cmfb
+
+# crossings of the ranges, outside CI; ss_1v14_m40c is a CI corner
+CROSSINGS := ss_1v26_m40c ff_1v14_85c ss_1v14_m40c_bcs ff_1v26_85c_wcs
+CROSSING_BENCHES := bias_start ota_ac stability dtmos settle wakeup
+
+crossings: cells rtl layout
+	mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+		signoff sim crossings/sampler.toml $(CROSSING_BENCHES) --corner $$corner -j 6 \
+			--out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log || status=1; \
+	done; exit $$status
+
+mismatch: cells rtl layout
+	mkdir -p build/mismatch
+	signoff sim signoff/sampler.toml offset --corner tt_1v20_27c --samples 200 --seed 1 -j 8 \
+		--out build/mismatch 2>&1 | tee build/mismatch/offset.log
+
+plots: layout
+	$(MAGIC) doc/ota_cmfb_layout.tcl </dev/null
 
 clean:
 	rm -rf build
+

@@ -88,11 +88,16 @@ proc input_sources {} {
     return [list [join $positive] [join $negative]]
 }
 
+proc clamp_current {clamp} {
+    set model [expr {[dict get $clamp role] eq "sensor" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+    return "@n.[dict get $clamp path].n$model\[ids\]"
+}
+
 proc probe {net} {
     return [expr {$net eq "0" ? "0" : "v($net)"}]
 }
 
-proc write_deck {path devices stdcells stop} {
+proc write_deck {path devices clamps stdcells stop} {
     global root upper_levels ports period clock_delay release edge
     lassign [input_sources] positive negative
     set high_time [expr {$period / 2 - $edge}]
@@ -150,6 +155,9 @@ xloadn OUTN holden holdenb VDDCLK VSS adc_load
             lappend saved "@n.[dict get $device path].nsg13_lv_pmos\[$quantity\]"
         }
     }
+    foreach clamp $clamps {
+        lappend saved [clamp_current $clamp]
+    }
     append deck "\n.option method=gear reltol=1e-4\n"
     append deck ".save [join $saved "\n+ "]\n"
     append deck ".tran 1n [format %.6e $stop] 0 0.5n\n"
@@ -163,6 +171,12 @@ xloadn OUTN holden holdenb VDDCLK VSS adc_load
         lappend lets "let isb_$index = $at\[isb\]"
         lappend lets "let ids_$index = $at\[ids\]"
         lappend columns vsg_$index isb_$index ids_$index
+        incr index
+    }
+    set index 0
+    foreach clamp $clamps {
+        lappend lets "let clamp_$index = abs([clamp_current $clamp])"
+        lappend columns clamp_$index
         incr index
     }
     append deck "
@@ -193,7 +207,7 @@ proc simulate {deck log} {
     }
 }
 
-proc evaluate {devices directory stop report notes} {
+proc evaluate {devices clamps directory stop report notes} {
     global period hold_lead samples
     set vdd [need SIGNOFF_VDD]
     set wave [measure::read_table [file join $directory dtmos_wave.txt]]
@@ -212,11 +226,15 @@ proc evaluate {devices directory stop report notes} {
     }
     set ready [lindex $ready 0]
 
-    # in-range holds after READY, each measured just before its closing edge
+    # holds after READY: in range, measured just before the closing edge,
+    # and over range, measured over the whole hold
+    set clock [measure::column $wave v(clk)]
+    set falls [measure::crossings $time $clock [expr {$vdd / 2}] fall]
     set start [first_sample_edge]
     set ends {}
     set names {}
-    foreach rising [measure::crossings $time [measure::column $wave v(clk)] [expr {$vdd / 2}] rise] {
+    set over {}
+    foreach rising [measure::crossings $time $clock [expr {$vdd / 2}] rise] {
         if {$rising <= $ready} {
             continue
         }
@@ -225,15 +243,27 @@ proc evaluate {devices directory stop report notes} {
         if {[in_range $sample]} {
             lappend ends [expr {$rising - $hold_lead}]
             lappend names "hold ending [format %.1f [expr {$rising * 1e9}]] ns, sample $sample"
+        } elseif {[string is double -strict $sample]} {
+            set opened {}
+            foreach fall $falls {
+                if {$fall < $rising} {
+                    set opened $fall
+                }
+            }
+            lappend over [list $opened $rising]
         }
     }
     if {[llength $ends] == 0} {
         error "no in-range hold after READY"
     }
+    if {[llength $over] == 0} {
+        error "no over-range hold after READY"
+    }
 
     set lines [concat $notes [list "READY rose at [format %.1f [expr {$ready * 1e9}]] ns" ""]]
     set vsg_worst {}
     set body_worst {}
+    set cascode_worst {}
     set index 0
     foreach device $devices {
         set vsg [measure::column $table vsg_$index]
@@ -255,10 +285,43 @@ proc evaluate {devices directory stop report notes} {
         lappend lines "[dict get $device path]: source [dict get $device source], gate [dict get $device gate]"
         lappend lines "  largest vsg [format %.4f $highest] V at [format %.2f [expr {$at * 1e9}]] ns"
         lappend lines "  largest isb/ids [format %.4g $largest] % at the $hold"
+        if {[dict get $device drain] in {outp outn} || [dict get $device source] in {outp outn}} {
+            set within [dtmos::largest_within $time $vsg $over]
+            lappend cascode_worst $within
+            lappend lines "  largest vsg over range [format %.4f $within] V"
+        }
         incr index
     }
+    if {[llength $cascode_worst] == 0} {
+        error "no DTMOS cascode on an output"
+    }
+
+    # clamp current per output at the end of each in-range hold
+    set per_output [dict create]
+    set index 0
+    foreach clamp $clamps {
+        set current [measure::interpolate $time [measure::column $table clamp_$index] $ends]
+        set output [dict get $clamp output]
+        if {[dict exists $per_output $output]} {
+            set current [lmap a [dict get $per_output $output] b $current {expr {$a + $b}}]
+        }
+        dict set per_output $output $current
+        incr index
+    }
+    if {[lsort [dict keys $per_output]] ne {outn outp}} {
+        error "no clamp found on both outputs"
+    }
+    set clamp_worst {}
+    lappend lines ""
+    dict for {output currents} $per_output {
+        set largest [measure::worst $currents max]
+        lappend clamp_worst $largest
+        set hold [lindex $names [lsearch -exact -real $currents $largest]]
+        lappend lines "clamp on $output: largest current [format %.4g [expr {$largest * 1e9}]] nA at the $hold"
+    }
     spill $report "[join $lines \n]\n"
-    return [list [measure::worst $vsg_worst max] [measure::worst $body_worst max]]
+    return [list [measure::worst $vsg_worst max] [measure::worst $body_worst max] \
+        [measure::worst $cascode_worst max] [expr {1e9 * [measure::worst $clamp_worst max]}]]
 }
 
 proc main {} {
@@ -295,18 +358,42 @@ proc main {} {
     if {[llength $redefined] > 0} {
         lappend notes "defined twice, first definition kept as in ngspice: [join $redefined {, }]"
     }
+    set all [dtmos::devices $text xdut sampler $ports]
     set devices [dtmos::find $text xdut sampler $ports]
     if {[llength $devices] == 0} {
         error "no DTMOS device in sampler"
     }
+    set clamps [dtmos::clamps $all {outp outn} vss]
+
+    # The schematic's DTMOS devices, counted from the cells' own netlists,
+    # must be there in what is simulated, which may be an extracted layout.
+    set schematic [join [lmap path [lsort [glob -nocomplain [file join $root build cells *.spice]]] {slurp $path}] \n]
+    if {$schematic eq ""} {
+        error "no schematic netlist in build/cells"
+    }
+    foreach level $upper_levels {
+        append schematic \n [slurp [file join $root $level]]
+    }
+    set kit_cells [lsearch -all -inline -glob [dtmos::missing $schematic] sg13g2_*]
+    if {[llength $kit_cells] > 0} {
+        append schematic \n [dtmos::extract [slurp [file join [need PDK_ROOT] $stdcell_library]] $kit_cells]
+    }
+    set expected [dtmos::groups [dtmos::find $schematic xdut sampler $ports]]
+    set count [dtmos::groups $devices]
+    measure::figure dtmos_devices $count
+    if {$count != $expected} {
+        error "the simulated netlist has $count DTMOS devices and the schematic $expected"
+    }
 
     set stop [expr {[first_sample_edge] + [llength $samples] * $period + 20e-9}]
     set deck [file join $directory dtmos.sp]
-    write_deck $deck $devices $stdcells $stop
+    write_deck $deck $devices $clamps $stdcells $stop
     simulate $deck [file join $directory dtmos.log]
-    lassign [evaluate $devices $directory $stop [file join $directory dtmos_report.txt] $notes] vsg body
+    lassign [evaluate $devices $clamps $directory $stop [file join $directory dtmos_report.txt] $notes] vsg body cascode clamp
     measure::figure vsg_max_v $vsg
     measure::figure body_pct $body
+    measure::figure overrange_cascode_vsg_v $cascode
+    measure::figure inrange_clamp_na $clamp
 }
 
 if {[catch main message]} {

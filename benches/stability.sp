@@ -6,7 +6,7 @@ ven en 0 {vdd}
 venb enb 0 0
 vpd pd 0 0
 
-* frozen in hold: ph2 closed, reset released, ADC switch closed
+* frozen in hold: ph1 and ph1e open, ph2 closed, reset released, ADC switch closed
 vph1 ph1 0 0
 vph1b ph1b 0 {vdd}
 vph2 ph2 0 {vdd}
@@ -19,34 +19,59 @@ xcmi cmi_level cmi 0 reference
 vcmo_level cmo_level 0 {vdd/2}
 xcmo cmo_level cmo 0 reference
 
-* differential loop, opened between each summing node and its OTA input
+* inputs at VCMO behind the open S2
+vin_level in_level 0 {vdd/2}
+rinp in_level inp 500
+rinn in_level inn 500
+
+* Differential loop, opened between each summing node of the sampling cell
+* and its OTA input, so that S3, Cs and the switch junctions are in the loop.
+* The OTA inputs are crossed as in the sampler.
 xbiasdm vdd 0 en enb vbpdm vbndm vbpcdm vbncdm vbcmdm bias
-xcoredm vdd 0 inpdm inndm outpdm outndm vbpdm vbndm vbpcdm vbncdm cmo vbcmdm vcmfbdm ph1 ph1b ph2 ph2b rst rstb pd ota_cmfb
-xsamplep outndm sumpdm cap_cmim w=25.84u l=25.84u m=1
-xsamplen outpdm sumndm cap_cmim w=25.84u l=25.84u m=1
+xsampledm inp inn sumpdm sumndm outpdm outndm cmi ph1 ph1b ph1 ph1b ph2 ph2b vdd 0 sampling
+xcoredm vdd 0 otainndm otainpdm outpdm outndm vbpdm vbndm vbpcdm vbncdm cmo vbcmdm vcmfbdm ph1 ph1b ph2 ph2b rst rstb pd ota_cmfb
 xadcp outpdm vdd 0 vdd 0 adc_load
 xadcn outndm vdd 0 vdd 0 adc_load
-vinjectp inpdm sumpdm dc 0 ac 0
-vinjectn inndm sumndm dc 0 ac 0
-iinjectp 0 inpdm dc 0 ac 0
-iinjectn 0 inndm dc 0 ac 0
+vinjectp otainpdm sumpdm dc 0 ac 0
+vinjectn otainndm sumndm dc 0 ac 0
+iinjectp 0 otainpdm dc 0 ac 0
+iinjectn 0 otainndm dc 0 ac 0
+
+* n-wells and wiring of the core, as in the sampler
+xwellsumpdm otainpdm 0 cparasitic c=118f
+xwellsumndm otainndm 0 cparasitic c=118f
+xwellvbpcdm vbpcdm 0 cparasitic c=64f
+xwelloutpdm outpdm 0 cparasitic c=10f
+xwelloutndm outndm 0 cparasitic c=10f
+xwireoutpdm outpdm 0 cparasitic c=40f
+xwireoutndm outndm 0 cparasitic c=40f
+xwiresumpdm sumpdm 0 cparasitic c=10f
+xwiresumndm sumndm 0 cparasitic c=10f
 
 * the common-mode loop needs VCMFB split, so this copy is built from ota and cmfb directly
 xbiascm vdd 0 en enb vbpcm vbncm vbpccm vbnccm vbcmcm bias
-xotacm vdd 0 inpcm inncm outpcm outncm vbpcm vbncm vbpccm vbnccm vcmfbota pd ota
+xsamplecm inp inn sumpcm sumncm outpcm outncm cmi ph1 ph1b ph1 ph1b ph2 ph2b vdd 0 sampling
+xotacm vdd 0 sumncm sumpcm outpcm outncm vbpcm vbncm vbpccm vbnccm vcmfbota pd ota
 xcmfbcm vdd 0 outpcm outncm cmo vbcmcm vcmfbcmfb ph1 ph1b ph2 ph2b rst rstb cmfb
-xsamplepcm outncm inpcm cap_cmim w=25.84u l=25.84u m=1
-xsamplencm outpcm inncm cap_cmim w=25.84u l=25.84u m=1
 xadcpcm outpcm vdd 0 vdd 0 adc_load
 xadcncm outncm vdd 0 vdd 0 adc_load
 vinjectcm vcmfbota vcmfbcmfb dc 0 ac 0
 iinjectcm 0 vcmfbota dc 0 ac 0
+xwellsumpcm sumpcm 0 cparasitic c=118f
+xwellsumncm sumncm 0 cparasitic c=118f
+xwellvbpccm vbpccm 0 cparasitic c=64f
+xwelloutpcm outpcm 0 cparasitic c=10f
+xwelloutncm outncm 0 cparasitic c=10f
+xwireoutpcm outpcm 0 cparasitic c=40f
+xwireoutncm outncm 0 cparasitic c=40f
+xwiresumpcm sumpcm 0 cparasitic c=10f
+xwiresumncm sumncm 0 cparasitic c=10f
 
 * DC paths that open above 1 kHz: summing nodes to VCMI, and a common-mode servo on VCMFB
 lsumpdm cmi sumpdm 1e8
 lsumndm cmi sumndm 1e8
-lsumpcm cmi inpcm 1e8
-lsumncm cmi inncm 1e8
+lsumpcm cmi sumpcm 1e8
+lsumncm cmi sumncm 1e8
 bservodm servodm 0 v={v(vbcmdm) + 10*((v(outpdm) + v(outndm))/2 - v(cmo))}
 lservodm servodm vcmfbdm 1e8
 bservocm servocm 0 v={v(vbcmcm) + 10*((v(outpcm) + v(outncm))/2 - v(cmo))}
@@ -62,7 +87,7 @@ alter @vinjectn[acphase]=180
 alter vinjectcm acmag=1
 ac dec 40 1k 10g
 let dm_vx = v(sumpdm) - v(sumndm)
-let dm_vy = v(inpdm) - v(inndm)
+let dm_vy = v(otainpdm) - v(otainndm)
 let cm_vx = v(vcmfbcmfb)
 let cm_vy = v(vcmfbota)
 

@@ -1,5 +1,5 @@
 namespace eval dtmos {
-    namespace export find parse missing extract
+    namespace export find devices groups clamps parse missing extract
 
     # device subcircuits of the kit's ngspice models, with their pin counts
     variable kit_devices {
@@ -207,7 +207,8 @@ proc dtmos::extract {text names} {
     return $result
 }
 
-proc dtmos::find {netlist_text top_instance top_subckt {top_nets {}}} {
+# every kit MOS device under the top instance, with its flattened nets
+proc dtmos::devices {netlist_text top_instance top_subckt {top_nets {}}} {
     set parsed [parse $netlist_text]
     set subckts [dict get $parsed subckts]
     set top_subckt [string tolower $top_subckt]
@@ -228,6 +229,61 @@ proc dtmos::find {netlist_text top_instance top_subckt {top_nets {}}} {
     set found {}
     walk $subckts [dict get $parsed globals] $top_subckt [string tolower $top_instance] $map {} found
     return $found
+}
+
+# PMOS whose gate and body share a net; a dummy with drain, gate and source
+# on one net carries no current and is left out
+proc dtmos::find {netlist_text top_instance top_subckt {top_nets {}}} {
+    set result {}
+    foreach device [devices $netlist_text $top_instance $top_subckt $top_nets] {
+        dict with device {
+            if {$model eq "sg13_lv_pmos" && $gate eq $bulk && !($drain eq $gate && $source eq $gate)} {
+                lappend result [dict remove $device model]
+            }
+        }
+    }
+    return $result
+}
+
+# Fingers and parallel copies of one device share all their nets, so devices
+# are counted by their nets, which makes a layout's count equal its schematic's.
+proc dtmos::groups {devices} {
+    set keys {}
+    foreach device $devices {
+        dict with device {
+            set key [list $gate $bulk [lsort [list $drain $source]]]
+        }
+        if {$key ni $keys} {
+            lappend keys $key
+        }
+    }
+    return [llength $keys]
+}
+
+# Over-range clamp devices on the given outputs: plain PMOS sensors with
+# source and body on an output, and NMOS shunts from an output to ground.
+proc dtmos::clamps {devices outputs ground} {
+    set result {}
+    foreach device $devices {
+        dict with device {
+            if {$model eq "sg13_lv_pmos" && $gate ne $bulk} {
+                foreach {near far} [list $source $drain $drain $source] {
+                    if {$near in $outputs && $bulk eq $near} {
+                        lappend result [dict create role sensor output $near path $path]
+                        break
+                    }
+                }
+            } elseif {$model eq "sg13_lv_nmos"} {
+                foreach {near far} [list $drain $source $source $drain] {
+                    if {$near in $outputs && $far eq $ground && $gate ne $ground} {
+                        lappend result [dict create role shunt output $near path $path]
+                        break
+                    }
+                }
+            }
+        }
+    }
+    return $result
 }
 
 proc dtmos::flat {net path map globals} {
@@ -268,15 +324,35 @@ proc dtmos::walk {subckts globals name path map stack foundVar} {
             if {[dict get $kit_devices $callee] != [llength $nets]} {
                 error "$instance_path calls $callee with [llength $nets] nets for [dict get $kit_devices $callee] pins"
             }
-            if {$callee eq "sg13_lv_pmos"} {
+            if {$callee in {sg13_lv_pmos sg13_lv_nmos sg13_hv_pmos sg13_hv_nmos}} {
                 lassign $flat_nets drain gate source bulk
-                if {$gate eq $bulk} {
-                    lappend found [dict create path $instance_path drain $drain \
-                        gate $gate source $source bulk $bulk]
-                }
+                lappend found [dict create path $instance_path model $callee drain $drain \
+                    gate $gate source $source bulk $bulk]
             }
         } else {
             error "$instance_path calls $callee, which is neither defined nor a kit device"
         }
     }
+}
+
+# largest value inside any of the windows {start end}, ends interpolated
+proc dtmos::largest_within {times values windows} {
+    if {[llength $windows] == 0} {
+        error "no window given"
+    }
+    set largest {}
+    foreach window $windows {
+        lassign $window start end
+        if {![string is double -strict $start] || ![string is double -strict $end] || $end <= $start} {
+            error "window [list $window] is not a start and a later end"
+        }
+        set inside [measure::interpolate $times $values [list $start $end]]
+        foreach time $times value $values {
+            if {$time > $start && $time < $end} {
+                lappend inside $value
+            }
+        }
+        lappend largest [measure::worst $inside max]
+    }
+    return [measure::worst $largest max]
 }

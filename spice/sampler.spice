@@ -20,6 +20,16 @@ xsampling INP INN SUMP SUMN OUTP OUTN VCMI PH1 PH1B PH1E PH1EB PH2 PH2B VDD VSS 
 xcore VDD VSS SUMN SUMP OUTP OUTN VBP VBN VBPC VBNC VCMO VBCM VCMFB
 + PH1 PH1B PH2 PH2B cmfb_reset cmfb_resetb ota_off ota_cmfb
 
+* Magic extracts no n-well to substrate capacitance, so the wells of the
+* drawn core are added here, from the kit's figures of 0.07 fF/um2 and
+* 0.47 fF/um: eight 11 um x 2.5 um wells per DTMOS input, one well per
+* cascode and one per output sensor.
+xwell_sump SUMP VSS cparasitic c=118f
+xwell_sumn SUMN VSS cparasitic c=118f
+xwell_vbpc VBPC VSS cparasitic c=64f
+xwell_outp OUTP VSS cparasitic c=10f
+xwell_outn OUTN VSS cparasitic c=10f
+
 * wiring between blocks
 xwire_outp OUTP VSS cparasitic c=40f
 xwire_outn OUTN VSS cparasitic c=40f

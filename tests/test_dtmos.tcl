@@ -1,4 +1,5 @@
 source [file join $root scripts dtmos.tcl]
+source [file join $root scripts measure.tcl]
 
 proc read_case {name} {
     global cases
@@ -108,4 +109,61 @@ test find_first_definition_wins {
     same [lsort [lmap device [dtmos::find $text xdut top] {dict get $device path}]] \
         {xdut.xcore.xcasp.xm2 xdut.xcore.xleft.xm1 xdut.xcore.xright.xm1 xdut.xdiode}
     same [dict get [dtmos::parse $text] redefined] source
+}
+
+set fingers [read_case dtmos_fingers.spice]
+
+test devices_every_mos {
+    set found [dtmos::devices $fingers x1 core]
+    same [llength $found] 15
+    same [dict get [lindex $found 10] model] sg13_lv_nmos
+    same [dict get [lindex $found 10] drain] outp
+    same [dict get [lindex $found 10] source] vss
+}
+
+test find_skips_shorted_dummies {
+    set paths [lmap device [dtmos::find $fingers x1 core] {dict get $device path}]
+    same $paths {x1.xm1 x1.xm2 x1.xm3 x1.xm4 x1.xm7 x1.xm8}
+}
+
+test groups_merge_fingers {
+    # two inputs and two cascodes, whatever the finger count and orientation
+    same [dtmos::groups [dtmos::find $fingers x1 core]] 4
+    same [dtmos::groups [dtmos::find $two_levels xdut top]] 4
+    same [dtmos::groups {}] 0
+}
+
+test groups_tell_devices_apart {
+    set text [string map {"xm4 foldp inn tail inn" "xm4 foldp inn tail2 inn"} $fingers]
+    same [dtmos::groups [dtmos::find $text x1 core]] 5
+}
+
+test clamps_by_connection {
+    set clamps [dtmos::clamps [dtmos::devices $fingers x1 core] {outp outn} vss]
+    set summary [lmap clamp $clamps {list [dict get $clamp path] [dict get $clamp role] [dict get $clamp output]}]
+    same $summary {{x1.xm9 sensor outp} {x1.xm11 shunt outp} {x1.xm12 shunt outn} {x1.xm13 shunt outn}}
+}
+
+test clamps_sensor_needs_its_well_on_the_output {
+    # xm10 has its well on sensen, not on its source, so it is no sensor
+    set clamps [dtmos::clamps [dtmos::devices $fingers x1 core] {outn} vss]
+    same [lmap clamp $clamps {dict get $clamp role}] {shunt shunt}
+    same [dtmos::clamps [dtmos::devices $fingers x1 core] {} vss] {}
+}
+
+test largest_within_windows {
+    set times {0 1 2 3 4 5 6}
+    set values {0 5 1 2 9 3 0}
+    near [dtmos::largest_within $times $values {{1.5 3.5}}] 5.5 1e-12
+    near [dtmos::largest_within $times $values {{0.5 1.5} {5 6}}] 5 1e-12
+    near [dtmos::largest_within $times $values {{5 6} {2 3}}] 3 1e-12
+    near [dtmos::largest_within $times $values {{2 3} {5 6}}] 3 1e-12
+    near [dtmos::largest_within $times $values {{2.5 4.5}}] 9 1e-12
+}
+
+test largest_within_bad_windows {
+    fails {dtmos::largest_within {0 1 2} {0 1 2} {}} "*no window*"
+    fails {dtmos::largest_within {0 1 2} {0 1 2} {{2 1}}} "*later end*"
+    fails {dtmos::largest_within {0 1 2} {0 1 2} {{1 x}}} "*later end*"
+    fails {dtmos::largest_within {0 1 2} {0 1 2} {{1 3}}}
 }

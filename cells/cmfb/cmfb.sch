@@ -117,7 +117,3 @@ C {lab_pin.sym} 760 240 0 1 {name=l72 lab=RSTB}
 C {lab_pin.sym} 700 160 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 700 280 0 1 {name=l74 lab=VSS}
 
-C {sg13g2_pr/cap_cpara.sym} 1000 220 0 0 {name=CWIREVCMFB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 190 0 1 {name=l75 lab=VCMFB}
-C {lab_pin.sym} 1000 250 0 1 {name=l76 lab=VSS}
-T {estimated wire load} 1020 170 0 0 0.2 0.2 {}

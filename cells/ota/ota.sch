@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {inverter-based folded cascode, M1 (INP) folds into OUTN and M2 (INN) into OUTP} -1240 -1060 0 0 0.3 0.3 {}
-T {DTMOS devices M1P, M2P, MCASCHP, MCASCHN, MCLAMPP and MCLAMPN each sit in their own n-well} -1240 -1020 0 0 0.3 0.3 {}
+T {DTMOS devices M1P, M2P, MCASCHP and MCASCHN each sit in their own n-well, as do the sensors MSENSEP and MSENSEN on their outputs} -1240 -1020 0 0 0.3 0.3 {}
 C {iopin.sym} -1200 -900 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1200 -860 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -1200 -820 0 0 {name=p3 lab=INP}
@@ -68,20 +68,45 @@ C {lab_pin.sym} 1820 -630 0 1 {name=l27 lab=fold_high_n}
 C {lab_pin.sym} 1820 -600 0 1 {name=l28 lab=VBPC}
 T {matches MCASCHP} 1840 -660 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MCLAMPP l=0.25u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -570 0 1 {name=l29 lab=VSS}
+T {over-range clamp: a plain PMOS senses the output against VBPC and turns on an NMOS shunt, so the threshold is sharp} 2400 -720 0 0 0.2 0.2 {}
+T {and the clamp draws 18 nA at full scale at ff, 85 C; with the output driven to the rail MCASCHP stays at 0.41 V at ss, -40 C} 2400 -695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MSENSEP l=0.25u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -570 0 1 {name=l29 lab=sense_p}
 C {lab_pin.sym} 2380 -600 0 0 {name=l30 lab=VBPC}
 C {lab_pin.sym} 2420 -630 0 1 {name=l31 lab=OUTP}
-C {lab_pin.sym} 2420 -600 0 1 {name=l32 lab=VBPC}
-T {over-range clamp: with OUTP driven to the rail it takes the whole fold current at 0.41 V} 2440 -670 0 0 0.2 0.2 {}
-T {above VBPC and holds MCASCHP at 0.42 V (ss); 9 nA at full scale at tt, 41 nA at ff} 2440 -645 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -600 0 1 {name=l32 lab=OUTP}
+T {plain, n-well on OUTP; trips near VBPC + 0.39 V at ss, -40 C} 2440 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MLOADP l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 1 {name=l95 lab=sense_p}
+C {lab_pin.sym} 2380 -400 0 0 {name=l96 lab=VBN}
+C {lab_pin.sym} 2420 -370 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 2420 -400 0 1 {name=l98 lab=VSS}
+T {0.25 uA sets the trip current and holds the shunt gate low} 2440 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -200 0 0 {name=MSHUNTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -230 0 1 {name=l99 lab=OUTP}
+C {lab_pin.sym} 2380 -200 0 0 {name=l100 lab=sense_p}
+C {lab_pin.sym} 2420 -170 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 2420 -200 0 1 {name=l102 lab=VSS}
+T {takes the whole fold current; short l for least leakage at ff (8 nA)} 2440 -260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=MCLAMPN l=0.25u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -570 0 1 {name=l33 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=MSENSEN l=0.25u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -570 0 1 {name=l33 lab=sense_n}
 C {lab_pin.sym} 2980 -600 0 0 {name=l34 lab=VBPC}
 C {lab_pin.sym} 3020 -630 0 1 {name=l35 lab=OUTN}
-C {lab_pin.sym} 3020 -600 0 1 {name=l36 lab=VBPC}
-T {matches MCLAMPP} 3040 -620 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 -600 0 1 {name=l36 lab=OUTN}
+T {matches MSENSEP} 3040 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -400 0 0 {name=MLOADN l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -430 0 1 {name=l103 lab=sense_n}
+C {lab_pin.sym} 2980 -400 0 0 {name=l104 lab=VBN}
+C {lab_pin.sym} 3020 -370 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 3020 -400 0 1 {name=l106 lab=VSS}
+T {matches MLOADP} 3040 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -200 0 0 {name=MSHUNTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -230 0 1 {name=l107 lab=OUTN}
+C {lab_pin.sym} 2980 -200 0 0 {name=l108 lab=sense_n}
+C {lab_pin.sym} 3020 -170 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 3020 -200 0 1 {name=l110 lab=VSS}
+T {matches MSHUNTP} 3040 -260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1N l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l37 lab=fold_high_n}
@@ -138,46 +163,3 @@ C {lab_pin.sym} 1780 -200 0 0 {name=l66 lab=PD}
 C {lab_pin.sym} 1820 -170 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1820 -200 0 1 {name=l68 lab=VSS}
 T {holds tail_p at VSS in power-down so that no DTMOS junction conducts; only leakage to sink} 1840 -260 0 0 0.2 0.2 {}
-
-T {estimated wire loads and n-wells} 0 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=CWIREINP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l69 lab=INP}
-C {lab_pin.sym} 0 30 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=CWIREINN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 1 {name=l71 lab=INN}
-C {lab_pin.sym} 300 30 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CWELLINP model=cparasitic C=118f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 1 {name=l73 lab=INP}
-C {lab_pin.sym} 600 30 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CWELLINN model=cparasitic C=118f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 1 {name=l75 lab=INN}
-C {lab_pin.sym} 900 30 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CWIREOUTP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l77 lab=OUTP}
-C {lab_pin.sym} 1200 30 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CWIREOUTN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 1 {name=l79 lab=OUTN}
-C {lab_pin.sym} 1500 30 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CWIREFOLDHP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 1 {name=l81 lab=fold_high_p}
-C {lab_pin.sym} 1800 30 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CWIREFOLDHN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 1 {name=l83 lab=fold_high_n}
-C {lab_pin.sym} 2100 30 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=CWIREFOLDLP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 1 {name=l85 lab=fold_low_p}
-C {lab_pin.sym} 2400 30 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2700 0 0 0 {name=CWIREFOLDLN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2700 -30 0 1 {name=l87 lab=fold_low_n}
-C {lab_pin.sym} 2700 30 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3000 0 0 0 {name=CWIRETAILP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3000 -30 0 1 {name=l89 lab=tail_p}
-C {lab_pin.sym} 3000 30 0 1 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3300 0 0 0 {name=CWIRETAILN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3300 -30 0 1 {name=l91 lab=tail_n}
-C {lab_pin.sym} 3300 30 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3600 0 0 0 {name=CWELLVBPC model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 3600 -30 0 1 {name=l93 lab=VBPC}
-C {lab_pin.sym} 3600 30 0 1 {name=l94 lab=VSS}
-T {n-well to substrate estimated with the kit's deep n-well figures (0.07 fF/um2, 0.47 fF/um):} 0 80 0 0 0.2 0.2 {}
-T {eight 11 um x 2.5 um wells per input device (118 fF), one well per cascode (32 fF) and per clamp (17 fF)} 0 105 0 0 0.2 0.2 {}

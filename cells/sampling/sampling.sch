@@ -20,31 +20,31 @@ C {ipin.sym} -500 160 0 0 {name=p13 lab=PH2B}
 C {iopin.sym} -500 190 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -500 220 0 0 {name=p15 lab=VSS}
 
-T {S2 input switches: Ron at most 1 kOhm at mid-rail at ss, -40 C, 1.14 V (681 Ohm, 785 Ohm peak near 0.6 V); the NMOS carries most of the conductance there} -80 -160 0 0 0.2 0.2 {}
+T {S2 input switches: Ron at most 1 kOhm at mid-rail at ss, -40 C, 1.14 V (681 Ohm, 785 Ohm peak near 0.6 V); driven by the sample buffer so that they close slowly} -80 -160 0 0 0.2 0.2 {}
 C {tgate/tgate.sym} 0 0 0 0 {name=xs2p wn=40u wp=80u l=0.13u}
 C {lab_pin.sym} -60 -20 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} 60 -20 0 1 {name=l2 lab=BOTP}
-C {lab_pin.sym} -60 20 0 0 {name=l3 lab=PH1}
-C {lab_pin.sym} 60 20 0 1 {name=l4 lab=PH1B}
+C {lab_pin.sym} -60 20 0 0 {name=l3 lab=SAMPLE}
+C {lab_pin.sym} 60 20 0 1 {name=l4 lab=SAMPLEB}
 C {lab_pin.sym} 0 -60 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 0 60 0 0 {name=l6 lab=VSS}
 C {tgate/tgate.sym} 0 200 0 0 {name=xs2n wn=40u wp=80u l=0.13u}
 C {lab_pin.sym} -60 180 0 0 {name=l7 lab=INN}
 C {lab_pin.sym} 60 180 0 1 {name=l8 lab=BOTN}
-C {lab_pin.sym} -60 220 0 0 {name=l9 lab=PH1}
-C {lab_pin.sym} 60 220 0 1 {name=l10 lab=PH1B}
+C {lab_pin.sym} -60 220 0 0 {name=l9 lab=SAMPLE}
+C {lab_pin.sym} 60 220 0 1 {name=l10 lab=SAMPLEB}
 C {lab_pin.sym} 0 140 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 0 260 0 0 {name=l12 lab=VSS}
 
-T {S1 top-plate switches at VCMI = 0.56 V: a quarter of S2, about 2.4 kOhm at ss, -40 C, which settles ph1 many times over; small, so that the charge that sets the sample stays small and common mode} 320 -160 0 0 0.2 0.2 {}
-C {tgate/tgate.sym} 400 0 0 0 {name=xs1p wn=10u wp=20u l=0.13u}
+T {S1 top-plate switches at VCMI = 0.56 V: half of S2, about 1.2 kOhm at ss, -40 C, so that they hold the summing node while S2 swings the bottom plate by up to the supply} 320 -160 0 0 0.2 0.2 {}
+C {tgate/tgate.sym} 400 0 0 0 {name=xs1p wn=20u wp=40u l=0.13u}
 C {lab_pin.sym} 340 -20 0 0 {name=l13 lab=SUMP}
 C {lab_pin.sym} 460 -20 0 1 {name=l14 lab=VCMI}
 C {lab_pin.sym} 340 20 0 0 {name=l15 lab=PH1E}
 C {lab_pin.sym} 460 20 0 1 {name=l16 lab=PH1EB}
 C {lab_pin.sym} 400 -60 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 400 60 0 0 {name=l18 lab=VSS}
-C {tgate/tgate.sym} 400 200 0 0 {name=xs1n wn=10u wp=20u l=0.13u}
+C {tgate/tgate.sym} 400 200 0 0 {name=xs1n wn=20u wp=40u l=0.13u}
 C {lab_pin.sym} 340 180 0 0 {name=l19 lab=SUMN}
 C {lab_pin.sym} 460 180 0 1 {name=l20 lab=VCMI}
 C {lab_pin.sym} 340 220 0 0 {name=l21 lab=PH1E}
@@ -136,3 +136,36 @@ C {lab_pin.sym} 720 1080 0 0 {name=l76 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 840 1050 0 0 {name=CWHB model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 840 1020 0 0 {name=l77 lab=HOLDB}
 C {lab_pin.sym} 840 1080 0 0 {name=l78 lab=VSS}
+
+T {sample buffer: as the hold buffer, it ramps S2 on over about 3 ns, so that S1, closed at the fast ph1e edge, holds the summing node} -80 1200 0 0 0.2 0.2 {}
+T {while the bottom plate swings; the strong devices open S2 within 60 ps of ph1 falling, after ph1e has opened S1} -80 1225 0 0 0.2 0.2 {}
+T {weak: SAMPLE rises over about 3 ns} -220 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MSU l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 1 {name=l79 lab=SAMPLE}
+C {lab_pin.sym} -20 1300 0 0 {name=l80 lab=PH1B}
+C {lab_pin.sym} 20 1270 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 20 1300 0 1 {name=l82 lab=VDD}
+T {strong: opens S2 at the end of ph1} -220 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MSD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=l83 lab=SAMPLE}
+C {lab_pin.sym} -20 1440 0 0 {name=l84 lab=PH1B}
+C {lab_pin.sym} 20 1470 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 20 1440 0 1 {name=l86 lab=VSS}
+T {strong: opens S2 at the end of ph1} 260 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MSBU l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1330 0 1 {name=l87 lab=SAMPLEB}
+C {lab_pin.sym} 380 1300 0 0 {name=l88 lab=PH1}
+C {lab_pin.sym} 420 1270 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 420 1300 0 1 {name=l90 lab=VDD}
+T {weak: SAMPLEB falls over about 3 ns} 260 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1440 0 0 {name=MSBD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1410 0 1 {name=l91 lab=SAMPLEB}
+C {lab_pin.sym} 380 1440 0 0 {name=l92 lab=PH1}
+C {lab_pin.sym} 420 1470 0 1 {name=l93 lab=VSS}
+C {lab_pin.sym} 420 1440 0 1 {name=l94 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 1050 0 0 {name=CWS model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 960 1020 0 0 {name=l95 lab=SAMPLE}
+C {lab_pin.sym} 960 1080 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1080 1050 0 0 {name=CWSB model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1080 1020 0 0 {name=l97 lab=SAMPLEB}
+C {lab_pin.sym} 1080 1080 0 0 {name=l98 lab=VSS}
