@@ -44,12 +44,14 @@ rules: layout
 CROSSINGS := ss_1v26_m40c ff_1v14_85c ss_1v14_m40c_bcs ff_1v26_85c_wcs
 CROSSING_BENCHES := bias_start ota_ac stability dtmos settle wakeup
 
-crossings: cells rtl layout
+crossings: $(CROSSINGS:%=build/crossings/%.log)
+
+# make -j4 crossings runs the corners side by side
+build/crossings/%.log: cells rtl layout
 	mkdir -p build/crossings
-	@status=0; for corner in $(CROSSINGS); do \
-		signoff sim crossings/sampler.toml $(CROSSING_BENCHES) --corner $$corner -j 6 \
-			--out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log || status=1; \
-	done; exit $$status
+	signoff sim crossings/sampler.toml $(CROSSING_BENCHES) --corner $* -j 2 \
+		--out build/crossings/$* 2>&1 | tee $@.part
+	mv $@.part $@
 
 mismatch: cells rtl layout
 	mkdir -p build/mismatch

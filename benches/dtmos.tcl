@@ -145,7 +145,7 @@ xloadn OUTN holden holdenb VDDCLK VSS adc_load
 "
     set saved {v(clk) v(pd) v(ready) v(outp) v(outn)}
     foreach device $devices {
-        foreach key {gate source} {
+        foreach key {gate source drain} {
             set net [dict get $device $key]
             if {$net ne "0" && "v($net)" ni $saved} {
                 lappend saved "v($net)"
@@ -167,7 +167,11 @@ xloadn OUTN holden holdenb VDDCLK VSS adc_load
     set index 0
     foreach device $devices {
         set at "@n.[dict get $device path].nsg13_lv_pmos"
-        lappend lets "let vsg_$index = [probe [dict get $device source]] - [probe [dict get $device gate]]"
+        # An extracted finger may name its drain and source either way round,
+        # so the higher of the two diffusions is taken as the source.
+        set source [probe [dict get $device source]]
+        set drain [probe [dict get $device drain]]
+        lappend lets "let vsg_$index = ($source + $drain + abs($source - $drain)) / 2 - [probe [dict get $device gate]]"
         lappend lets "let isb_$index = $at\[isb\]"
         lappend lets "let ids_$index = $at\[ids\]"
         lappend columns vsg_$index isb_$index ids_$index
@@ -282,7 +286,7 @@ proc evaluate {devices clamps directory stop report notes} {
         lappend body_worst $largest
         set at [lindex $time [lsearch -exact -real $vsg $highest]]
         set hold [lindex $names [lsearch -exact -real $shares $largest]]
-        lappend lines "[dict get $device path]: source [dict get $device source], gate [dict get $device gate]"
+        lappend lines "[dict get $device path]: diffusions [dict get $device source] and [dict get $device drain], gate [dict get $device gate]"
         lappend lines "  largest vsg [format %.4f $highest] V at [format %.2f [expr {$at * 1e9}]] ns"
         lappend lines "  largest isb/ids [format %.4g $largest] % at the $hold"
         if {[dict get $device drain] in {outp outn} || [dict get $device source] in {outp outn}} {

@@ -67,6 +67,14 @@ xwireoutncm outncm 0 cparasitic c=40f
 xwiresumpcm sumpcm 0 cparasitic c=10f
 xwiresumncm sumncm 0 cparasitic c=10f
 
+* This copy is schematic, so it gets back the core's wire estimates at the
+* ports; the 10 fF on each fold node and tail, inside the cells, stay out.
+xcorewireoutpcm outpcm 0 cparasitic c=20f
+xcorewireoutncm outncm 0 cparasitic c=20f
+xcorewireinpcm sumncm 0 cparasitic c=20f
+xcorewireinncm sumpcm 0 cparasitic c=20f
+xcorewirevcmfbcm vcmfbota 0 cparasitic c=10f
+
 * DC paths that open above 1 kHz: summing nodes to VCMI, and a common-mode servo on VCMFB
 lsumpdm cmi sumpdm 1e8
 lsumndm cmi sumndm 1e8

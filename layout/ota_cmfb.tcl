@@ -359,11 +359,31 @@ foreach {side sign} {p -1 n 1} {
     track m3 $center [expr {$xf - $sign * 0.25}] [expr {$sign * ($column(vbn) + 0.2)}]
     cut via3 [expr {$sign * $column(vbn)}] $center
     set vbn_load_y $center
+
+    # sense reset: drain on the sense node, gate on PD, source on VSS
+    set x [expr {$sign < 0 ? -26.0 : 25.19}]
+    device MSENSEOFF[string toupper $side] nmos $x $y 0.5 0.13 1
+    set drain [expr {$sign < 0 ? 1 : 0}]
+    set xr [strip $x 0.13 $drain]
+    rect m2 [expr {$xr - 0.18}] [expr {$y + 0.03}] [expr {$xr + 0.18}] [expr {$y + 0.47}]
+    cut via2 $xr [expr {$y + 0.15}]
+    track m3 [expr {$y + 0.15}] [expr {$xr + $sign * 0.2}] $xd 0.38
+    jumpers $x $y 0.13 [expr {1 - $drain}]
+    bar $x $y 0.5 0.13 0 0
+    set xf [finger $x 0.13 0]
+    set center [gate_via $xf [expr {$y + 0.5}] 0]
+    track m3 $center [expr {$xf - 0.25}] [expr {$xf + 0.25}]
+    cut via3 $xf $center
+    vline m4 $xf [expr {$center - 0.25}] [expr {$pd_y + 0.25}]
+    cut via4 $xf $pd_y
+    set pd_x($side) $xf
 }
+track m5 $pd_y [expr {$pd_x(p) - 0.25}] [expr {$pd_x(n) + 0.25}] 0.4
+cut via4 $column(pd) $pd_y
 set vbnc_y [gate_level $top 0]
 track m3 $vbnc_y -15.0 15.0
 cut via3 $column(vbnc) $vbnc_y
-tie ps -23.0 23.0 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
+tie ps -26.3 26.3 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
 
 # fold sinks (gate VCMFB) and N tail (gate VBN), sources tied down to VSS
 set y $y_n3

@@ -69,7 +69,7 @@ C {lab_pin.sym} 1820 -600 0 1 {name=l28 lab=VBPC}
 T {matches MCASCHP} 1840 -660 0 0 0.2 0.2 {}
 
 T {over-range clamp: a plain PMOS senses the output against VBPC and turns on an NMOS shunt, so the threshold is sharp} 2400 -720 0 0 0.2 0.2 {}
-T {and the clamp draws 18 nA at full scale at ff, 85 C; with the output driven to the rail MCASCHP stays at 0.41 V at ss, -40 C} 2400 -695 0 0 0.2 0.2 {}
+T {at full scale the clamps draw up to 48 nA at ff, 85 C, 1.26 V and 140 nA at 1.14 V (dtmos bench); with the output at the rail MCASCHP stays below 0.40 V at ss, -40 C} 2400 -695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MSENSEP l=0.25u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -570 0 1 {name=l29 lab=sense_p}
 C {lab_pin.sym} 2380 -600 0 0 {name=l30 lab=VBPC}
@@ -87,7 +87,13 @@ C {lab_pin.sym} 2420 -230 0 1 {name=l99 lab=OUTP}
 C {lab_pin.sym} 2380 -200 0 0 {name=l100 lab=sense_p}
 C {lab_pin.sym} 2420 -170 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 2420 -200 0 1 {name=l102 lab=VSS}
-T {takes the whole fold current; short l for least leakage at ff (8 nA)} 2440 -260 0 0 0.2 0.2 {}
+T {takes the whole fold current; short l keeps its gate capacitance and so the clamp's delay small} 2440 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -20 0 0 {name=MSENSEOFFP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -50 0 1 {name=l111 lab=sense_p}
+C {lab_pin.sym} 2380 -20 0 0 {name=l112 lab=PD}
+C {lab_pin.sym} 2420 10 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 2420 -20 0 1 {name=l114 lab=VSS}
+T {holds the shunt off in power-down, where VBN is low and the sense node would float} 2440 -80 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=MSENSEN l=0.25u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -570 0 1 {name=l33 lab=sense_n}
@@ -107,6 +113,12 @@ C {lab_pin.sym} 2980 -200 0 0 {name=l108 lab=sense_n}
 C {lab_pin.sym} 3020 -170 0 1 {name=l109 lab=VSS}
 C {lab_pin.sym} 3020 -200 0 1 {name=l110 lab=VSS}
 T {matches MSHUNTP} 3040 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -20 0 0 {name=MSENSEOFFN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -50 0 1 {name=l115 lab=sense_n}
+C {lab_pin.sym} 2980 -20 0 0 {name=l116 lab=PD}
+C {lab_pin.sym} 3020 10 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 3020 -20 0 1 {name=l118 lab=VSS}
+T {matches MSENSEOFFP} 3040 -80 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1N l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l37 lab=fold_high_n}

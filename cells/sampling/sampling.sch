@@ -86,8 +86,8 @@ C {lab_pin.sym} 560 420 0 0 {name=l45 lab=SUMN}
 C {lab_pin.sym} 560 480 0 0 {name=l46 lab=BOTN}
 
 T {hold buffer: a weak pull-up on HOLD and a weak pull-down on HOLDB ramp S3 on over at least 2 ns, so the summing nodes move slowly enough for the DTMOS tails; the strong devices open S3 within 60 ps of ph2 falling} -80 600 0 0 0.2 0.2 {}
-T {weak: HOLD rises over about 3.3 ns (10-90%)} -220 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MHU l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, l=1u: HOLD rises over about 8 ns (10-90%) at ss, -40 C, which keeps the hold-start kick after a rail hold off the DTMOS inputs} -220 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MHU l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l47 lab=HOLD}
 C {lab_pin.sym} -20 700 0 0 {name=l48 lab=PH2B}
 C {lab_pin.sym} 20 670 0 1 {name=l49 lab=VDD}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 420 730 0 1 {name=l55 lab=HOLDB}
 C {lab_pin.sym} 380 700 0 0 {name=l56 lab=PH2}
 C {lab_pin.sym} 420 670 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 420 700 0 1 {name=l58 lab=VDD}
-T {weak: HOLDB falls over about 3.1 ns (10-90%)} 260 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 840 0 0 {name=MHBD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, l=1u: HOLDB falls over about 4 ns (10-90%) at ss, -40 C} 260 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 840 0 0 {name=MHBD l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 810 0 1 {name=l59 lab=HOLDB}
 C {lab_pin.sym} 380 840 0 0 {name=l60 lab=PH2}
 C {lab_pin.sym} 420 870 0 1 {name=l61 lab=VSS}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 840 1020 0 0 {name=l77 lab=HOLDB}
 C {lab_pin.sym} 840 1080 0 0 {name=l78 lab=VSS}
 
 T {sample buffer: as the hold buffer, it ramps S2 on over about 3 ns, so that S1, closed at the fast ph1e edge, holds the summing node} -80 1200 0 0 0.2 0.2 {}
-T {while the bottom plate swings; the strong devices open S2 within 60 ps of ph1 falling, after ph1e has opened S1} -80 1225 0 0 0.2 0.2 {}
+T {while the bottom plate swings; the strong devices open S2 about 0.25 ns after ph1 falls at ss, -40 C, about 1 ns after ph1e has opened S1} -80 1225 0 0 0.2 0.2 {}
 T {weak: SAMPLE rises over about 3 ns} -220 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MSU l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 1 {name=l79 lab=SAMPLE}

@@ -1,7 +1,9 @@
 # Body current share of the over-range clamps
 
-The dtmos bench gave body_pct = 2.1e5 % at tt_1v20_27c, 4.7e4 % at ss_1v14_m40c and 7.1e5 % at ff_1v26_85c against the 1 % limit. Every one of these comes from the two over-range clamps. The inputs, the cascodes and the bias replica stay at 2.6e-4 % or below at every corner.
+The dtmos bench gave body_pct = 2.1e5 % at tt_1v20_27c, 4.7e4 % at ss_1v14_m40c and 7.1e5 % at ff_1v26_85c against the 1 % limit, on the schematic with the first clamps. Every one of these came from the two over-range clamps. The inputs, the cascodes and the bias replica stayed at 2.6e-4 % or below at every corner.
 
-Each clamp is a DTMOS PMOS from an output to VSS with its gate and n-well on VBPC. The tied body lowers its threshold, so it takes the whole fold-source current before the cascode's source-gate voltage reaches 0.45 V when an output is driven into the rail. In every in-range hold its source, the output, sits below VBPC, so the clamp is off and its source junction is reverse-biased. The bench divides the junction's reverse leakage, about 0.35 pA, by a drain current of about 0.1 fA, which gives the large share.
+Each clamp was a DTMOS PMOS from an output to VSS with its gate and n-well on VBPC. In every in-range hold its source, the output, sat below VBPC, so the clamp was off and its source junction reverse-biased. The bench divided the junction's reverse leakage, about 0.35 pA, by a drain current of about 0.1 fA. The measurement follows the row as written, every device whose gate and body share a net, and was not changed.
 
-The measurement follows the row as written, every DTMOS device at the end of every in-range hold, and is not changed. The fix belongs in the clamp: a clamp that is not DTMOS (an n-well at its source or at VDD) needs a gate reference below VBPC to turn on in time, and that reference must keep it off at full scale at ff, 85 C, where VBPC is only 0.10 V below the top of the swing. The row stays on the pending list with its figure.
+The clamp is no longer DTMOS. On each side a plain PMOS sensor (20u/0.25u, four fingers) has its source and n-well on the output and its gate on VBPC, and feeds a sense node loaded by an NMOS of about 0.25 uA on VBN. Once the output rises past VBPC by about a threshold, the sensor's current passes the load and the sense node turns on an NMOS shunt (4u/0.13u) from the output to VSS, which takes the fold-source current. The sensor's threshold does not move with its body, so the trip point is sharp, and since its body is its source it has no body share. The dtmos bench now prints how much the clamps draw at the end of every in-range hold (inrange_clamp_na) and the cascodes' largest source-gate voltage during over-range holds (overrange_cascode_vsg_v).
+
+With the extracted OTA core, `signoff sim signoff/sampler.toml dtmos --corner ss_1v14_m40c` gave body_pct = 5.3e-7 %, overrange_cascode_vsg_v = 0.392 V and inrange_clamp_na = 0.20 nA.

@@ -1,7 +1,7 @@
 # DTMOS input forward bias after a hold at the rails
 
-The dtmos bench at ss_1v14_m40c gave vsg_max_v = 0.486 V against the 0.45 V limit. At tt_1v20_27c it gave 0.426 V and at ff_1v26_85c 0.400 V. The peak is on a PMOS input, 2 ns after the rising CLK edge that ends a hold with the input at a rail (INP at VDD and INN at VSS, then the reverse). The over-range clamps keep the cascodes at 0.429 V in the same run, so the clamps work.
+The dtmos bench at ss_1v14_m40c gave vsg_max_v = 0.486 V against the 0.45 V limit, on the schematic with the first sampling network. The peak was on a PMOS input, 2 ns after the rising CLK edge that ends a hold with the input at a rail (INP at VDD and INN at VSS, then the reverse).
 
-When the sample phase starts, S2 connects the bottom plate to an input that has moved by the whole supply, and the bottom plate swings through 500 Ohm and S2 within about a nanosecond. S1 closes at the same time and has to pull the summing node back to VCMI, but until it does, the summing node follows the bottom plate through Cs. The input gate on that side falls while the PMOS tail node, held by its own capacitance, stays where it was, so the source-gate voltage of the DTMOS input rises. With an in-range input the bottom plate moves by at most 0.5 V.
+When the sample phase starts, S2 connects the bottom plate to an input that has moved by the whole supply, and the bottom plate swung through 500 Ohm and S2 within about a nanosecond. S1 (10u/20u, about 2.7 kOhm at ss, -40 C) closed at the same time and could not hold the summing node at VCMI, so the summing node followed the bottom plate through Cs. The input gate on that side fell while the PMOS tail node, held by its own capacitance, stayed where it was, and the source-gate voltage of the DTMOS input rose.
 
-This is not fixed yet. Candidates are closing S1 ahead of S2 at the start of the sample phase and making S1 stronger, which keeps the summing node near VCMI while the bottom plate moves, or slowing the S2 turn-on as S3's is slowed. The row stays on the pending list with its figure.
+The kick is now stopped at its source. S1 is twice as wide (20u/40u, about 1.2 kOhm at ss, -40 C), and S2 is driven by a sample buffer in the sampling cell whose weak pull-up and pull-down ramp S2 on over about 3 ns, so S1, closed by the fast ph1e edge, holds the summing node while the bottom plate moves. The strong devices of the buffer still open S2 within about 60 ps of ph1 falling, after ph1e has opened S1. With these changes and the extracted OTA core, `signoff sim signoff/sampler.toml dtmos --corner ss_1v14_m40c` gave vsg_max_v = 0.417 V, within the 30 mV margin of the plan.
