@@ -42,7 +42,7 @@ rules: layout
 
 # crossings of the ranges, outside CI; ss_1v14_m40c is a CI corner
 CROSSINGS := ss_1v26_m40c ff_1v14_85c ss_1v14_m40c_bcs ff_1v26_85c_wcs
-CROSSING_BENCHES := bias_start ota_ac stability dtmos settle wakeup
+CROSSING_BENCHES := bias_start ota_ac stability dtmos settle wakeup function
 
 crossings: $(CROSSINGS:%=build/crossings/%.log)
 

@@ -45,8 +45,15 @@ cservo servo 0 1e6
 bcommon common 0 v={v(vbcm) + 10*((v(outp) + v(outn))/2 - v(cmo))}
 lcommon common vcmfb 1e8
 
+* Without a Newton solution ngspice falls back to a transient operating
+* point, which leaves the servos open; such a point gives no figure.
 .control
 op
+let op_error_mv = 1e3*(abs(v(vcmfb) - v(common)) + abs(v(servo) - v(error)))
+if op_error_mv > 1
+  echo ota_ac: the operating point misses the servoed one and gives no figure is given
+  quit
+end
 let iota_ua = -i(vcore)*1e6
 let ibias_ua = -i(vbias)*1e6
 let vcmfb_offset_mv = (v(vcmfb) - v(vbcm))*1e3
@@ -60,6 +67,11 @@ meas ac gbw_hz when gain=0
 alterparam vdiff=0.5
 reset
 op
+let op_error_mv = 1e3*(abs(v(vcmfb) - v(common)) + abs(v(servo) - v(error)))
+if op_error_mv > 1
+  echo ota_ac: the operating point misses the servoed one and gives no figure is given
+  quit
+end
 ac dec 20 1 1e10
 let vd = v(outp) - v(outn)
 let vi = v(inp) - v(inn)

@@ -85,8 +85,20 @@ lservodm servodm vcmfbdm 1e8
 bservocm servocm 0 v={v(vbcmcm) + 10*((v(outpcm) + v(outncm))/2 - v(cmo))}
 lservocm servocm vcmfbcmfb 1e8
 
+* Newton does not always find this operating point alone, and ngspice then
+* falls back to a transient one that leaves the 1e8 H paths open, so the
+* nodes the servos hold are set here and the result is checked below.
+.nodeset v(outpdm)={vdd/2} v(outndm)={vdd/2} v(outpcm)={vdd/2} v(outncm)={vdd/2}
++ v(sumpdm)=0.56 v(sumndm)=0.56 v(sumpcm)=0.56 v(sumncm)=0.56
+
 .control
 op
+let op_error_mv = 1e3*(abs(v(vcmfbdm) - v(servodm)) + abs(v(vcmfbcmfb) - v(servocm)) + abs(v(sumpdm) - v(cmi)) + abs(v(sumncm) - v(cmi)))
+print op_error_mv
+if op_error_mv > 1
+  echo stability: the operating point misses the servoed one and gives no figure is given
+  quit
+end
 
 * voltage injection
 alter vinjectp acmag=1
