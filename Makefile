@@ -54,9 +54,9 @@ build/crossings/%.log: cells rtl layout
 	mv $@.part $@
 
 mismatch: cells rtl layout
-	mkdir -p build/mismatch
+	rm -rf build/mismatch
 	signoff sim signoff/sampler.toml offset --corner tt_1v20_27c --samples 200 --seed 1 -j 8 \
-		--out build/mismatch 2>&1 | tee build/mismatch/offset.log
+		--out build/mismatch 2>&1 | tee build/mismatch.log
 
 plots: layout
 	$(MAGIC) doc/ota_cmfb_layout.tcl </dev/null

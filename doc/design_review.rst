@@ -61,7 +61,7 @@ The plan was reviewed before design by working concrete cases through it at the 
      - The over-range run 20% beyond full scale never drives an output into the rail at any corner, so a missing fold-node clamp still passes the DTMOS row.
      - serious
      - The dtmos bench also holds the input at the rails in both polarities, and vsg_max_v includes those holds; body_pct is taken from the in-range holds.
-     - dtmos bench, every corner. The rail holds now show a new fault: the sample phase after a rail hold kicks the summing node through Cs, and the PMOS input reaches 0.486 V at ss_1v14_m40c. It is open and listed.
+     - dtmos bench, every corner. The rail holds showed a new fault, the kick of case 14.
    * - 11
      - A wake-up where READY rises for a hold that is still wrong, with the next hold right, passes the wake-up row although the ADC took a bad sample; and the release just before a rising edge, which leaves the bias least time, was not run.
      - serious
@@ -71,4 +71,74 @@ The plan was reviewed before design by working concrete cases through it at the 
      - A fold-node clamp set at VBPC + 0.40 V conducts in normal operation at ss, -40 C, where the fold node sits up to 0.37 V above VBPC, taking most of the cascode's gain and half the sourcing slew current.
      - serious
      - Each clamp is a DTMOS PMOS from its output to VSS with its gate on VBPC, so the output controls it. A scratch run took 0.6 nA at ss, 9 nA at tt and 41 nA at ff at full scale, and the whole fold-source current with the OTA inputs at the rails.
-     - ota_ac bench (gain_edge_db, the gain with the outputs at VCMO +/- 0.25 V), settle bench (slewing), and the dtmos bench rail holds. The clamps being DTMOS, their reverse leakage against an off drain current fails the body-current row; that is open and listed.
+     - ota_ac bench (gain_edge_db, the gain with the outputs at VCMO +/- 0.25 V), settle bench (slewing), and the dtmos bench rail holds. The DTMOS clamps then failed the body-current row; case 13 replaces them.
+
+Repairs and their review
+------------------------
+
+Cases 13 to 15 come from the first circuit's own figures. The repaired sampling network and OTA were then given to a separate review that saw only the specification, the architecture and the changed cells; it came after the cells were drawn and run on the schematic, not before. That review worked its cases with its own ngspice runs on the schematic cells with ideal bias voltages, and its figures below are from those runs. Cases 16 to 22 are its findings. Case 23 is the matching of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Every in-range hold, every corner: the DTMOS over-range clamps are off, and their junction leakage of about 0.35 pA against a drain current of about 0.1 fA gives a body share of 2.1e5 % at tt.
+     - serious
+     - The clamp is no longer DTMOS: a plain PMOS sensor with its source and n-well on the output and its gate on VBPC drives an NMOS shunt from the output to VSS, with an NMOS load of about 0.25 uA on the sense node.
+     - dtmos bench, every corner: body_pct, inrange_clamp_na (the clamps' current at the end of each in-range hold) and overrange_cascode_vsg_v (the cascodes over the 20% over-range and rail holds).
+   * - 14
+     - ss, 1.14 V, -40 C, the sample phase after a hold with the input at a rail: S2 swings the bottom plate by the whole supply within a nanosecond, S1 cannot hold the summing node, and the DTMOS input reaches 0.486 V.
+     - serious
+     - S2 is driven by a sample buffer whose weak devices ramp it on over about 3 ns, so S1, closed by the fast ph1e edge, holds the summing node; S1 is also twice as wide (case 19). S1 still opens before S2.
+     - dtmos bench, vsg_max_v at every corner and at the crossings; settle and function benches for the sampling instant.
+   * - 15
+     - The stability bench closed the loop through a bare cap_cmim, without S3's on-resistance or the switch junctions on the summing nodes.
+     - moderate
+     - The loop is broken between the real sampling cell, frozen in hold, and the OTA inputs, crossed as in the sampler.
+     - stability bench, pm_deg at every corner and at the crossings.
+   * - 16
+     - ss, -40 C, input at the rails: the sense node of about 22 fF is charged by 0.4 to 3 uA, so the shunt takes over after about 7 ns and the fold node's source-gate voltage peaks at 0.444 V in the review's run (0.406 V static). The review also read the specification's 20% over-range case alone and found that it never trips the clamp.
+     - moderate
+     - The dtmos bench already holds the input at both rails after the 20% over-range holds. In the whole circuit, with the real bias and the extracted core, the cascodes stay below 0.40 V over those holds at ss at both supplies, so the clamp was not made faster.
+     - dtmos bench, overrange_cascode_vsg_v at every corner and at the crossings ss_1v26_m40c and ss_1v14_m40c_bcs.
+   * - 17
+     - ss, -40 C, the hold that follows a rail hold with the opposite full scale: the ADC capacitor carries the clamped level into the hold, and S3's closing kicks the DTMOS input to 0.431 V at 1.14 V and 0.442 V at 1.26 V in the review's run; the crossing ss_1v26_m40c gave 0.439 V in the whole circuit.
+     - moderate
+     - The weak devices of S3's hold buffer have l = 1u, so HOLD rises over about 8 ns at ss, -40 C (10-90%, from a run of the sampling cell alone) instead of 4.4 ns. The crossing ss_1v26_m40c then gave 0.432 V.
+     - dtmos bench, vsg_max_v at the crossings; settle bench, settle_ns at ss_1v14_m40c, which rose by about 3 ns.
+   * - 18
+     - Power-down: with VBN low the clamp's sense node, the shunt's gate, has no path but leakage. The review asked where VBPC rests in power-down; the function bench at ss_1v14_m40c then failed to find its operating point with the extracted core, on the floating sense nodes.
+     - moderate
+     - VBPC rests at VDD in power-down (MOFFVBPC in the bias cell), which keeps the sensor off. An NMOS from each sense node to VSS with its gate on PD holds the shunt off.
+     - wakeup bench, pd_ua at every corner; function bench at ss_1v14_m40c, which now runs.
+   * - 19
+     - Doubling S1 does little alone: in the review's run the input peaks at 0.414 V with S1 at 20u and 0.421 V at 10u, both with the slow S2, and at 0.481 V and 0.485 V with S2 on ph1 directly. The wider S1 doubles its common-mode step on the summing nodes (6.1 mV against 2.9 mV), with 58 uV differential and 7 uV on the held value.
+     - minor
+     - S1 stays at 20u; the slow S2 edge does the work, as the note on the sampling cell says.
+     - offset bench (offset_sigma) and function bench (gain and INL).
+   * - 20
+     - ff, 85 C, 1.14 V: the clamp trips about 90 mV above full scale and draws 0.16 uA at full scale in the review's run, which bends the held value by -92 uV at +/-0.5 V.
+     - minor
+     - None; the figures at 1.14 V are in the OTA's note and in the crossings.
+     - dtmos bench, inrange_clamp_na at ff_1v14_85c; function bench, inl_lsb at ff_1v14_85c (crossings).
+   * - 21
+     - The drawn core lost its estimated wire loads, but the common-mode copy in the stability bench is built from the schematic ota and cmfb, which now carry none. The review found that the estimates move either margin by less than 1 deg.
+     - minor
+     - The bench puts the removed estimates back at that copy's ports (outputs, inputs and VCMFB); the 10 fF on each inner node stays out.
+     - stability bench, cm_pm_deg at every corner.
+   * - 22
+     - The note on the sampling cell said the sample buffer opens S2 within 60 ps of ph1 falling; the review's run gives about 0.25 ns at ss, -40 C, still about 1 ns after S1 opens. S2's slow edge leaves the bottom plate within 0.1 mV about 15 ns into ph1.
+     - minor
+     - The note now gives the review's figure.
+     - settle and function benches.
+   * - 23
+     - A gradient of threshold or well doping across the input row would add an offset if the fingers of M1P and M2P sat on either side, and wells on INP and INN that touch would short the two inputs through the n-well.
+     - serious
+     - The PMOS inputs are 16 one-finger devices, each in its own n-well, in the order ABBAABBAABBAABBA with a dummy well on VDD at each end and 1.8 um of p-well between wells (NW.b1). The NMOS input pair is one common-centroid row, the fold sources, sinks and both cascode rows are mirrored about the centre line with dummy fingers at each end, and the CMFB capacitors sit beside the core.
+     - layout/ota_cmfb.tcl draws the order from one string; the drc and lvs checks of signoff/ota_cmfb.toml; the planted fault input_well_spacing, which draws the wells 0.35 um closer and must fail drc. The offset bench gives only random mismatch: no gradient is simulated.

@@ -1,0 +1,119 @@
+Crossings and mismatch
+======================
+
+The corners of CI cover typical, slow and cold at low supply, and fast and hot at high supply. The crossings below take the rest of what the specification's ranges allow: slow and cold at high supply, fast and hot at low supply, and the passives against the transistors (slow devices with best-case resistors and capacitors, fast devices with worst-case ones). They run outside CI as ``make -j4 crossings``, which runs ``signoff sim crossings/sampler.toml`` with the benches bias_start, ota_ac, stability, dtmos, settle, wakeup and function at each crossing. crossings/sampler.toml includes signoff/sampler.toml and adds the four corners, so the same rows judge them. All figures are from the whole circuit with the OTA core as its extracted layout and the other blocks as schematics (the common-mode loop of the stability bench is a schematic copy).
+
+Crossings
+---------
+
+The figures come from ``make -j4 crossings`` on commit 1af3692. Every row was met at every crossing; no case is listed as missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 15 15 15 15
+
+   * - Figure (row, limit)
+     - ss_1v14_m40c (CI)
+     - ss_1v26_m40c
+     - ff_1v14_85c
+     - ss_1v14_m40c_bcs
+     - ff_1v26_85c_wcs
+   * - Process, supply, temperature, res and cap
+     - ss, 1.14 V, -40 C, wcs
+     - ss, 1.26 V, -40 C, wcs
+     - ff, 1.14 V, 85 C, bcs
+     - ss, 1.14 V, -40 C, bcs
+     - ff, 1.26 V, 85 C, wcs
+   * - gain_db (ota_dc_gain, at least 55 dB)
+     - see README
+     - 60.6
+     - 57.3
+     - 59.3
+     - 58.6
+   * - gain_edge_db, outputs at VCMO +/- 0.25 V
+     - see README
+     - 59.6
+     - 50.3
+     - 58.1
+     - 56.4
+   * - pm_deg (hold_phase_margin, at least 60 deg)
+     - see README
+     - 95.5
+     - 83.0
+     - 75.2
+     - 82.6
+   * - cm_pm_deg (cm_phase_margin, at least 60 deg)
+     - see README
+     - 102.0
+     - 108.6
+     - 110.6
+     - 104.1
+   * - vsg_max_v (dtmos_forward_bias, at most 0.45 V)
+     - see README
+     - 0.432
+     - 0.402
+     - 0.428
+     - 0.401
+   * - body_pct (dtmos_body_current, at most 1 %)
+     - see README
+     - 5.1e-7
+     - 0.0077
+     - 4.8e-7
+     - 0.0080
+   * - overrange_cascode_vsg_v
+     - see README
+     - 0.394
+     - 0.263
+     - 0.398
+     - 0.255
+   * - inrange_clamp_na
+     - see README
+     - 0.034
+     - 139.6
+     - 0.28
+     - 34.3
+   * - start_ns (bias_start, at most 500 ns)
+     - see README
+     - 255.8
+     - 134.8
+     - 250.2
+     - 151.5
+   * - settle_ns (hold_settling, at most 80 ns)
+     - see README
+     - 42.2
+     - 22.5
+     - 35.4
+     - 23.9
+   * - wake_ns (wake_up, at most 2000 ns)
+     - see README
+     - 1377
+     - 1377
+     - 1378
+     - 1377
+   * - pd_ua (power_down_current, at most 2 uA)
+     - see README
+     - 0.32
+     - 1.09
+     - 0.29
+     - 1.20
+   * - inl_lsb (function_corners, at most 1 LSB)
+     - see README
+     - 0.080
+     - 0.085
+     - 0.039
+     - 0.090
+   * - power_uw
+     - see README
+     - 135.2
+     - 248.7
+     - 138.4
+     - 234.8
+
+The worst DTMOS stress is slow and cold at high supply, 0.432 V on a PMOS input at the start of the hold that follows a rail hold with the opposite one, when S3 closes onto an ADC capacitor that still holds the clamped level. Before the weak devices of S3's hold buffer were lengthened to 1 um, an earlier run of the same benches at this crossing gave 0.439 V. Fast and hot at low supply has the least headroom at the top of the swing: the clamps draw 140 nA at full scale and the gain with the outputs at full scale falls to 50.3 dB, and the function bench still gives 0.085 LSB.
+
+The first run of the crossings also found the stability bench measuring about a transient operating point at ss_1v14_m40c_bcs; that failure and its fix are in the note on the stability operating point.
+
+Mismatch
+--------
+
+``make mismatch`` runs the offset bench at tt_1v20_27c with 200 mismatch samples from seed 1. Its figures are below.

@@ -57,16 +57,35 @@ Figures in bold miss their limit and stand on the pending list. Both DTMOS rows 
 
 Other design figures at tt_1v20_27c: OTA current 120 uA, bias current 28 uA, unity-gain bandwidth 80 MHz (ota_ac); static gain error -0.31% and a held -FS of -0.4985 V (settle); wake-up after each release phase 1377 ns (just after a rising edge), 1332 ns (mid-ph1), 1277 ns (just after a falling edge) and 1187 ns (just before a rising edge) (wakeup). In power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 7.2 mV of VCMO at every corner (wakeup).
 
+## Layout
+
+The OTA core `ota_cmfb` (the OTA with its switched-capacitor CMFB) is drawn by layout/ota_cmfb.tcl, a Magic Tcl script that places the kit's device generators and straight wires by coordinates; `make layout` writes build/layout/ota_cmfb.gds. The core measures 107.5 um by 53.9 um (5788 um2). The PMOS inputs are 16 one-finger devices, each in its own n-well, in ABBA order with a dummy well at each end; the NMOS inputs form one common-centroid row; the fold sources, sinks and cascodes are mirrored about the centre line with dummy fingers at the row ends; the four CMFB capacitors sit to the right. Every port is labelled on metal in the top cell.
+
+![layout of ota_cmfb](doc/ota_cmfb_layout.png)
+
+signoff/ota_cmfb.toml checks the core alone: DRC in the kit's KLayout deck, LVS against the schematic, extraction, the ota_dc_gain row on the extracted core at the three corners, and a planted layout fault that must fail DRC. In signoff/sampler.toml every whole-circuit bench simulates the extracted core, with the bias, sampling network, clock generator and sequencer as schematics. Magic extracts no n-well capacitance, so spice/sampler.spice adds estimates for the input and sensor wells.
+
+layout/rules.tcl measures two of the kit's rules on the layout's own rectangles, independently of the DRC deck: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR. `make rules` prints the count of violations per rule and fails on any; CI runs it.
+
 ## Use
 
 Two commands set up and run everything on a fresh machine with the tools of `.ci/run` installed:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | netlists the xschem cells, synthesises the sequencer and runs `signoff run` on each configuration in signoff/ |
-| `make test` | runs the tests of the measurement code; its last line is `N passed, N failed` |
+| `make signoff` | netlists the xschem cells, synthesises the sequencer, draws the OTA core and runs `signoff run` on each configuration in signoff/ |
+| `make test` | runs the tests of the measurement code and of the rule script; its last line is `N passed, N failed` |
 
 The project needs `signoff`, its sign-off tool, on the PATH. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list, signoff/pending, which CI prints. While designing, `signoff sim signoff/sampler.toml BENCH --corner tt_1v20_27c` runs one bench at one corner.
+
+Longer runs stay outside CI:
+
+| Command | What it does |
+|---|---|
+| `make rules` | the project's own LU.b and wide-metal spacing count on the drawn core |
+| `make -j4 crossings` | the crossings of supply, temperature and passives (crossings/sampler.toml), recorded in Crossings and mismatch (doc/) |
+| `make mismatch` | 200 mismatch samples of the offset bench at tt_1v20_27c, recorded in Crossings and mismatch (doc/) |
+| `make plots` | redraws doc/ota_cmfb_layout.png from the built GDS |
 
 ## Layout of the repository
 
@@ -75,8 +94,10 @@ The project needs `signoff`, its sign-off tool, on the PATH. Its last line is th
 | cells/ | the xschem leaves, each with its symbol |
 | spice/ | the hand-written top level `sampler` |
 | rtl/ | the wake-up sequencer |
+| layout/ | the Magic script of the OTA core and the rule script |
 | benches/ | one deck or command bench per group of rows, with its Tcl post script |
 | scripts/ | the netlister, the synthesis script and the measurement procedures |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code |
-| doc/ | the design review table and the design notes |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, kept out of signoff/ so that CI does not run it |
+| tests/ | tests of the measurement code and the rule script, their cases and the planted faults |
+| doc/ | the design review table, the crossings and the design notes |
