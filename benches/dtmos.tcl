@@ -1,6 +1,7 @@
 set root [file normalize [pwd]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts dtmos.tcl]
+source [file join $root scripts bench.tcl]
 
 set ports {VDD VSS INP INN OUTP OUTN VCMI VCMO CLK PD READY}
 set upper_levels {spice/sampler.spice build/rtl/sequencer.spice benches/harness.spice}
@@ -19,29 +20,6 @@ set hold_lead 1e-9
 # the full scale (0.25 V per side), or a rail. The ADC capacitor keeps the
 # previous sample, so each sign change is a loaded full-scale step.
 set samples {-1 1 -1 1 1.2 -1.2 rail_positive rail_negative 1 -1}
-
-proc slurp {path} {
-    if {![file isfile $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "environment variable $name is not set"
-    }
-    return $::env($name)
-}
 
 proc in_range {sample} {
     return [expr {[string is double -strict $sample] && abs($sample) <= 1}]
@@ -197,18 +175,6 @@ quit
 .end
 "
     spill $path $deck
-}
-
-proc simulate {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed ($message), see $log"
-    }
-    set text [slurp $log]
-    foreach pattern {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)simulation interrupted} {(?im)^\s*error}} {
-        if {[regexp -- $pattern $text line]} {
-            error "ngspice reports [list [string trim $line]], see $log"
-        }
-    }
 }
 
 proc evaluate {devices clamps directory stop report notes} {

@@ -46,12 +46,15 @@ bcommon common 0 v={v(vbcm) + 10*((v(outp) + v(outn))/2 - v(cmo))}
 lcommon common vcmfb 1e8
 
 * Without a Newton solution ngspice falls back to a transient operating
-* point, which leaves the servos open; such a point gives no figure.
+* point, which leaves the servos open; such a point gives no figure. The
+* nodeset lets Newton find the edge point at ss, -40 C.
+.nodeset v(outp)={vdd/2+vdiff/2} v(outn)={vdd/2-vdiff/2} v(inp)=0.56 v(inn)=0.56
+
 .control
 op
 let op_error_mv = 1e3*(abs(v(vcmfb) - v(common)) + abs(v(servo) - v(error)))
 if op_error_mv > 1
-  echo ota_ac: the operating point misses the servoed one and gives no figure is given
+  echo ota_ac: the operating point misses the servoed one and gives no figure
   quit
 end
 let iota_ua = -i(vcore)*1e6
@@ -69,7 +72,7 @@ reset
 op
 let op_error_mv = 1e3*(abs(v(vcmfb) - v(common)) + abs(v(servo) - v(error)))
 if op_error_mv > 1
-  echo ota_ac: the operating point misses the servoed one and gives no figure is given
+  echo ota_ac: the operating point misses the servoed one and gives no figure
   quit
 end
 ac dec 20 1 1e10

@@ -1,4 +1,5 @@
 * stability: differential and common-mode loop gain in hold, by double injection
+* This deck is written out by benches/stability.tcl, which splits the core.
 .include $ROOT/benches/harness.spice
 
 vsupply vdd 0 {vdd}
@@ -48,11 +49,11 @@ xwireoutndm outndm 0 cparasitic c=40f
 xwiresumpdm sumpdm 0 cparasitic c=10f
 xwiresumndm sumndm 0 cparasitic c=10f
 
-* the common-mode loop needs VCMFB split, so this copy is built from ota and cmfb directly
+* Common-mode loop, opened between the CMFB's output and the OTA's sink
+* gates, in a copy of the core whose sink gates have a port of their own.
 xbiascm vdd 0 en enb vbpcm vbncm vbpccm vbnccm vbcmcm bias
 xsamplecm inp inn sumpcm sumncm outpcm outncm cmi ph1 ph1b ph1 ph1b ph2 ph2b vdd 0 sampling
-xotacm vdd 0 sumncm sumpcm outpcm outncm vbpcm vbncm vbpccm vbnccm vcmfbota pd ota
-xcmfbcm vdd 0 outpcm outncm cmo vbcmcm vcmfbcmfb ph1 ph1b ph2 ph2b rst rstb cmfb
+xcorecm vdd 0 sumncm sumpcm outpcm outncm vbpcm vbncm vbpccm vbnccm cmo vbcmcm vcmfbcmfb ph1 ph1b ph2 ph2b rst rstb pd vcmfbota ota_cmfb_split
 xadcpcm outpcm vdd 0 vdd 0 adc_load
 xadcncm outncm vdd 0 vdd 0 adc_load
 vinjectcm vcmfbota vcmfbcmfb dc 0 ac 0
@@ -66,14 +67,6 @@ xwireoutpcm outpcm 0 cparasitic c=40f
 xwireoutncm outncm 0 cparasitic c=40f
 xwiresumpcm sumpcm 0 cparasitic c=10f
 xwiresumncm sumncm 0 cparasitic c=10f
-
-* This copy is schematic, so it gets back the core's wire estimates at the
-* ports; the 10 fF on each fold node and tail, inside the cells, stay out.
-xcorewireoutpcm outpcm 0 cparasitic c=20f
-xcorewireoutncm outncm 0 cparasitic c=20f
-xcorewireinpcm sumncm 0 cparasitic c=20f
-xcorewireinncm sumpcm 0 cparasitic c=20f
-xcorewirevcmfbcm vcmfbota 0 cparasitic c=10f
 
 * DC paths that open above 1 kHz: summing nodes to VCMI, and a common-mode servo on VCMFB
 lsumpdm cmi sumpdm 1e8
@@ -90,13 +83,14 @@ lservocm servocm vcmfbcmfb 1e8
 * nodes the servos hold are set here and the result is checked below.
 .nodeset v(outpdm)={vdd/2} v(outndm)={vdd/2} v(outpcm)={vdd/2} v(outncm)={vdd/2}
 + v(sumpdm)=0.56 v(sumndm)=0.56 v(sumpcm)=0.56 v(sumncm)=0.56
++ v(vcmfbdm)=0.37 v(vcmfbcmfb)=0.37 v(vcmfbota)=0.37
 
 .control
 op
 let op_error_mv = 1e3*(abs(v(vcmfbdm) - v(servodm)) + abs(v(vcmfbcmfb) - v(servocm)) + abs(v(sumpdm) - v(cmi)) + abs(v(sumncm) - v(cmi)))
 print op_error_mv
 if op_error_mv > 1
-  echo stability: the operating point misses the servoed one and gives no figure is given
+  echo stability: the operating point misses the servoed one and gives no figure
   quit
 end
 

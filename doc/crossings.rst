@@ -1,12 +1,12 @@
 Crossings and mismatch
 ======================
 
-The corners of CI cover typical, slow and cold at low supply, and fast and hot at high supply. The crossings below take the rest of what the specification's ranges allow: slow and cold at high supply, fast and hot at low supply, and the passives against the transistors (slow devices with best-case resistors and capacitors, fast devices with worst-case ones). They run outside CI as ``make -j4 crossings``, which runs ``signoff sim crossings/sampler.toml`` with the benches bias_start, ota_ac, stability, dtmos, settle, wakeup and function at each crossing. crossings/sampler.toml includes signoff/sampler.toml and adds the four corners, so the same rows judge them. All figures are from the whole circuit with the OTA core as its extracted layout and the other blocks as schematics (the common-mode loop of the stability bench is a schematic copy).
+The corners of CI cover typical, slow and cold at low supply, and fast and hot at high supply. The crossings below take the rest of what the specification's ranges allow: slow and cold at high supply, fast and hot at low supply, and the passives against the transistors (slow devices with best-case resistors and capacitors, fast devices with worst-case ones). They run outside CI as ``make -j4 crossings``, which runs ``signoff sim crossings/sampler.toml`` with the benches bias_start, ota_ac, stability, dtmos, settle, wakeup and function at each crossing. crossings/sampler.toml includes signoff/sampler.toml and adds the four corners, so the same rows judge them. All figures are from the whole circuit with the OTA core as its extracted layout and the other blocks as schematics.
 
 Crossings
 ---------
 
-The figures come from ``make -j4 crossings`` on commit 1af3692. Every row was met at every crossing; no case is listed as missed.
+The figures come from ``make -j4 crossings`` on commit 1af3692, except the two stability rows, which come from ``signoff sim crossings/sampler.toml stability --corner CORNER`` at each crossing after the common-mode loop of that bench moved onto a copy of the extracted core (the differential figures did not move). Every row was met at every crossing; no case is listed as missed.
 
 .. list-table::
    :header-rows: 1
@@ -44,10 +44,10 @@ The figures come from ``make -j4 crossings`` on commit 1af3692. Every row was me
      - 82.6
    * - cm_pm_deg (cm_phase_margin, at least 60 deg)
      - see README
-     - 102.0
-     - 108.6
+     - 102.2
+     - 109.0
      - 110.6
-     - 104.1
+     - 104.6
    * - vsg_max_v (dtmos_forward_bias, at most 0.45 V)
      - see README
      - 0.432

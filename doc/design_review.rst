@@ -130,8 +130,8 @@ Cases 13 to 15 come from the first circuit's own figures. The repaired sampling 
    * - 21
      - The drawn core lost its estimated wire loads, but the common-mode copy in the stability bench is built from the schematic ota and cmfb, which now carry none. The review found that the estimates move either margin by less than 1 deg.
      - minor
-     - The bench puts the removed estimates back at that copy's ports (outputs, inputs and VCMFB); the 10 fF on each inner node stays out.
-     - stability bench, cm_pm_deg at every corner.
+     - The common-mode loop is now broken in a copy of the extracted core whose sink gates are moved to a port of their own, so both loops are the drawn circuit's and need no estimates inside the core.
+     - stability bench, cm_pm_deg at every corner; tests of the gate split on a small netlist.
    * - 22
      - The note on the sampling cell said the sample buffer opens S2 within 60 ps of ph1 falling; the review's run gives about 0.25 ns at ss, -40 C, still about 1 ns after S1 opens. S2's slow edge leaves the bottom plate within 0.1 mV about 15 ns into ph1.
      - minor

@@ -43,6 +43,14 @@ foreach path [lsort [glob -nocomplain -directory $tests test_*.tcl]] {
             }
         }
 
+        proc read_case {name} {
+            global cases
+            set channel [open [file join $cases $name] r]
+            set text [read $channel]
+            close $channel
+            return $text
+        }
+
         proc fails {script {pattern *}} {
             if {![catch {uplevel 1 $script} message]} {
                 error "no error from: [string trim $script]"

@@ -1,14 +1,6 @@
 source [file join $root scripts dtmos.tcl]
 source [file join $root scripts measure.tcl]
 
-proc read_case {name} {
-    global cases
-    set channel [open [file join $cases $name] r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 set two_levels [read_case dtmos_two_levels.spice]
 
 proc by_path {found} {

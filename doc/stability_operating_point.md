@@ -2,4 +2,6 @@
 
 At the crossing ss_1v14_m40c_bcs the stability bench printed pm_deg = 104.6 deg and cm_pm_deg = 225 deg with a loop gain of 10 dB at 10 kHz, where the neighbouring corners gave about 50 dB. Newton had failed at the operating point (gmin and source stepping both failed), and ngspice had fallen back to a transient operating point. That ramp leaves the 1e8 H paths of the summing nodes and the common-mode servos open, so the outputs sat at 1.02 V with the clamps on, and the ac analysis ran about that state. The row was still met, on a figure that meant nothing.
 
-The bench now sets the outputs to VCMO and the summing nodes to VCMI as a nodeset, which lets Newton find the servoed point at that corner (pm_deg = 75.2 deg, cm_pm_deg = 110.6 deg), and it checks after the operating point that each servo's output equals the node it drives and that the summing nodes sit at VCMI. If the sum of these errors exceeds 1 mV it prints no figure, so the rows fail as not measured. The ota_ac bench, which has the same kind of servos, makes the same check after each of its two operating points.
+The bench now sets the outputs to VCMO, the summing nodes to VCMI and VCMFB near VBCM as a nodeset, which lets Newton find the servoed point at that corner (pm_deg = 75.2 deg, cm_pm_deg = 110.6 deg), and it checks after the operating point that each servo's output equals the node it drives and that the summing nodes sit at VCMI. If the sum of these errors exceeds 1 mV it prints no figure, so the rows fail as not measured. The ota_ac bench, which has the same kind of servos, makes the same check after each of its two operating points. In a CI run at ss_1v14_m40c that check refused its second point, with the outputs at VCMO +/- 0.25 V, so that bench now sets its outputs and inputs as a nodeset too.
+
+The same failure came back at ss_1v14_m40c when the common-mode loop moved onto a copy of the extracted core; the VCMFB nodes were then added to the nodeset.
