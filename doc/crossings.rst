@@ -116,4 +116,22 @@ The first run of the crossings also found the stability bench measuring about a 
 Mismatch
 --------
 
-``make mismatch`` runs the offset bench at tt_1v20_27c with 200 mismatch samples from seed 1. Its figures are below.
+``make mismatch`` runs the offset bench at tt_1v20_27c with 200 mismatch samples from seed 1, on the whole circuit with the extracted OTA core. The figures below come from that run on commit 1af3692; the circuit and the offset bench have not changed since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - offset sigma (offset_sigma, at most 4 mV)
+     - 1.43 mV
+     - 200 samples; CI's 30 samples gave 1.53 mV
+   * - mean offset
+     - 0.03 mV
+     -
+   * - worst sample
+     - 5.01 mV
+     - sample 10005; the range is -3.58 mV to +5.01 mV
+

@@ -137,10 +137,10 @@ C {sg13g2_pr/cap_cpara.sym} 840 1050 0 0 {name=CWHB model=cparasitic C=10f spice
 C {lab_pin.sym} 840 1020 0 0 {name=l77 lab=HOLDB}
 C {lab_pin.sym} 840 1080 0 0 {name=l78 lab=VSS}
 
-T {sample buffer: as the hold buffer, it ramps S2 on over about 3 ns, so that S1, closed at the fast ph1e edge, holds the summing node} -80 1200 0 0 0.2 0.2 {}
+T {sample buffer: as the hold buffer, it ramps S2 on over about 6 ns, so that S1, closed at the fast ph1e edge, holds the summing node} -80 1200 0 0 0.2 0.2 {}
 T {while the bottom plate swings; the strong devices open S2 about 0.25 ns after ph1 falls at ss, -40 C, about 1 ns after ph1e has opened S1} -80 1225 0 0 0.2 0.2 {}
-T {weak: SAMPLE rises over about 3 ns} -220 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MSU l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, l=1u: SAMPLE rises over about 6 ns (10-90%) at ss, -40 C} -220 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MSU l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 1 {name=l79 lab=SAMPLE}
 C {lab_pin.sym} -20 1300 0 0 {name=l80 lab=PH1B}
 C {lab_pin.sym} 20 1270 0 1 {name=l81 lab=VDD}
@@ -157,8 +157,8 @@ C {lab_pin.sym} 420 1330 0 1 {name=l87 lab=SAMPLEB}
 C {lab_pin.sym} 380 1300 0 0 {name=l88 lab=PH1}
 C {lab_pin.sym} 420 1270 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 420 1300 0 1 {name=l90 lab=VDD}
-T {weak: SAMPLEB falls over about 3 ns} 260 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1440 0 0 {name=MSBD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, l=1u: SAMPLEB falls over about 5 ns (10-90%) at ss, -40 C} 260 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1440 0 0 {name=MSBD l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1410 0 1 {name=l91 lab=SAMPLEB}
 C {lab_pin.sym} 380 1440 0 0 {name=l92 lab=PH1}
 C {lab_pin.sym} 420 1470 0 1 {name=l93 lab=VSS}
