@@ -6,106 +6,90 @@ The corners of CI cover typical, slow and cold at low supply, and fast and hot a
 Crossings
 ---------
 
-The figures come from ``make -j4 crossings`` on commit 1af3692, except the two stability rows, which come from ``signoff sim crossings/sampler.toml stability --corner CORNER`` at each crossing after the common-mode loop of that bench moved onto a copy of the extracted core (the differential figures did not move). Every row was met at every crossing; no case is listed as missed.
+The figures come from ``make -j4 crossings`` on commit dbae0d3. The fifth corner of the ranges, ss at 1.14 V and -40 C with worst-case passives, is a CI corner, and its figures are in the README. Every row was met at every crossing; no case is listed as missed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 15 15 15 15
+   :widths: 32 17 17 17 17
 
    * - Figure (row, limit)
-     - ss_1v14_m40c (CI)
      - ss_1v26_m40c
      - ff_1v14_85c
      - ss_1v14_m40c_bcs
      - ff_1v26_85c_wcs
    * - Process, supply, temperature, res and cap
-     - ss, 1.14 V, -40 C, wcs
      - ss, 1.26 V, -40 C, wcs
      - ff, 1.14 V, 85 C, bcs
      - ss, 1.14 V, -40 C, bcs
      - ff, 1.26 V, 85 C, wcs
    * - gain_db (ota_dc_gain, at least 55 dB)
-     - see README
      - 60.6
      - 57.3
      - 59.3
      - 58.6
    * - gain_edge_db, outputs at VCMO +/- 0.25 V
-     - see README
      - 59.6
      - 50.3
      - 58.1
      - 56.4
    * - pm_deg (hold_phase_margin, at least 60 deg)
-     - see README
      - 95.5
      - 83.0
      - 75.2
      - 82.6
    * - cm_pm_deg (cm_phase_margin, at least 60 deg)
-     - see README
      - 102.2
      - 109.0
      - 110.6
      - 104.6
    * - vsg_max_v (dtmos_forward_bias, at most 0.45 V)
-     - see README
      - 0.432
      - 0.402
-     - 0.428
+     - 0.424
      - 0.401
    * - body_pct (dtmos_body_current, at most 1 %)
-     - see README
-     - 5.1e-7
+     - 5.1e-07
      - 0.0077
-     - 4.8e-7
+     - 4.9e-07
      - 0.0080
    * - overrange_cascode_vsg_v
-     - see README
      - 0.394
      - 0.263
      - 0.398
      - 0.255
    * - inrange_clamp_na
-     - see README
      - 0.034
-     - 139.6
-     - 0.28
-     - 34.3
+     - 140.1
+     - 0.278
+     - 34.4
    * - start_ns (bias_start, at most 500 ns)
-     - see README
      - 255.8
      - 134.8
      - 250.2
      - 151.5
    * - settle_ns (hold_settling, at most 80 ns)
-     - see README
      - 42.2
      - 22.5
      - 35.4
      - 23.9
    * - wake_ns (wake_up, at most 2000 ns)
-     - see README
      - 1377
      - 1377
      - 1378
      - 1377
    * - pd_ua (power_down_current, at most 2 uA)
-     - see README
      - 0.32
      - 1.09
      - 0.29
      - 1.20
    * - inl_lsb (function_corners, at most 1 LSB)
-     - see README
      - 0.080
      - 0.085
      - 0.039
      - 0.090
    * - power_uw
-     - see README
-     - 135.2
-     - 248.7
+     - 135.3
+     - 248.8
      - 138.4
      - 234.8
 
@@ -127,7 +111,7 @@ Mismatch
      - Note
    * - offset sigma (offset_sigma, at most 4 mV)
      - 1.43 mV
-     - 200 samples; CI's 30 samples gave 1.53 mV
+     - 200 samples; the 30 samples of CI on commit dbae0d3 gave 1.53 mV
    * - mean offset
      - 0.03 mV
      -

@@ -95,7 +95,7 @@ Cases 13 to 15 come from the first circuit's own figures. The repaired sampling 
    * - 14
      - ss, 1.14 V, -40 C, the sample phase after a hold with the input at a rail: S2 swings the bottom plate by the whole supply within a nanosecond, S1 cannot hold the summing node, and the DTMOS input reaches 0.486 V.
      - serious
-     - S2 is driven by a sample buffer whose weak devices ramp it on over about 3 ns, so S1, closed by the fast ph1e edge, holds the summing node; S1 is also twice as wide (case 19). S1 still opens before S2.
+     - S2 is driven by a sample buffer whose weak devices (l = 1u) ramp it on over about 6 ns at ss, -40 C, so S1, closed by the fast ph1e edge, holds the summing node; S1 is also twice as wide (case 19). S1 still opens before S2.
      - dtmos bench, vsg_max_v at every corner and at the crossings; settle and function benches for the sampling instant.
    * - 15
      - The stability bench closed the loop through a bare cap_cmim, without S3's on-resistance or the switch junctions on the summing nodes.
@@ -133,7 +133,7 @@ Cases 13 to 15 come from the first circuit's own figures. The repaired sampling 
      - The common-mode loop is now broken in a copy of the extracted core whose sink gates are moved to a port of their own, so both loops are the drawn circuit's and need no estimates inside the core.
      - stability bench, cm_pm_deg at every corner; tests of the gate split on a small netlist.
    * - 22
-     - The note on the sampling cell said the sample buffer opens S2 within 60 ps of ph1 falling; the review's run gives about 0.25 ns at ss, -40 C, still about 1 ns after S1 opens. S2's slow edge leaves the bottom plate within 0.1 mV about 15 ns into ph1.
+     - The note on the sampling cell said the sample buffer opens S2 within 60 ps of ph1 falling; the review's run gives about 0.25 ns at ss, -40 C, still about 1 ns after S1 opens. With the 3 ns ramp of that time, S2's slow edge left the bottom plate within 0.1 mV about 15 ns into ph1.
      - minor
      - The note now gives the review's figure.
      - settle and function benches.

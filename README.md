@@ -31,31 +31,31 @@ A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that driv
 
 ## Results
 
-The figures come from the whole `signoff run signoff/sampler.toml` of .ci/run in a clean clone, which took 11 minutes on 8 cores, and all are on the schematic: xschem leaves with estimated wire loads and the sequencer as its Yosys gate netlist. No figure is from an extracted layout yet. Active power at ss and ff and power-down current at tt and ss lie outside their rows' corners and come from `signoff sim signoff/sampler.toml BENCH --corner CORNER` of the same benches.
+The figures come from the whole `.ci/run` on commit dbae0d3 in a clean clone, which took 13 minutes on 8 cores. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The ota_dc_gain row is also met on the extracted core alone in signoff/ota_cmfb.toml, which ends in SIGNOFF PASS. Active power at ss and ff and power-down current at tt and ss lie outside their rows' corners and come from the same runs.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Bench |
 |---|---|---|---|---|---|
 | ota_dc_gain | at least 55 dB | 58.6 | 59.5 | 58.2 | ota_ac |
-| hold_phase_margin | at least 60 deg | 95.7 | 76.8 | 84.9 | stability |
-| cm_phase_margin | at least 60 deg | 105.4 | 113.4 | 108.2 | stability |
-| dtmos_forward_bias | at most 0.45 V | 0.426 | **0.486** | 0.400 | dtmos |
-| dtmos_body_current | at most 1 % | **2.1e5** | **4.7e4** | **7.1e5** | dtmos |
-| bias_start | at most 500 ns | 180 | 276 | 130 | bias_start |
-| hold_settling | at most 80 ns | 27.5 | 44.9 | 19.0 | settle |
+| hold_phase_margin | at least 60 deg | 87.8 | 78.3 | 81.4 | stability |
+| cm_phase_margin | at least 60 deg | 104.8 | 109.2 | 108.1 | stability |
+| dtmos_forward_bias | at most 0.45 V | 0.383 | 0.421 | 0.419 | dtmos |
+| dtmos_body_current | at most 1 % | 2.5e-4 | 5.3e-7 | 0.0073 | dtmos |
+| bias_start | at most 500 ns | 185 | 288 | 132 | bias_start |
+| hold_settling | at most 80 ns | 29.2 | 47.6 | 20.4 | settle |
 | wake_up | at most 2000 ns | 1377 | 1378 | 1377 | wakeup |
-| power_down_current | at most 2 uA (ff) | 0.33 | 0.29 | 1.06 | wakeup |
-| active_power | at most 450 uW (tt) | 188.7 | 112.6 | 287.5 | function |
-| function_typical | at most 0.5 LSB (tt) | 0.018 | 0.014 | 0.046 | function |
-| function_corners | at most 1 LSB | 0.018 | 0.014 | 0.046 | function |
-| offset_sigma | at most 4 mV (tt, 30 samples) | 1.15 (sigma) | | | offset |
+| power_down_current | at most 2 uA (ff) | 0.33 | 0.29 | 1.20 | wakeup |
+| active_power | at most 450 uW (tt) | 189.8 | 113.5 | 288.8 | function |
+| function_typical | at most 0.5 LSB (tt) | 0.094 | 0.042 | 0.099 | function |
+| function_corners | at most 1 LSB | 0.094 | 0.042 | 0.099 | function |
+| offset_sigma | at most 4 mV (tt, 30 samples) | 1.53 (sigma) | | | offset |
 | model_agreement | at most 1 mV (tt) | not built | | | model |
 | sndr (stretch) | at least 66 dB | not built | | | model |
 | logic_bench, logic_reset | 0 | not built | | | logic |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 or more, 0 | not built | | | flow |
 
-Figures in bold miss their limit and stand on the pending list. Both DTMOS rows miss for reasons that lie outside the specified input range or outside the forward-biased junctions: the forward bias peaks at 0.486 V at ss, -40 C at the start of the sample phase that follows a hold with the input at a rail, when the bottom plate swings by the whole supply and kicks the summing node through Cs, and the body-current share is large only on the two over-range clamps, which are off at the end of every in-range hold and compare picoamperes of reverse leakage with femtoamperes of drain current.
+Every transistor row is met at the three corners and at the four crossings of the ranges (Crossings and mismatch, in doc/). The rows still open are those of the model, the logic bench and the flow, which are not built; they stand on the pending list with the planted circuit and logic faults and the datasheet.
 
-Other design figures at tt_1v20_27c: OTA current 120 uA, bias current 28 uA, unity-gain bandwidth 80 MHz (ota_ac); static gain error -0.31% and a held -FS of -0.4985 V (settle); wake-up after each release phase 1377 ns (just after a rising edge), 1332 ns (mid-ph1), 1277 ns (just after a falling edge) and 1187 ns (just before a rising edge) (wakeup). In power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 7.2 mV of VCMO at every corner (wakeup).
+Other design figures from the same run: OTA current 120 uA and bias current 28 uA at tt (ota_ac); unity-gain bandwidth 78 MHz at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 57.3 dB at tt and 55.6 dB at ff (ota_ac); static gain error -0.37 % at tt (settle); the largest cascode source-gate voltage over the over-range and rail holds 0.392 V at ss (dtmos); the clamps' current at the end of an in-range hold at most 48 nA at ff (dtmos); 200 mismatch samples of the offset bench give a sigma of 1.43 mV and a worst sample of 5.0 mV (`make mismatch`, commit 1af3692, same circuit). In power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 6.7 mV of VCMO at every corner (wakeup).
 
 ## Layout
 
