@@ -100,7 +100,7 @@ The first run of the crossings also found the stability bench measuring about a 
 Mismatch
 --------
 
-``make mismatch`` runs the offset bench at tt_1v20_27c with 200 mismatch samples from seed 1, on the whole circuit with the extracted OTA core. The figures below come from that run on commit 1af3692; the circuit and the offset bench have not changed since.
+``make mismatch`` runs the offset bench at tt_1v20_27c with 200 mismatch samples from seed 1, on the whole circuit with the extracted OTA core. The figures below come from that run on commit 326c877, whose circuit is that of CI on commit dbae0d3.
 
 .. list-table::
    :header-rows: 1

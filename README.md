@@ -55,7 +55,7 @@ The figures come from the whole `.ci/run` on commit dbae0d3 in a clean clone, wh
 
 Every transistor row is met at the three corners and at the four crossings of the ranges (Crossings and mismatch, in doc/). The rows still open are those of the model, the logic bench and the flow, which are not built; they stand on the pending list with the planted circuit and logic faults and the datasheet.
 
-Other design figures from the same run: OTA current 120 uA and bias current 28 uA at tt (ota_ac); unity-gain bandwidth 78 MHz at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 57.3 dB at tt and 55.6 dB at ff (ota_ac); static gain error -0.37 % at tt (settle); the largest cascode source-gate voltage over the over-range and rail holds 0.392 V at ss (dtmos); the clamps' current at the end of an in-range hold at most 48 nA at ff (dtmos); 200 mismatch samples of the offset bench give a sigma of 1.43 mV and a worst sample of 5.0 mV (`make mismatch`, commit 1af3692, same circuit). In power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 6.7 mV of VCMO at every corner (wakeup).
+Other design figures from the same run: OTA current 120 uA and bias current 28 uA at tt (ota_ac); unity-gain bandwidth 78 MHz at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 57.3 dB at tt and 55.6 dB at ff (ota_ac); static gain error -0.37 % at tt (settle); the largest cascode source-gate voltage over the over-range and rail holds 0.392 V at ss (dtmos); the clamps' current at the end of an in-range hold at most 48 nA at ff (dtmos); 200 mismatch samples of the offset bench give a sigma of 1.43 mV and a worst sample of 5.0 mV (`make mismatch` on commit 326c877, the same circuit). In power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 6.7 mV of VCMO at every corner (wakeup).
 
 ## Layout
 
