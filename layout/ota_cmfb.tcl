@@ -149,6 +149,20 @@ proc odd {first last} {
     return $found
 }
 
+# one-finger NMOS 0.5 um wide on the sense node: its drain strip rises to
+# Metal3 at y + 0.15, its source drops to the tie, and its gate rises one
+# level; returns the drain strip, the finger and the gate level
+proc sense_nmos {name x y l drain} {
+    device $name nmos $x $y 0.5 $l 1
+    set xd [strip $x $l $drain]
+    rect m2 [expr {$xd - 0.18}] [expr {$y + 0.03}] [expr {$xd + 0.18}] [expr {$y + 0.47}]
+    cut via2 $xd [expr {$y + 0.15}]
+    jumpers $x $y $l [expr {1 - $drain}]
+    bar $x $y 0.5 $l 0 0
+    set xf [finger $x $l 0]
+    list $xd $xf [gate_via $xf [expr {$y + 0.5}] 0]
+}
+
 # placement
 set l_cascode 0.25
 set y_n3 0.8
@@ -345,33 +359,17 @@ foreach {side sign} {p -1 n 1} {
 
     # sense load: drain on the sense node, gate on VBN
     set x [expr {$sign < 0 ? -22.5 : 20.82}]
-    device MLOAD[string toupper $side] nmos $x $y 0.5 1 1
-    set drain [expr {$sign < 0 ? 0 : 1}]
-    set xd [strip $x 1 $drain]
-    rect m2 [expr {$xd - 0.18}] [expr {$y + 0.03}] [expr {$xd + 0.18}] [expr {$y + 0.47}]
-    cut via2 $xd [expr {$y + 0.15}]
+    lassign [sense_nmos MLOAD[string toupper $side] $x $y 1 [expr {$sign < 0 ? 0 : 1}]] xd xf center
     track m3 [expr {$y + 0.15}] [expr {$xd + $sign * 0.2}] [expr {$sign * ($column(sense) - 0.2)}] 0.38
     cut via3 [expr {$sign * $column(sense)}] [expr {$y + 0.15}]
-    jumpers $x $y 1 [expr {1 - $drain}]
-    bar $x $y 0.5 1 0 0
-    set xf [finger $x 1 0]
-    set center [gate_via $xf [expr {$y + 0.5}] 0]
     track m3 $center [expr {$xf - $sign * 0.25}] [expr {$sign * ($column(vbn) + 0.2)}]
     cut via3 [expr {$sign * $column(vbn)}] $center
     set vbn_load_y $center
 
     # sense reset: drain on the sense node, gate on PD, source on VSS
     set x [expr {$sign < 0 ? -26.0 : 25.19}]
-    device MSENSEOFF[string toupper $side] nmos $x $y 0.5 0.13 1
-    set drain [expr {$sign < 0 ? 1 : 0}]
-    set xr [strip $x 0.13 $drain]
-    rect m2 [expr {$xr - 0.18}] [expr {$y + 0.03}] [expr {$xr + 0.18}] [expr {$y + 0.47}]
-    cut via2 $xr [expr {$y + 0.15}]
+    lassign [sense_nmos MSENSEOFF[string toupper $side] $x $y 0.13 [expr {$sign < 0 ? 1 : 0}]] xr xf center
     track m3 [expr {$y + 0.15}] [expr {$xr + $sign * 0.2}] $xd 0.38
-    jumpers $x $y 0.13 [expr {1 - $drain}]
-    bar $x $y 0.5 0.13 0 0
-    set xf [finger $x 0.13 0]
-    set center [gate_via $xf [expr {$y + 0.5}] 0]
     track m3 $center [expr {$xf - 0.25}] [expr {$xf + 0.25}]
     cut via3 $xf $center
     vline m4 $xf [expr {$center - 0.25}] [expr {$pd_y + 0.25}]
