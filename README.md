@@ -31,7 +31,7 @@ A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that driv
 
 ## Results
 
-The figures come from the whole `.ci/run` on commit dbae0d3 in a clean clone, which took 13 minutes on 8 cores. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The ota_dc_gain row is also met on the extracted core alone in signoff/ota_cmfb.toml, which ends in SIGNOFF PASS. Active power at ss and ff and power-down current at tt and ss lie outside their rows' corners and come from the same runs.
+The figures come from the whole `.ci/run` on commit c7b8809 in a clean clone with an empty HOME, which took about 12 minutes on 8 cores (the run on commit dbae0d3, the same circuit, gave the same figures). Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The ota_dc_gain row is also met on the extracted core alone in signoff/ota_cmfb.toml, which ends in SIGNOFF PASS. Active power at ss and ff and power-down current at tt and ss lie outside their rows' corners and come from the same runs.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Bench |
 |---|---|---|---|---|---|
