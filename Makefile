@@ -21,6 +21,12 @@ rtl: build/rtl/sequencer.spice
 build/rtl/sequencer.spice: rtl/sequencer.sv scripts/synth.tcl scripts/gates.tcl
 	tclsh scripts/synth.tcl build/rtl
 
+# the stock OpenROAD flow on the sequencer, in build/flow; signoff runs the
+# same script as the bench flow, in its own folder
+.PHONY: flow
+flow:
+	env -u SIGNOFF_DIR tclsh flow/flow.tcl
+
 layout: build/layout/ota_cmfb.gds
 
 # Magic goes on after an error in the script, so the GDS is removed first and

@@ -306,17 +306,9 @@ proc main {} {
         append text \n [slurp [file join $root $level]]
     }
 
-    # Kit standard cells that no listed cell uses (the harness's inverters,
-    # the sequencer's gates) are not in the cells' netlist, so they are
-    # taken from the kit's library here.
-    set stdcells ""
-    set missing [dtmos::missing $text]
-    set kit_cells [lsearch -all -inline -glob $missing sg13g2_*]
-    if {[llength $kit_cells] > 0} {
-        set cells [dtmos::extract [slurp [file join [need PDK_ROOT] $stdcell_library]] $kit_cells]
-        set stdcells [file join $directory stdcells.spice]
-        spill $stdcells $cells
-        append text \n $cells
+    set stdcells [standard_cells $text $directory]
+    if {$stdcells ne ""} {
+        append text \n [slurp $stdcells]
     }
     set missing [dtmos::missing $text]
     if {[llength $missing] > 0} {

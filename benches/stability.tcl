@@ -13,14 +13,8 @@ proc main {} {
     set split [file join $directory core_split.spice]
     spill $split [split::gates [slurp [need SIGNOFF_NETLIST]] ota_cmfb VCMFB ota_cmfb_split VCMFB_GATES]
 
-    set template [split [slurp [file join $root benches stability.sp]] \n]
-    set deck [lindex $template 0]\n
-    append deck ".include [need SIGNOFF_HEADER]\n"
-    append deck ".include [need SIGNOFF_NETLIST]\n"
-    append deck ".include $split\n"
-    append deck [string map [list {$ROOT} $root] [join [lrange $template 1 end] \n]]
     set path [file join $directory stability.sp]
-    spill $path $deck
+    write_deck [file join $root benches stability.sp] $path [list $split]
     set log [file join $directory stability.log]
     simulate $path $log
 

@@ -1,0 +1,137 @@
+`timescale 1ns / 1ps
+
+module model_bench #(
+    parameter real VDD = 1.2,
+    parameter real PERIOD = 200.0e-9,
+    parameter real RELEASE = 210.1e-9,
+
+    // ramp from -FS to +FS between RAMP_START and RAMP_END
+    parameter real RAMP_START = 2.4e-6,
+    parameter real RAMP_END = 8.8e-6,
+
+    // coherent tone, TONE_CYCLES periods in SAMPLES samples
+    parameter int TONE_CYCLES = 1993,
+    parameter real AMPLITUDE = 0.5,
+
+    // the sample taken at the clock's fall at FIRST_SAMPLE, and each one
+    // after it, is read 95 ns into its hold
+    parameter real FIRST_SAMPLE = 2.5e-6,
+    parameter int SAMPLES = 33,
+    parameter int TONE = 0,
+
+    parameter real SOURCE_OHMS = 500.0,
+    parameter real RON_CENTRE = 100.0,
+    parameter real RON_SLOPE = 0.0,
+    parameter real RON_CURVE = 0.0,
+    parameter real S1_OHMS = 100.0,
+    parameter real GAIN_CENTRE = 850.0,
+    parameter real GAIN_EDGE = 730.0,
+    parameter real BETA = 0.72,
+    parameter real TAU = 2.0e-9,
+    parameter real SLEW = 50.0e6,
+    parameter real CM_ERROR = 0.0,
+    parameter real OFFSET = 0.0,
+    parameter real KTC_NOISE = 0.0,
+    parameter real OTA_NOISE = 0.0,
+    parameter int SEED = 1
+);
+
+    localparam real PI = 3.14159265358979323846;
+    localparam real STEP = 0.1e-9;
+    localparam real READ_DELAY = 95.0e-9;
+
+    real inp;
+    real inn;
+    real vcmo = VDD / 2.0;
+    logic clk = 1'b1;
+    logic pd = 1'b1;
+    real outp;
+    real outn;
+    logic ready;
+
+    sampler #(
+        .SOURCE_OHMS(SOURCE_OHMS),
+        .RON_CENTRE(RON_CENTRE),
+        .RON_SLOPE(RON_SLOPE),
+        .RON_CURVE(RON_CURVE),
+        .S1_OHMS(S1_OHMS),
+        .GAIN_CENTRE(GAIN_CENTRE),
+        .GAIN_EDGE(GAIN_EDGE),
+        .BETA(BETA),
+        .TAU(TAU),
+        .SLEW(SLEW),
+        .CM_ERROR(CM_ERROR),
+        .OFFSET(OFFSET),
+        .KTC_NOISE(KTC_NOISE),
+        .OTA_NOISE(OTA_NOISE),
+        .SEED(SEED)
+    ) dut (
+        .inp(inp),
+        .inn(inn),
+        .vcmo(vcmo),
+        .clk(clk),
+        .pd(pd),
+        .outp(outp),
+        .outn(outn),
+        .ready(ready)
+    );
+
+    function automatic real level(input real time_now);
+        if (TONE != 0)
+            return AMPLITUDE * $sin(2.0 * PI * TONE_CYCLES * time_now / (SAMPLES * PERIOD));
+        if (time_now <= RAMP_START) return -0.5;
+        if (time_now >= RAMP_END) return 0.5;
+        return -0.5 + (time_now - RAMP_START) / (RAMP_END - RAMP_START);
+    endfunction
+
+    // inputs move half a step off the model's grid, so that no update races it
+    initial begin
+        inp = vcmo + level(0.0) / 2.0;
+        inn = vcmo - level(0.0) / 2.0;
+        #(STEP * 0.5e9);
+        forever begin
+            inp = vcmo + level($realtime * 1.0e-9) / 2.0;
+            inn = vcmo - level($realtime * 1.0e-9) / 2.0;
+            #(STEP * 1.0e9);
+        end
+    end
+
+    initial begin
+        #(PERIOD * 0.5e9);
+        forever begin
+            clk = 1'b0;
+            #(PERIOD * 0.5e9);
+            clk = 1'b1;
+            #(PERIOD * 0.5e9);
+        end
+    end
+
+    initial begin
+        #(RELEASE * 1.0e9) pd = 1'b0;
+    end
+
+    // held values at the end of each hold
+    integer out;
+    string path;
+    initial begin
+        if (!$value$plusargs("out=%s", path)) begin
+            $display("model_bench: no +out=PATH given");
+            $fatal(1);
+        end
+        out = $fopen(path, "w");
+        if (out == 0) begin
+            $display("model_bench: cannot write %s", path);
+            $fatal(1);
+        end
+        $fwrite(out, "time level held ready\n");
+        #((FIRST_SAMPLE + READ_DELAY) * 1.0e9);
+        repeat (SAMPLES) begin
+            $fwrite(out, "%.9e %.9e %.9e %0d\n", $realtime * 1.0e-9,
+                    level($realtime * 1.0e-9 - READ_DELAY), outp - outn, ready);
+            #(PERIOD * 1.0e9);
+        end
+        $fclose(out);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,31 @@
+model ramp: held values of the whole circuit over a slow full-scale ramp
+.include $ROOT/benches/harness.spice
+.include $ROOT/spice/sampler.spice
+.include $ROOT/build/rtl/sequencer.spice
+
+vdd vdd 0 {vdd}
+vddclk vddclk 0 {vdd}
+vpd pd 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
+vclock clock 0 pulse({vdd} 0 100n 100p 100p 99.9n 200n)
+
+* -FS at the sample taken at 1.9 us to +FS at the one taken at 5.9 us
+vlevel level 0 pwl(0 -0.5 1.9u -0.5 5.9u 0.5)
+binp inp_level 0 v = {vdd/2} + v(level)/2
+binn inn_level 0 v = {vdd/2} - v(level)/2
+
+xbench clock inp_level inn_level inp inn vcmi vcmo clk outp outn vddclk 0 environment
+xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready sampler
+
+.option method=gear reltol=1e-4
+.control
+save v(outp) v(outn) v(level) v(ready) v(xdut.ph1e)
+tran 1n 6.1u 0 1n
+let diff = v(outp) - v(outn)
+let level = v(level)
+let ready = v(ready)
+let ph1e = v(xdut.ph1e)
+set wr_singlescale
+set wr_vecnames
+wrdata model_ramp.dat diff level ready ph1e
+.endc
+.end

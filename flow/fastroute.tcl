@@ -1,0 +1,5 @@
+# Global routing on Metal2 to Metal5 with a layer adjustment of 0.3 in place
+# of the platform's 0.05: with the tracks of make_tracks.tcl, routing took a
+# third of the time on this kit ('signoff help closing').
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

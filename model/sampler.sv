@@ -1,0 +1,197 @@
+`timescale 1ns / 1ps
+
+module sampler #(
+    // sampling network
+    parameter real CS = 1.0e-12,
+    parameter real SOURCE_OHMS = 0.0,
+    parameter real RON_CENTRE = 100.0,
+    parameter real RON_SLOPE = 0.0,
+    parameter real RON_CURVE = 0.0,
+    parameter real S1_OHMS = 100.0,
+    parameter real SAMPLE_DELAY = 0.5e-9,
+    parameter real HOLD_DELAY = 2.0e-9,
+
+    // amplifier in hold
+    parameter real GAIN_CENTRE = 850.0,
+    parameter real GAIN_EDGE = 730.0,
+    parameter real BETA = 0.72,
+    parameter real TAU = 2.0e-9,
+    parameter real SLEW = 50.0e6,
+    parameter real CM_ERROR = 0.0,
+    parameter real OFFSET = 0.0,
+
+    // noise, in V rms differential
+    parameter real KTC_NOISE = 0.0,
+    parameter real OTA_NOISE = 0.0,
+    parameter int SEED = 1,
+
+    // sequencer
+    parameter int BIAS_CYCLES = 1,
+    parameter int SETTLE_CYCLES = 1,
+
+    parameter real STEP = 0.1e-9
+) (
+    input  real  inp,
+    input  real  inn,
+    input  real  vcmo,
+    input  logic clk,
+    input  logic pd,
+    output real  outp,
+    output real  outn,
+    output logic ready
+);
+
+    localparam real FULL_SCALE = 0.5;
+
+    logic bias_en;
+    logic clk_en;
+    logic cmfb_rst;
+
+    sequencer #(
+        .BIAS_CYCLES(BIAS_CYCLES),
+        .SETTLE_CYCLES(SETTLE_CYCLES)
+    ) control (
+        .clk(clk),
+        .pd(pd),
+        .bias_en(bias_en),
+        .clk_en(clk_en),
+        .cmfb_rst(cmfb_rst),
+        .ready(ready)
+    );
+
+    // bottom plates, differential output and its target
+    real bottom_p;
+    real bottom_n;
+    real held;
+    real target;
+    real sampled;
+    logic tracking = 1'b1;
+    logic holding = 1'b0;
+
+    real last_time = 0.0;
+    real last_inp = 0.0;
+    real last_inn = 0.0;
+    integer seed = SEED;
+
+    function automatic real switch_ohms(input real level);
+        real x;
+        x = level - vcmo;
+        return RON_CENTRE + RON_SLOPE * x + RON_CURVE * x * x;
+    endfunction
+
+    function automatic real open_loop_gain(input real differential);
+        real x;
+        x = differential / FULL_SCALE;
+        return GAIN_CENTRE + (GAIN_EDGE - GAIN_CENTRE) * x * x;
+    endfunction
+
+    // a first-order hold of the input, exact for an input that ramps over the step
+    function automatic real track(input real plate, input real from, input real to, input real span);
+        real tau;
+        real slope;
+        tau = (SOURCE_OHMS + switch_ohms(plate) + S1_OHMS) * CS;
+        slope = (to - from) / span;
+        return to - tau * slope + (plate - from + tau * slope) * $exp(-span / tau);
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return (value < 0.0) ? -value : value;
+    endfunction
+
+    function automatic real normal();
+        return $dist_normal(seed, 0, 1000000) * 1.0e-6;
+    endfunction
+
+    // held value with the static error of finite loop gain
+    function automatic real static_value(input real charge);
+        real value;
+        value = charge;
+        repeat (4) value = charge / (1.0 + 1.0 / (open_loop_gain(value) * BETA));
+        return value;
+    endfunction
+
+    // slewing, then settling with the loop's time constant
+    function automatic real settle(input real value, input real span);
+        real error;
+        real linear;
+        real run;
+        error = target - value;
+        linear = SLEW * TAU;
+        if (magnitude(error) > linear) begin
+            run = (magnitude(error) - linear) / SLEW;
+            if (run >= span) return value + ((error > 0.0) ? SLEW * span : -SLEW * span);
+            error = (error > 0.0) ? linear : -linear;
+            span = span - run;
+        end
+        return target - error * $exp(-span / TAU);
+    endfunction
+
+    task automatic advance();
+        real now;
+        real span;
+        now = $realtime * 1.0e-9;
+        span = now - last_time;
+        if (span > 0.0) begin
+            if (tracking) begin
+                bottom_p = track(bottom_p, last_inp, inp, span);
+                bottom_n = track(bottom_n, last_inn, inn, span);
+            end
+            if (holding) held = settle(held, span);
+        end
+        last_time = now;
+        last_inp = inp;
+        last_inn = inn;
+
+        if (pd) begin
+            outp = vcmo;
+            outn = vcmo;
+        end else begin
+            outp = vcmo + CM_ERROR + held / 2.0;
+            outn = vcmo + CM_ERROR - held / 2.0;
+        end
+
+        // in hold the bottom plates sit on the outputs
+        if (holding) begin
+            bottom_p = outp;
+            bottom_n = outn;
+        end
+    endtask
+
+    initial begin
+        bottom_p = inp;
+        bottom_n = inn;
+        held = 0.0;
+        target = 0.0;
+        sampled = 0.0;
+        outp = vcmo;
+        outn = vcmo;
+    end
+
+    always #(STEP * 1.0e9) advance();
+
+    // sample at ph1e, hold at ph2; a stopped clock generator rests in ph1
+    always @(negedge clk) begin
+        if (clk_en && !pd) begin
+            #(SAMPLE_DELAY * 1.0e9);
+            advance();
+            sampled = bottom_p - bottom_n + KTC_NOISE * normal();
+            tracking = 1'b0;
+            #((HOLD_DELAY - SAMPLE_DELAY) * 1.0e9);
+            advance();
+            target = static_value(sampled + OFFSET) + OTA_NOISE * normal();
+            held = 0.0;
+            holding = 1'b1;
+            advance();
+        end
+    end
+
+    // ph1 shorts the outputs and reconnects the inputs
+    always @(posedge clk or posedge pd) begin
+        advance();
+        holding = 1'b0;
+        tracking = 1'b1;
+        held = 0.0;
+        advance();
+    end
+
+endmodule

@@ -1,0 +1,181 @@
+namespace eval model {}
+
+# the parameter tokens of one instance in one subcircuit, as a dict
+proc model::instance_parameters {text subckt instance} {
+    set inside 0
+    foreach line [dtmos::lines $text] {
+        set words [dtmos::tokens $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq [string tolower $subckt]}]
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || $keyword ne [string tolower $instance]} {
+            continue
+        }
+        set parameters [dict create]
+        foreach word $words {
+            if {[regexp {^([^=]+)=(.+)$} $word -> name value]} {
+                dict set parameters [string tolower $name] $value
+            }
+        }
+        if {[dict size $parameters] == 0} {
+            error "instance $instance in $subckt has no parameters"
+        }
+        return $parameters
+    }
+    error "no instance $instance in subcircuit $subckt"
+}
+
+# Ron(v) = centre + slope x + curve x^2 with x = v - centre level, through
+# the resistance at the centre level and span either side of it
+proc model::switch_fit {levels resistances centre span} {
+    if {![measure::finite $span] || $span <= 0} {
+        error "span [list $span] must be a positive number"
+    }
+    lassign [measure::interpolate $levels $resistances \
+        [list [expr {$centre - $span}] $centre [expr {$centre + $span}]]] low middle high
+    foreach value [list $low $middle $high] {
+        if {$value <= 0} {
+            error "on-resistance $value is not positive"
+        }
+    }
+    return [list $middle \
+        [expr {($high - $low) / (2.0 * $span)}] \
+        [expr {($high + $low - 2.0 * $middle) / (2.0 * $span * $span)}]]
+}
+
+# Transconductance at zero input, and the smaller of the two output currents
+# at the ends of the sweep, which sets the slower slew. The ends must carry
+# currents of opposite sign, and the curve must pass through zero input.
+proc model::transfer {inputs currents {probe 2e-3}} {
+    measure::pair $inputs $currents 3
+    measure::axis $inputs
+    if {[lindex $inputs 0] >= -$probe || [lindex $inputs end] <= $probe} {
+        error "the sweep must run from below -$probe V to above $probe V"
+    }
+    lassign [measure::interpolate $inputs $currents [list -$probe $probe]] low high
+    set gm [expr {($high - $low) / (2.0 * $probe)}]
+    if {$gm == 0} {
+        error "the transconductance is zero"
+    }
+    set first [lindex $currents 0]
+    set last [lindex $currents end]
+    if {$first * $last >= 0} {
+        error "the output currents at the ends of the sweep, $first and $last A, do not have opposite signs"
+    }
+    if {($last - $first) * $gm < 0} {
+        error "the output current at the ends of the sweep falls against the transconductance's sign"
+    }
+    return [list [expr {abs($gm)}] [expr {min(abs($first), abs($last))}]]
+}
+
+# values printed by ngspice as "name = value" in a log
+proc model::printed {log names} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && $name in $names} {
+            if {[dict exists $values $name]} {
+                error "$name is printed twice"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "no $name in the log"
+        }
+        if {![measure::finite [dict get $values $name]]} {
+            error "$name is [list [dict get $values $name]], not a finite number"
+        }
+    }
+    return $values
+}
+
+# Largest difference of two lists of held values, which must be equal in
+# length.
+proc model::largest_difference {first second} {
+    measure::pair $first $second 1
+    set largest 0.0
+    foreach a $first b $second {
+        set largest [expr {max($largest, abs($a - $b))}]
+    }
+    return $largest
+}
+
+# SNDR of a coherent record of a tone with the given number of cycles: the
+# tone is fitted at its own frequency, and everything else but DC is noise
+# and distortion.
+proc model::sndr {samples cycles} {
+    set count [llength $samples]
+    measure::numbers $samples "record" 8
+    if {![string is integer -strict $cycles] || $cycles <= 0 || 2 * $cycles >= $count} {
+        error "the tone must have a whole number of cycles between 0 and [expr {$count / 2}], not [list $cycles]"
+    }
+    set pi [expr {acos(-1)}]
+    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+    set cosine 0.0
+    set sine 0.0
+    set n 0
+    foreach value $samples {
+        set phase [expr {2.0 * $pi * $cycles * $n / $count}]
+        set cosine [expr {$cosine + ($value - $mean) * cos($phase)}]
+        set sine [expr {$sine + ($value - $mean) * sin($phase)}]
+        incr n
+    }
+    set cosine [expr {2.0 * $cosine / $count}]
+    set sine [expr {2.0 * $sine / $count}]
+    set residual 0.0
+    set n 0
+    foreach value $samples {
+        set phase [expr {2.0 * $pi * $cycles * $n / $count}]
+        set error [expr {$value - $mean - $cosine * cos($phase) - $sine * sin($phase)}]
+        set residual [expr {$residual + $error * $error}]
+        incr n
+    }
+    set signal [expr {($cosine * $cosine + $sine * $sine) / 2.0}]
+    set residual [expr {$residual / $count}]
+    if {$signal <= 0} {
+        error "the record holds no tone at $cycles cycles"
+    }
+    # below 240 dB the residual is rounding, not noise
+    if {$residual <= 1e-24 * $signal} {
+        error "the record holds no noise or distortion, so its SNDR is undefined"
+    }
+    return [expr {10.0 * log10($signal / $residual)}]
+}
+
+# One run of the model in Icarus, compiled with the given parameters of
+# benches/model_bench.sv: the table of held values it writes, as a dict of
+# columns. Every read must find READY high.
+proc model::icarus {root directory name parameters} {
+    set binary [file join $directory model_$name.vvp]
+    set command [list iverilog -g2012 -s model_bench -o $binary]
+    foreach {key value} $parameters {
+        lappend command -Pmodel_bench.$key=$value
+    }
+    foreach source {model/sampler.sv benches/model_bench.sv rtl/sequencer.sv rtl/sg13g2_lgcp_1.sv} {
+        lappend command [file join $root $source]
+    }
+    set log [file join $directory model_$name.log]
+    if {[catch {exec {*}$command > $log 2>@1} message]} {
+        error "iverilog failed ($message), see $log"
+    }
+    set out [file join $directory model_$name.dat]
+    file delete $out
+    if {[catch {exec vvp -n $binary +out=$out >> $log 2>@1} message]} {
+        error "vvp failed ($message), see $log"
+    }
+    set table [measure::read_table $out]
+    foreach ready [measure::column $table ready] {
+        if {$ready != 1} {
+            error "READY is low at a read of the model's $name run"
+        }
+    }
+    return $table
+}

@@ -1,0 +1,136 @@
+source [file join $root scripts measure.tcl]
+source [file join $root scripts dtmos.tcl]
+source [file join $root scripts model.tcl]
+
+set pi [expr {acos(-1)}]
+
+# a tone of amplitude 0.5 with a harmonic 60 dB below it, in 64 samples
+proc tone {cycles harmonic {count 64}} {
+    global pi
+    set result {}
+    for {set n 0} {$n < $count} {incr n} {
+        set phase [expr {2 * $pi * $cycles * $n / $count}]
+        lappend result [expr {0.1 + 0.5 * sin($phase + 0.3) + $harmonic * cos(3 * $phase)}]
+    }
+    return $result
+}
+
+test sndr_harmonic {
+    near [model::sndr [tone 5 5e-4] 5] 60.0 1e-6
+    near [model::sndr [tone 5 5e-3] 5] 40.0 1e-6
+}
+
+test sndr_wrong_bin {
+    # the tone fitted at another bin leaves nearly all of its power
+    if {[model::sndr [tone 5 5e-4] 7] > -30} {
+        error "a fit at the wrong bin gave a high SNDR"
+    }
+}
+
+test sndr_bad_records {
+    fails {model::sndr [tone 5 0] 5} "*no noise or distortion*"
+    fails {model::sndr [tone 5 5e-4] 32} "*whole number of cycles*"
+    fails {model::sndr [tone 5 5e-4] 2.5} "*whole number of cycles*"
+    fails {model::sndr {1 2 3} 1} "*at least 8*"
+    fails {model::sndr [lreplace [tone 5 5e-4] 3 3 nan] 5} "*"
+    fails {model::sndr [lreplace [tone 5 5e-4] 3 3 0.1x] 5} "*"
+}
+
+test switch_fit_parabola {
+    # R = 100 + 40 x - 800 x^2 about 0.6 V
+    set levels {}
+    set ohms {}
+    for {set i 0} {$i <= 80} {incr i} {
+        set level [expr {0.2 + 0.01 * $i}]
+        set x [expr {$level - 0.6}]
+        lappend levels $level
+        lappend ohms [expr {100 + 40 * $x - 800 * $x * $x}]
+    }
+    lassign [model::switch_fit $levels $ohms 0.6 0.25] centre slope curve
+    near $centre 100 1e-9
+    near $slope 40 1e-6
+    near $curve -800 1e-6
+}
+
+test switch_fit_bad {
+    fails {model::switch_fit {0.2 0.6 1.0} {100 100 100} 0.6 0} "*positive*"
+    fails {model::switch_fit {0.2 0.6 1.0} {100 100 100} 0.9 0.25} "*outside*"
+    fails {model::switch_fit {0.2 0.6 1.0} {100 -5 100} 0.6 0.25} "*not positive*"
+}
+
+# i = 1 mA tanh(v / 0.1 V): gm 10 mS at zero, ends at 1 mA tanh(3)
+proc curve {scale} {
+    set inputs {}
+    set currents {}
+    for {set i -150} {$i <= 150} {incr i} {
+        set v [expr {$i * 0.002}]
+        lappend inputs $v
+        lappend currents [expr {$scale * 1e-3 * tanh($v / 0.1)}]
+    }
+    return [list $inputs $currents]
+}
+
+test transfer_known {
+    lassign [curve 1] inputs currents
+    lassign [model::transfer $inputs $currents] gm current
+    near $gm 10e-3 2e-6
+    near $current [expr {1e-3 * tanh(3)}] 1e-12
+
+    # an inverted sign gives the same magnitudes
+    lassign [curve -1] inputs currents
+    lassign [model::transfer $inputs $currents] gm current
+    near $gm 10e-3 2e-6
+}
+
+test transfer_smaller_end {
+    # the smaller end current sets the slew, whichever end it is at
+    lassign [curve 1] inputs currents
+    set low [lreplace $currents 0 0 -0.4e-3]
+    lassign [model::transfer $inputs $low] gm current
+    near $current 0.4e-3 1e-12
+    set high [lreplace $currents end end 0.3e-3]
+    lassign [model::transfer $inputs $high] gm current
+    near $current 0.3e-3 1e-12
+}
+
+test transfer_bad {
+    lassign [curve 1] inputs currents
+    fails {model::transfer [lrange $inputs 150 end] [lrange $currents 150 end]} "*must run from below*"
+    fails {model::transfer $inputs [lmap value $currents {expr {$value + 2e-3}}]} "*opposite signs*"
+    fails {model::transfer $inputs [lmap value $currents {expr {0.0}}]} "*zero*"
+    fails {model::transfer $inputs [lrange $currents 1 end]} "*differ in length*"
+
+    # a slope at zero against the trend of the ends
+    set folded [lmap v $inputs {expr {-1e-3 * tanh($v / 0.1) + 0.5e-3 * tanh($v / 0.001)}}]
+    fails {model::transfer $inputs $folded} "*against the transconductance*"
+}
+
+test printed_values {
+    set log "Doing analysis\nhold_noise_v = 1.778354e-04\nother = 2\n  track_noise_v = 9.5e-05  \n"
+    set values [model::printed $log {hold_noise_v track_noise_v}]
+    near [dict get $values hold_noise_v] 1.778354e-04 1e-12
+    near [dict get $values track_noise_v] 9.5e-05 1e-12
+    fails {model::printed $log {hold_noise_v missing_v}} "*no missing_v*"
+    fails {model::printed "$log\nhold_noise_v = 3\n" hold_noise_v} "*twice*"
+    fails {model::printed "hold_noise_v = nan\n" hold_noise_v} "*not a finite number*"
+    fails {model::printed "hold_noise_v = 1.2e-04x\n" hold_noise_v} "*not a finite number*"
+}
+
+test largest_difference {
+    near [model::largest_difference {0.1 0.2 0.3} {0.1 0.2004 0.2999}] 4e-4 1e-12
+    near [model::largest_difference {0.1 0.2004 0.2999} {0.1 0.2 0.3}] 4e-4 1e-12
+    near [model::largest_difference {-0.5 0.5} {-0.4993 0.4995}] 7e-4 1e-12
+    fails {model::largest_difference {0.1 0.2} {0.1}} "*differ in length*"
+    fails {model::largest_difference {} {}} "*"
+}
+
+test instance_parameters {
+    set text ".subckt sampling INP BOTP VDD VSS\nxs2p INP BOTP SAMPLE SAMPLEB VDD VSS tgate wn=40u\n+ wp=80u l=0.13u\nxs1p A B C D VDD VSS tgate wn=20u wp=40u l=0.13u\n.ends\n.subckt other A\nxs2p A B tgate wn=1u\n.ends\n"
+    set parameters [model::instance_parameters $text sampling xs2p]
+    same [dict get $parameters wn] 40u
+    same [dict get $parameters wp] 80u
+    same [dict get $parameters l] 0.13u
+    same [dict get [model::instance_parameters $text other xs2p] wn] 1u
+    fails {model::instance_parameters $text sampling xs9p} "*no instance xs9p*"
+    fails {model::instance_parameters $text nokit xs2p} "*no instance*"
+}
