@@ -7,7 +7,7 @@ SHELL := /bin/bash
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # layout/ is also a folder, so its target must be phony to be made at all
-.PHONY: all cells rtl layout rules test signoff crossings mismatch plots clean
+.PHONY: all cells rtl flow layout rules test signoff crossings mismatch linearity plots clean
 
 all: signoff
 
@@ -23,7 +23,6 @@ build/rtl/sequencer.spice: rtl/sequencer.sv scripts/synth.tcl scripts/gates.tcl
 
 # the stock OpenROAD flow on the sequencer, in build/flow; signoff runs the
 # same script as the bench flow, in its own folder
-.PHONY: flow
 flow:
 	env -u SIGNOFF_DIR tclsh flow/flow.tcl
 
@@ -64,8 +63,17 @@ mismatch: cells rtl layout
 	signoff sim signoff/sampler.toml offset --corner tt_1v20_27c --samples 200 --seed 1 -j 8 \
 		--out build/mismatch 2>&1 | tee build/mismatch.log
 
+# the model's parameters at each corner from the model bench, then 1024 codes
+linearity: cells rtl layout
+	mkdir -p build
+	signoff sim signoff/sampler.toml model --corner tt_1v20_27c,ss_1v14_m40c,ff_1v26_85c -j 3 \
+		--out build/linearity 2>&1 | tee build/linearity.log
+	tclsh scripts/linearity.tcl build/linearity 2>&1 | tee -a build/linearity.log
+
+# the curves come from the runs of the last make signoff
 plots: layout
 	$(MAGIC) doc/ota_cmfb_layout.tcl </dev/null
+	tclsh doc/plots.tcl build/signoff/sampler
 
 clean:
 	rm -rf build

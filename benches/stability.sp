@@ -57,5 +57,8 @@ meas ac cm_phase_deg find cm_phase when cm_db=0
 let pm_deg = 180 + dm_phase_deg
 let cm_pm_deg = 180 + cm_phase_deg
 print pm_deg cm_pm_deg
+set wr_singlescale
+set wr_vecnames
+wrdata stability_loop.dat dm_db dm_phase
 .endc
 .end

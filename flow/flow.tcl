@@ -51,13 +51,6 @@ proc flow::worst {values} {
     return [tcl::mathfunc::min {*}$values]
 }
 
-proc flow::run {log args} {
-    if {[catch {exec {*}$args >& $log}]} {
-        set lines [split [string trimright [slurp $log]] \n]
-        error "[lindex $args 0] failed; the end of $log:\n[join [lrange $lines end-30 end] \n]"
-    }
-}
-
 proc flow::main {} {
     variable root
     cd $root
@@ -81,8 +74,8 @@ proc flow::main {} {
         WORK_HOME=$work NUM_CORES=2 OR_SEED=1 \
         YOSYS_EXE=[auto_execok yosys] OPENROAD_EXE=[auto_execok openroad]]
 
-    flow::run $work/flow.log {*}$make
-    flow::run $work/timing.log {*}$make run RUN_SCRIPT=$root/flow/timing.tcl RUN_LOG_NAME_STEM=timing
+    run_logged $work/flow.log {*}$make
+    run_logged $work/timing.log {*}$make run RUN_SCRIPT=$root/flow/timing.tcl RUN_LOG_NAME_STEM=timing
 
     set figures [flow::figures [slurp $work/timing.log] \
         {setup_slow setup_fast hold_slow hold_fast antenna unrouted}]

@@ -16,6 +16,14 @@ proc spill {path text} {
     close $channel
 }
 
+# A tool's output goes to its log, and a failure quotes the end of it.
+proc run_logged {log args} {
+    if {[catch {exec {*}$args >& $log}]} {
+        set lines [split [string trimright [slurp $log]] \n]
+        error "[lindex $args 0] failed; the end of $log:\n[join [lrange $lines end-20 end] \n]"
+    }
+}
+
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "environment variable $name is not set"

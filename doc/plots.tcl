@@ -1,0 +1,236 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts bench.tcl]
+
+set width 720
+set height 420
+set margin {80 30 40 60}
+set font DejaVu-Sans
+set colours {#1f5fbf #c0392b #2e8b57 #8e44ad}
+set corners {tt_1v20_27c ss_1v14_m40c ff_1v26_85c}
+
+# a round step for about five ticks over the span
+proc tick_step {low high} {
+    set raw [expr {($high - $low) / 5.0}]
+    set power [expr {10 ** floor(log10($raw))}]
+    foreach factor {1 2 5 10} {
+        if {$factor * $power >= $raw} {
+            return [expr {$factor * $power}]
+        }
+    }
+}
+
+proc decade {exponent} {
+    set exponent [expr {int(round($exponent))}]
+    foreach {least suffix} {9 G 6 M 3 k 0 {}} {
+        if {$exponent >= $least} {
+            return [expr {10 ** ($exponent - $least)}]$suffix
+        }
+    }
+    return [format %g [expr {10.0 ** $exponent}]]
+}
+
+proc number {value} {
+    set text [format %.6g $value]
+    return [expr {abs($value) < 1e-12 ? 0 : $text}]
+}
+
+# One PNG with one line per series {label points}, where points is a flat
+# x y list. A log x axis takes x in decades.
+proc draw {path title xlabel ylabel series {options {}}} {
+    global width height margin font colours root
+    lassign $margin left top right bottom
+    set xs {}
+    set ys {}
+    foreach item $series {
+        foreach {x y} [lindex $item 1] {
+            lappend xs $x
+            lappend ys $y
+        }
+    }
+    set xlow [expr {[dict exists $options xlow] ? [dict get $options xlow] : [tcl::mathfunc::min {*}$xs]}]
+    set xhigh [expr {[dict exists $options xhigh] ? [dict get $options xhigh] : [tcl::mathfunc::max {*}$xs]}]
+    set ylow [expr {[dict exists $options ylow] ? [dict get $options ylow] : [tcl::mathfunc::min {*}$ys]}]
+    set yhigh [expr {[dict exists $options yhigh] ? [dict get $options yhigh] : [tcl::mathfunc::max {*}$ys]}]
+    if {$yhigh - $ylow < 1e-12} {
+        set ylow [expr {$ylow - 1}]
+        set yhigh [expr {$yhigh + 1}]
+    }
+    set log [expr {[dict exists $options log] && [dict get $options log]}]
+    if {$log} {
+        set xlow [expr {floor(log10($xlow))}]
+        set xhigh [expr {ceil(log10($xhigh))}]
+    }
+    set ystep [tick_step $ylow $yhigh]
+    set ylow [expr {floor($ylow / $ystep) * $ystep}]
+    set yhigh [expr {ceil($yhigh / $ystep) * $ystep}]
+    set xstep [expr {$log ? 1.0 : [tick_step $xlow $xhigh]}]
+    set xlow [expr {floor($xlow / $xstep) * $xstep}]
+    set xhigh [expr {ceil($xhigh / $xstep) * $xstep}]
+    set plot_width [expr {$width - $left - $right}]
+    set plot_height [expr {$height - $top - $bottom}]
+
+    set draws [list -fill none -stroke #d0d0d0 -strokewidth 1]
+    set labels {}
+    for {set x $xlow} {$x <= $xhigh + $xstep / 2} {set x [expr {$x + $xstep}]} {
+        set column [expr {$left + ($x - $xlow) / ($xhigh - $xlow) * $plot_width}]
+        lappend draws -draw [format "line %.1f,%d %.1f,%d" $column $top $column [expr {$top + $plot_height}]]
+        set text [expr {$log ? [decade $x] : [number $x]}]
+        lappend labels -draw [format "text %.1f,%d '%s'" [expr {$column - 4 * [string length $text]}] [expr {$top + $plot_height + 18}] $text]
+    }
+    for {set y $ylow} {$y <= $yhigh + $ystep / 2} {set y [expr {$y + $ystep}]} {
+        set row [expr {$top + ($yhigh - $y) / ($yhigh - $ylow) * $plot_height}]
+        lappend draws -draw [format "line %d,%.1f %d,%.1f" $left $row [expr {$left + $plot_width}] $row]
+        set text [number $y]
+        lappend labels -draw [format "text %d,%.1f '%s'" [expr {$left - 8 - 7 * [string length $text]}] [expr {$row + 4}] $text]
+    }
+    lappend draws -stroke black -draw "rectangle $left,$top [expr {$left + $plot_width}],[expr {$top + $plot_height}]"
+
+    set index 0
+    foreach item $series {
+        lassign $item label points
+        set colour [lindex $colours $index]
+        set coordinates {}
+        foreach {x y} $points {
+            if {$log} {
+                set x [expr {log10($x)}]
+            }
+            lappend coordinates [format "%.1f,%.1f" \
+                [expr {$left + ($x - $xlow) / ($xhigh - $xlow) * $plot_width}] \
+                [expr {$top + ($yhigh - $y) / ($yhigh - $ylow) * $plot_height}]]
+        }
+        lappend draws -stroke $colour -strokewidth 1.5 -draw "polyline [join $coordinates]"
+        lappend labels -fill $colour -draw [format "text %d,%d '%s'" [expr {$left + 12}] [expr {$top + 18 + 16 * $index}] $label]
+        incr index
+    }
+
+    set command [list convert -size ${width}x$height xc:white -font $font -pointsize 12 {*}$draws \
+        -stroke none -fill black {*}$labels -fill black \
+        -pointsize 14 -draw "text $left 20 '$title'" -pointsize 12 \
+        -draw [format "text %d,%d '%s'" [expr {$left + $plot_width / 2 - 3 * [string length $xlabel]}] [expr {$height - 12}] $xlabel] \
+        -draw "rotate -90 text -[expr {$top + $plot_height / 2 + 3 * [string length $ylabel]}],18 '$ylabel'" \
+        -set comment "generated by doc/plots.tcl" $path]
+    exec {*}$command
+}
+
+# radix-2 FFT, magnitudes of the first half
+proc spectrum {samples} {
+    set count [llength $samples]
+    set bits [expr {int(round(log($count) / log(2)))}]
+    if {1 << $bits != $count} {
+        error "the record has $count samples, not a power of two"
+    }
+    set real {}
+    set imaginary {}
+    for {set i 0} {$i < $count} {incr i} {
+        set reversed 0
+        for {set b 0} {$b < $bits} {incr b} {
+            set reversed [expr {($reversed << 1) | (($i >> $b) & 1)}]
+        }
+        lappend real [lindex $samples $reversed]
+        lappend imaginary 0.0
+    }
+    set pi [expr {acos(-1)}]
+    for {set size 2} {$size <= $count} {set size [expr {$size * 2}]} {
+        set half [expr {$size / 2}]
+        for {set start 0} {$start < $count} {incr start $size} {
+            for {set k 0} {$k < $half} {incr k} {
+                set angle [expr {-2.0 * $pi * $k / $size}]
+                set c [expr {cos($angle)}]
+                set s [expr {sin($angle)}]
+                set a [expr {$start + $k}]
+                set b [expr {$a + $half}]
+                set br [lindex $real $b]
+                set bi [lindex $imaginary $b]
+                set tr [expr {$c * $br - $s * $bi}]
+                set ti [expr {$s * $br + $c * $bi}]
+                set ar [lindex $real $a]
+                set ai [lindex $imaginary $a]
+                lset real $b [expr {$ar - $tr}]
+                lset imaginary $b [expr {$ai - $ti}]
+                lset real $a [expr {$ar + $tr}]
+                lset imaginary $a [expr {$ai + $ti}]
+            }
+        }
+    }
+    set result {}
+    for {set k 0} {$k <= $count / 2} {incr k} {
+        lappend result [expr {hypot([lindex $real $k], [lindex $imaginary $k]) * 2.0 / $count}]
+    }
+    return $result
+}
+
+proc run_folder {runs bench corner} {
+    set folder [file join $runs spec $bench $corner]
+    if {![file isdirectory $folder]} {
+        error "no run of $bench at $corner under $runs"
+    }
+    return $folder
+}
+
+proc main {runs} {
+    global root corners
+
+    # held-value error over full scale
+    set series {}
+    foreach corner $corners {
+        set table [measure::read_table [file join [run_folder $runs model $corner] model_ramp.txt]]
+        set points {}
+        foreach level [measure::column $table level] held [measure::column $table transistors] {
+            lappend points $level [expr {($held - $level) * 1e3}]
+        }
+        lappend series [list $corner $points]
+    }
+    draw [file join $root doc held_error.png] "Held-value error, transistors with the extracted OTA core" \
+        "differential input (V)" "held minus input (mV)" $series
+
+    # settling step at ss
+    set table [measure::read_table [file join [run_folder $runs settle ss_1v14_m40c] settle.dat]]
+    set time [measure::column $table time]
+    set start [lindex [measure::crossings $time [measure::column $table ph2] 0.57 rise] 1]
+    set points {}
+    foreach t $time value [measure::column $table diff] {
+        if {$t >= $start - 5e-9 && $t <= $start + 100e-9} {
+            lappend points [expr {($t - $start) * 1e9}] $value
+        }
+    }
+    draw [file join $root doc settle_ss.png] "Hold step -FS to +FS at ss_1v14_m40c" \
+        "time from ph2 (ns)" "differential output (V)" [list [list "OUTP - OUTN" $points]]
+
+    # loop gain and phase in hold
+    set table [measure::read_table [file join [run_folder $runs stability tt_1v20_27c] stability_loop.dat]]
+    set gain {}
+    set phase {}
+    foreach f [measure::column $table frequency] db [measure::column $table dm_db] degrees [measure::column $table dm_phase] {
+        lappend gain $f $db
+        lappend phase $f $degrees
+    }
+    set parts [list [file join $root doc loop_gain_part.png] [file join $root doc loop_phase_part.png]]
+    draw [lindex $parts 0] "Differential loop gain and phase in hold at tt_1v20_27c" \
+        "frequency (Hz)" "gain (dB)" [list [list "loop gain" $gain]] {log 1}
+    draw [lindex $parts 1] "" "frequency (Hz)" "phase (deg)" [list [list "loop phase" $phase]] {log 1}
+    exec convert {*}$parts -append -set comment "generated by doc/plots.tcl" [file join $root doc loop_gain.png]
+    file delete {*}$parts
+
+    # model spectrum near Nyquist
+    set table [measure::read_table [file join [run_folder $runs model tt_1v20_27c] model_tone.dat]]
+    set magnitudes [spectrum [measure::column $table held]]
+    set points {}
+    set k 0
+    foreach magnitude $magnitudes {
+        if {$k > 0} {
+            lappend points [expr {$k * 5.0 / [llength [measure::column $table held]]}] \
+                [expr {20 * log10(max($magnitude, 1e-12) / 0.5)}]
+        }
+        incr k
+    }
+    draw [file join $root doc model_spectrum.png] "Model output spectrum, full-scale tone near Nyquist, tt_1v20_27c" \
+        "frequency (MHz)" "dBFS" [list [list "held value, 4096 samples" $points]] {ylow -140 yhigh 0}
+}
+
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main [lindex $argv 0]} message]} {
+        puts stderr "plots: $message"
+        exit 1
+    }
+}
