@@ -42,16 +42,7 @@ module logic_bench #(
         .SLEW(SLEW),
         .BIAS_CYCLES(BIAS_CYCLES),
         .SETTLE_CYCLES(SETTLE_CYCLES)
-    ) dut (
-        .inp(inp),
-        .inn(inn),
-        .vcmo(vcmo),
-        .clk(clk),
-        .pd(pd),
-        .outp(outp),
-        .outn(outn),
-        .ready(ready)
-    );
+    ) dut (.*);
 
     string case_name = "start";
     int failures = 0;

@@ -17,23 +17,7 @@ module model_bench #(
     // after it, is read 95 ns into its hold
     parameter real FIRST_SAMPLE = 2.5e-6,
     parameter int SAMPLES = 33,
-    parameter int TONE = 0,
-
-    parameter real SOURCE_OHMS = 500.0,
-    parameter real RON_CENTRE = 100.0,
-    parameter real RON_SLOPE = 0.0,
-    parameter real RON_CURVE = 0.0,
-    parameter real S1_OHMS = 100.0,
-    parameter real GAIN_CENTRE = 850.0,
-    parameter real GAIN_EDGE = 730.0,
-    parameter real BETA = 0.72,
-    parameter real TAU = 2.0e-9,
-    parameter real SLEW = 50.0e6,
-    parameter real CM_ERROR = 0.0,
-    parameter real OFFSET = 0.0,
-    parameter real KTC_NOISE = 0.0,
-    parameter real OTA_NOISE = 0.0,
-    parameter int SEED = 1
+    parameter int TONE = 0
 );
 
     localparam real PI = 3.14159265358979323846;
@@ -49,32 +33,8 @@ module model_bench #(
     real outn;
     logic ready;
 
-    sampler #(
-        .SOURCE_OHMS(SOURCE_OHMS),
-        .RON_CENTRE(RON_CENTRE),
-        .RON_SLOPE(RON_SLOPE),
-        .RON_CURVE(RON_CURVE),
-        .S1_OHMS(S1_OHMS),
-        .GAIN_CENTRE(GAIN_CENTRE),
-        .GAIN_EDGE(GAIN_EDGE),
-        .BETA(BETA),
-        .TAU(TAU),
-        .SLEW(SLEW),
-        .CM_ERROR(CM_ERROR),
-        .OFFSET(OFFSET),
-        .KTC_NOISE(KTC_NOISE),
-        .OTA_NOISE(OTA_NOISE),
-        .SEED(SEED)
-    ) dut (
-        .inp(inp),
-        .inn(inn),
-        .vcmo(vcmo),
-        .clk(clk),
-        .pd(pd),
-        .outp(outp),
-        .outn(outn),
-        .ready(ready)
-    );
+    // the model's parameters come from the bench that compiles this one
+    sampler dut (.*);
 
     function automatic real level(input real time_now);
         if (TONE != 0)

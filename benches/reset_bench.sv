@@ -13,16 +13,7 @@ module reset_bench;
     real outn;
     logic ready;
 
-    sampler dut (
-        .inp(inp),
-        .inn(inn),
-        .vcmo(vcmo),
-        .clk(clk),
-        .pd(pd),
-        .outp(outp),
-        .outn(outn),
-        .ready(ready)
-    );
+    sampler dut (.*);
 
     logic [4:0] outputs;
     assign outputs = {dut.control.bias_en, dut.control.clk_en, dut.control.cmfb_rst,

@@ -1,22 +1,25 @@
 `timescale 1ns / 1ps
 
 module sampler #(
+    // The defaults are the model bench's figures at tt_1v20_27c, with the
+    // noise off; the bench sets every one from its block runs at its corner.
+
     // sampling network
     parameter real CS = 1.0e-12,
     parameter real SOURCE_OHMS = 0.0,
-    parameter real RON_CENTRE = 100.0,
-    parameter real RON_SLOPE = 0.0,
-    parameter real RON_CURVE = 0.0,
-    parameter real S1_OHMS = 100.0,
+    parameter real RON_CENTRE = 102.5,
+    parameter real RON_SLOPE = 33.4,
+    parameter real RON_CURVE = -955.0,
+    parameter real S1_OHMS = 183.0,
     parameter real SAMPLE_DELAY = 0.5e-9,
     parameter real HOLD_DELAY = 2.0e-9,
 
     // amplifier in hold
-    parameter real GAIN_CENTRE = 850.0,
-    parameter real GAIN_EDGE = 730.0,
-    parameter real BETA = 0.72,
-    parameter real TAU = 2.0e-9,
-    parameter real SLEW = 50.0e6,
+    parameter real GAIN_CENTRE = 852.0,
+    parameter real GAIN_EDGE = 729.0,
+    parameter real BETA = 0.347,
+    parameter real TAU = 2.77e-9,
+    parameter real SLEW = 76.9e6,
     parameter real CM_ERROR = 0.0,
     parameter real OFFSET = 0.0,
 

@@ -150,18 +150,31 @@ proc model::sndr {samples cycles} {
     return [expr {10.0 * log10($signal / $residual)}]
 }
 
-# One run of the model in Icarus, compiled with the given parameters of
-# benches/model_bench.sv: the table of held values it writes, as a dict of
-# columns. Every read must find READY high.
+# One run of the model in Icarus: the stimulus parameters of
+# benches/model_bench.sv go to its top, and the rest to the model inside it
+# through a module of defparams. Returns the table of held values that the
+# bench writes, as a dict of columns. Every read must find READY high.
 proc model::icarus {root directory name parameters} {
+    set stimulus {VDD PERIOD RELEASE RAMP_START RAMP_END TONE_CYCLES AMPLITUDE FIRST_SAMPLE SAMPLES TONE}
     set binary [file join $directory model_$name.vvp]
-    set command [list iverilog -g2012 -s model_bench -o $binary]
+    set overrides [file join $directory model_${name}_parameters.sv]
+    set command [list iverilog -g2012 -s model_bench -s model_parameters -o $binary]
+    set lines {}
     foreach {key value} $parameters {
-        lappend command -Pmodel_bench.$key=$value
+        if {![measure::finite $value]} {
+            error "parameter $key is [list $value], not a number"
+        }
+        if {$key in $stimulus} {
+            lappend command -Pmodel_bench.$key=$value
+        } else {
+            lappend lines "    defparam model_bench.dut.$key = $value;"
+        }
     }
+    spill $overrides "module model_parameters;\n[join $lines \n]\nendmodule\n"
     foreach source {model/sampler.sv benches/model_bench.sv rtl/sequencer.sv rtl/sg13g2_lgcp_1.sv} {
         lappend command [file join $root $source]
     }
+    lappend command $overrides
     set log [file join $directory model_$name.log]
     if {[catch {exec {*}$command > $log 2>@1} message]} {
         error "iverilog failed ($message), see $log"
