@@ -74,10 +74,11 @@ proc main {} {
     set netlist [slurp [need SIGNOFF_NETLIST]]
 
     # switches
-    lassign [switches $netlist $vdd] ron_centre ron_slope ron_curve top_ohms
-    measure::figure ron_centre_ohm $ron_centre
-    measure::figure ron_slope_ohm_per_v $ron_slope
-    measure::figure ron_curve_ohm_per_v2 $ron_curve
+    lassign [switches $netlist $vdd] gon_centre gon_slope gon_curve top_ohms
+    measure::figure input_switch_ohm [expr {1.0 / $gon_centre}]
+    measure::figure gon_centre_ms [expr {$gon_centre * 1e3}]
+    measure::figure gon_slope_ms_per_v [expr {$gon_slope * 1e3}]
+    measure::figure gon_curve_ms_per_v2 [expr {$gon_curve * 1e3}]
     measure::figure top_switch_ohm $top_ohms
 
     # gain at VCMO and at the edge of full scale
@@ -156,7 +157,7 @@ proc main {} {
 
     # the model over the same ramp, noiseless as the transient is, and over a tone
     set parameters [list VDD $vdd SOURCE_OHMS 500.0 \
-        RON_CENTRE $ron_centre RON_SLOPE $ron_slope RON_CURVE $ron_curve S1_OHMS $top_ohms \
+        GON_CENTRE $gon_centre GON_SLOPE $gon_slope GON_CURVE $gon_curve S1_OHMS $top_ohms \
         GAIN_CENTRE $gain_centre GAIN_EDGE $gain_edge BETA $beta TAU $tau SLEW $slew \
         FIRST_SAMPLE $first_sample]
     set ramp [list {*}$parameters SAMPLES $ramp_samples RAMP_START $first_sample \

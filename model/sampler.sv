@@ -7,9 +7,9 @@ module sampler #(
     // sampling network
     parameter real CS = 1.0e-12,
     parameter real SOURCE_OHMS = 0.0,
-    parameter real RON_CENTRE = 102.5,
-    parameter real RON_SLOPE = 33.4,
-    parameter real RON_CURVE = -955.0,
+    parameter real GON_CENTRE = 10.1e-3,
+    parameter real GON_SLOPE = -18.3e-3,
+    parameter real GON_CURVE = 0.2405,
     parameter real S1_OHMS = 183.0,
     parameter real SAMPLE_DELAY = 0.5e-9,
     parameter real HOLD_DELAY = 2.0e-9,
@@ -76,10 +76,11 @@ module sampler #(
     real last_inn = 0.0;
     integer seed = SEED;
 
+    // input switch, from its on-conductance about VCMO
     function automatic real switch_ohms(input real level);
         real x;
         x = level - vcmo;
-        return RON_CENTRE + RON_SLOPE * x + RON_CURVE * x * x;
+        return 1.0 / (GON_CENTRE + GON_SLOPE * x + GON_CURVE * x * x);
     endfunction
 
     function automatic real open_loop_gain(input real differential);

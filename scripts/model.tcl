@@ -31,22 +31,77 @@ proc model::instance_parameters {text subckt instance} {
     error "no instance $instance in subcircuit $subckt"
 }
 
-# Ron(v) = centre + slope x + curve x^2 with x = v - centre level, through
-# the resistance at the centre level and span either side of it
+# On-conductance G(x) = centre + slope x + curve x^2, with x the level less
+# the centre level, fitted by least squares over the points within span of
+# the centre. A switch's conductance is the sum of its two devices', which
+# is far smoother than its resistance near mid-rail. The fit must stay
+# positive over the span.
 proc model::switch_fit {levels resistances centre span} {
+    measure::pair $levels $resistances 3
     if {![measure::finite $span] || $span <= 0} {
         error "span [list $span] must be a positive number"
     }
-    lassign [measure::interpolate $levels $resistances \
-        [list [expr {$centre - $span}] $centre [expr {$centre + $span}]]] low middle high
-    foreach value [list $low $middle $high] {
-        if {$value <= 0} {
-            error "on-resistance $value is not positive"
+    if {![measure::finite $centre]} {
+        error "centre [list $centre] is not a finite number"
+    }
+    for {set k 0} {$k <= 4} {incr k} {
+        set power($k) 0.0
+    }
+    for {set k 0} {$k <= 2} {incr k} {
+        set moment($k) 0.0
+    }
+    set count 0
+    foreach level $levels ohms $resistances {
+        set x [expr {$level - $centre}]
+        if {abs($x) > $span * (1 + 1e-9)} {
+            continue
+        }
+        if {$ohms <= 0} {
+            error "on-resistance $ohms at [format %.4g $level] V is not positive"
+        }
+        set g [expr {1.0 / $ohms}]
+        for {set k 0} {$k <= 4} {incr k} {
+            set power($k) [expr {$power($k) + $x ** $k}]
+        }
+        for {set k 0} {$k <= 2} {incr k} {
+            set moment($k) [expr {$moment($k) + $g * $x ** $k}]
+        }
+        incr count
+    }
+    if {$count < 5} {
+        error "only $count points lie within $span V of $centre V"
+    }
+
+    # normal equations, by Cramer's rule
+    set a [list [list $power(0) $power(1) $power(2)] [list $power(1) $power(2) $power(3)] [list $power(2) $power(3) $power(4)]]
+    set b [list $moment(0) $moment(1) $moment(2)]
+    set determinant [determinant $a]
+    if {abs($determinant) < 1e-30} {
+        error "the levels do not spread enough for a fit"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced $a
+        for {set row 0} {$row < 3} {incr row} {
+            lset replaced $row $column [lindex $b $row]
+        }
+        lappend result [expr {[determinant $replaced] / $determinant}]
+    }
+    lassign $result g0 g1 g2
+    foreach x [list [expr {-$span}] 0.0 $span [expr {-$g1 / (2.0 * $g2 + 1e-300)}]] {
+        if {abs($x) <= $span && $g0 + $g1 * $x + $g2 * $x * $x <= 0} {
+            error "the fitted conductance falls to zero within the span"
         }
     }
-    return [list $middle \
-        [expr {($high - $low) / (2.0 * $span)}] \
-        [expr {($high + $low - 2.0 * $middle) / (2.0 * $span * $span)}]]
+    return $result
+}
+
+proc model::determinant {m} {
+    lassign $m first second third
+    lassign $first a b c
+    lassign $second d e f
+    lassign $third g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
 
 # Transconductance at zero input, and the smaller of the two output currents

@@ -37,25 +37,38 @@ test sndr_bad_records {
 }
 
 test switch_fit_parabola {
-    # R = 100 + 40 x - 800 x^2 about 0.6 V
+    # G = 10 mS + 4 mS/V x + 80 mS/V2 x^2 about 0.6 V, and points beyond the span
     set levels {}
     set ohms {}
     for {set i 0} {$i <= 80} {incr i} {
         set level [expr {0.2 + 0.01 * $i}]
         set x [expr {$level - 0.6}]
         lappend levels $level
-        lappend ohms [expr {100 + 40 * $x - 800 * $x * $x}]
+        if {abs($x) <= 0.25 + 1e-9} {
+            lappend ohms [expr {1.0 / (10e-3 + 4e-3 * $x + 80e-3 * $x * $x)}]
+        } else {
+            lappend ohms 1e6
+        }
     }
     lassign [model::switch_fit $levels $ohms 0.6 0.25] centre slope curve
-    near $centre 100 1e-9
-    near $slope 40 1e-6
-    near $curve -800 1e-6
+    near $centre 10e-3 1e-12
+    near $slope 4e-3 1e-12
+    near $curve 80e-3 1e-11
+
+    # the slope's sign follows the side of the lower resistance
+    set mirrored [lreverse $ohms]
+    lassign [model::switch_fit $levels $mirrored 0.6 0.25] centre slope curve
+    near $slope -4e-3 1e-12
 }
 
 test switch_fit_bad {
-    fails {model::switch_fit {0.2 0.6 1.0} {100 100 100} 0.6 0} "*positive*"
-    fails {model::switch_fit {0.2 0.6 1.0} {100 100 100} 0.9 0.25} "*outside*"
-    fails {model::switch_fit {0.2 0.6 1.0} {100 -5 100} 0.6 0.25} "*not positive*"
+    set levels {0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8}
+    set ohms {100 120 140 160 180 160 140 120 100}
+    fails {model::switch_fit $levels $ohms 0.6 0} "*positive*"
+    fails {model::switch_fit $levels $ohms 0.6 0.02} "*only 1 points*"
+    fails {model::switch_fit $levels [lreplace $ohms 4 4 -5] 0.6 0.25} "*not positive*"
+    fails {model::switch_fit $levels [lreplace $ohms 4 4 x] 0.6 0.25} "*"
+    fails {model::switch_fit [lrange $levels 1 end] $ohms 0.6 0.25} "*differ in length*"
 }
 
 # i = 1 mA tanh(v / 0.1 V): gm 10 mS at zero, ends at 1 mA tanh(3)
