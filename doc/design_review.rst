@@ -46,7 +46,7 @@ The plan was reviewed before design by working concrete cases through it at the 
      - VDD ramps with PD low: the flops power up in any state, READY can be high, and an unused state code can hold the sequencer.
      - moderate
      - PD must be high while VDD ramps (port table); fixed state encoding with every unused code going to OFF; every flop is reset by PD.
-     - The logic bench from every unused code and the reset test in Icarus; neither is built yet and both are on the pending list.
+     - logic bench, starts from 3'b010, 3'b100 and 3'b101 with PD low, each forced before the clock gate opens and during BIAS (row logic_bench); the reset test in Icarus on the RTL and on the gate netlist (row logic_reset).
    * - 8
      - ss, -40 C, -FS to +FS with the ADC capacitor holding the previous sample: slewing takes about 28 ns, not 10 ns.
      - moderate
@@ -56,7 +56,7 @@ The plan was reviewed before design by working concrete cases through it at the 
      - The fold devices carry about as much gm as the inputs, so OTA noise is about 120 uV and not 70 uV, and their mismatch weighs as much as the inputs'.
      - minor
      - Noise comes from .noise with every device; fold sources and sinks are at least 20 um2 each.
-     - offset bench, figure offset_mv over 30 mismatch samples (row offset_sigma); the model's noise figure is not built yet.
+     - offset bench, figure offset_mv over 30 mismatch samples (row offset_sigma); model bench, ota_noise_estimate_uv from .noise of the amplifier in hold with every device, every corner.
    * - 10
      - The over-range run 20% beyond full scale never drives an output into the rail at any corner, so a missing fold-node clamp still passes the DTMOS row.
      - serious
