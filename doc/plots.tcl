@@ -4,7 +4,7 @@ source [file join $root scripts bench.tcl]
 
 set width 720
 set height 420
-set margin {80 30 40 60}
+set margin {80 46 40 60}
 set font DejaVu-Sans
 set colours {#1f5fbf #c0392b #2e8b57 #8e44ad}
 set corners {tt_1v20_27c ss_1v14_m40c ff_1v26_85c}
@@ -100,7 +100,7 @@ proc draw {path title xlabel ylabel series {options {}}} {
                 [expr {$top + ($yhigh - $y) / ($yhigh - $ylow) * $plot_height}]]
         }
         lappend draws -stroke $colour -strokewidth 1.5 -draw "polyline [join $coordinates]"
-        lappend labels -fill $colour -draw [format "text %d,%d '%s'" [expr {$left + 12}] [expr {$top + 18 + 16 * $index}] $label]
+        lappend labels -fill $colour -draw [format "text %d,%d '%s'" [expr {$left + 170 * $index}] [expr {$top - 8}] $label]
         incr index
     }
 
@@ -187,10 +187,11 @@ proc main {runs} {
     # settling step at ss
     set table [measure::read_table [file join [run_folder $runs settle ss_1v14_m40c] settle.dat]]
     set time [measure::column $table time]
-    set start [lindex [measure::crossings $time [measure::column $table ph2] 0.57 rise] 1]
+    # the stretched hold of the +FS sample is the run's last
+    set start [lindex [measure::crossings $time [measure::column $table ph2] 0.57 rise] end]
     set points {}
     foreach t $time value [measure::column $table diff] {
-        if {$t >= $start - 5e-9 && $t <= $start + 100e-9} {
+        if {$t >= $start && $t <= $start + 100e-9} {
             lappend points [expr {($t - $start) * 1e9}] $value
         }
     }

@@ -15,7 +15,7 @@ module sampler #(
     parameter real HOLD_DELAY = 2.0e-9,
 
     // amplifier in hold
-    parameter real GAIN_CENTRE = 852.0,
+    parameter real GAIN_CENTRE = 851.0,
     parameter real GAIN_EDGE = 729.0,
     parameter real BETA = 0.347,
     parameter real TAU = 2.77e-9,

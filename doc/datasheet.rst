@@ -1,0 +1,497 @@
+foyle-sampler
+=============
+
+The sampler is a fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a full scale of 1 V peak-to-peak differential. It samples the input on a pair of 1 pF MIM capacitors while CLK is high and holds it while CLK is low by flipping the capacitors around an inverter-based, single-stage, fully differential folded-cascode OTA. The OTA's PMOS inputs and PMOS cascodes are DTMOS devices, each in its own n-well with its body tied to its gate, which lowers their threshold enough for a current-source tail above and below each input inverter at 1.14 V. A switched-capacitor CMFB sets the output common mode to VCMO, a constant-gm generator biases the macro from one rppd resistor, and a small sequencer wakes the macro from power-down and raises READY once the held output is valid.
+
+Function
+--------
+
+.. code-block:: text
+
+             INP/INN -->[S2, ph1]--+--Cs 1p--+--[S1, ph1e]-- VCMI
+                                   |         |
+                                   +-[S3, ph2]-+  SUMP/SUMN
+                                               |   |
+                                           +---v---v---+
+                     VBP VBN VBPC VBNC --->|    ota    |-----> OUTP/OUTN --> ADC
+              +---------+                  | DTMOS FC  |
+     PD, CLK->|sequencer|-- bias_en --> bias     ^ VCMFB
+              |         |-- clk_en  --> clockgen |
+              |         |-- cmfb_rst ---------> cmfb <-- VCMO
+              +---------+-- READY
+
+While CLK is high (ph1) the input charges the bottom plates of Cs through S2, the top plates sit at VCMI through S1, and S4 shorts the outputs. The early phase ph1e opens S1 about 1 ns before S2 opens, so the sample is fixed by a switch at a constant voltage. While CLK is low (ph2) S3 connects each bottom plate to its output, and the OTA drives the output to the sampled value less the static error of its finite loop gain. The held output is valid from 80 ns after CLK falls until CLK rises again.
+
+The clock generator derives the non-overlapping phases from CLK. It is gated by the sequencer, and a stopped generator rests in ph1, with the input tracking and the outputs shorted.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 24 52
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V
+     - one supply for the analog blocks and the sequencer
+   * - INP, INN
+     - in
+     - VCMO +/- 0.25 V each
+     - differential input, 1 V peak-to-peak differential full scale
+   * - OUTP, OUTN
+     - out
+     - VCMO +/- 0.25 V each
+     - held output, valid while CLK is low and READY is high
+   * - VCMI
+     - in
+     - 0.56 V
+     - OTA input common mode
+   * - VCMO
+     - in
+     - VDD/2
+     - output common mode
+   * - CLK
+     - in
+     - CMOS, 5 MHz, 50 % duty
+     - sample while high, hold while low
+   * - PD
+     - in
+     - CMOS, asynchronous
+     - power-down while high; must be high while VDD ramps, since the macro has no power-on reset
+   * - READY
+     - out
+     - CMOS
+     - high once the held output is valid after a wake-up
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply VDD
+     - 1.14 to 1.26 V
+     -
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Clock
+     - 5 MHz, 50 % duty
+     - hold of about 96 ns after the non-overlap
+   * - Input common mode
+     - VCMO +/- 25 mV
+     -
+   * - Input source
+     - 500 Ohm per side
+     - as in every bench
+   * - Output load
+     - 1 pF per side behind a switch closed while CLK is low
+     - the ADC's sampling capacitor, which keeps the previous sample through ph1
+   * - VCMI, VCMO sources
+     - 1 kOhm with 10 pF to VSS
+     - as in every bench
+
+Wake-up and power-down
+----------------------
+
+PD high puts the macro in power-down at once and asynchronously: the bias nodes go to the rails, READY falls, the clock generator stops in ph1, and the CMFB is held in reset, so both outputs sit at VCMO. PD must be high while VDD ramps.
+
+When PD falls the bias starts at once, since bias_en is the inverse of PD. Two flip-flops on CLK synchronise the release and then open a clock gate (sg13g2_lgcp_1) in front of the state and counter flip-flops, which are the only other flip-flops and are not clocked in power-down. The sequencer then steps through the states below, one rising CLK edge each unless a count is given, and READY rises at the falling CLK edge that starts the first hold in the READY state. Every code outside the table goes to OFF at the next gated edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 12 12 40
+
+   * - State
+     - Code
+     - clk_en
+     - cmfb_rst
+     - Cycles
+     - What happens
+   * - OFF
+     - 000
+     - 0
+     - 1
+     - 1
+     - first gated edge after the synchroniser
+   * - BIAS
+     - 001
+     - 0
+     - 1
+     - BIAS_CYCLES = 1
+     - the bias finishes starting
+   * - RESET
+     - 011
+     - 1
+     - 1
+     - 1
+     - the clock generator starts with the CMFB in reset
+   * - SETTLE
+     - 111
+     - 1
+     - 0
+     - SETTLE_CYCLES = 1
+     - the CMFB settles
+   * - READY
+     - 110
+     - 1
+     - 0
+     - until PD
+     - READY rises at the next falling edge
+
+From a release just after a rising CLK edge, READY rises 6.5 clock periods later, 1.3 us, and the output is within 0.1 % of its held value 80 ns into that hold. The wakeup bench measures the whole of it from four releases at different phases of CLK at every corner (table below).
+
+Electrical characteristics
+--------------------------
+
+The figures come from the whole ``.ci/run`` on commit 4b13dc2 in a clean clone, which took 20 minutes on 8 cores, unless the last column names another run. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 9 8 9 7 25
+
+   * - Parameter
+     - Condition
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Run and netlist
+   * - OTA DC gain
+     - outputs at VCMO
+     - 58.2 (ff)
+     - 58.6
+     - 59.5 (ss)
+     - dB
+     - ota_ac, extracted; row ota_dc_gain, at least 55
+   * - OTA DC gain
+     - outputs at VCMO +/- 0.25 V
+     - 55.6 (ff)
+     - 57.3
+     - 58.3 (ss)
+     - dB
+     - model bench's run of the ota_ac deck, extracted
+   * - OTA supply current
+     -
+     - 73.0 (ss)
+     - 120.3
+     - 177.2 (ff)
+     - uA
+     - ota_ac, extracted
+   * - Bias supply current
+     -
+     - 17.6 (ss)
+     - 28.3
+     - 41.1 (ff)
+     - uA
+     - ota_ac, schematic bias
+   * - Differential loop gain in hold
+     - 10 kHz
+     - 47.7 (ff)
+     - 49.4
+     - 51.1 (ss)
+     - dB
+     - stability, extracted
+   * - Differential loop crossover in hold
+     -
+     - 57.5 (tt)
+     - 57.5
+     - 85.0 (ss)
+     - MHz
+     - stability, extracted
+   * - Hold phase margin, differential
+     -
+     - 78.3 (ss)
+     - 87.8
+     - 87.8 (tt)
+     - deg
+     - stability, extracted; row hold_phase_margin, at least 60
+   * - Hold phase margin, common mode
+     -
+     - 104.8 (tt)
+     - 104.8
+     - 109.2 (ss)
+     - deg
+     - stability, extracted; row cm_phase_margin, at least 60
+   * - Hold settling to 0.05 %
+     - 1 V differential step, load holding -FS
+     - 20.4 (ff)
+     - 29.2
+     - 47.6 (ss)
+     - ns
+     - settle, extracted; row hold_settling, at most 80
+   * - Static gain error
+     - +FS, 1 us hold
+     - -0.445 (ff)
+     - -0.366
+     - -0.292 (ss)
+     - %
+     - settle, extracted
+   * - Held-value INL
+     - 16 levels over full scale, best-fit line
+     - 0.042 (ss)
+     - 0.094
+     - 0.099 (ff)
+     - LSB
+     - function, extracted; rows function_typical, at most 0.5 (tt), and function_corners, at most 1
+   * - Held-value INL
+     - 1024 codes over full scale, noise off
+     - 0.096 (ss)
+     - 0.123
+     - 0.317 (ff)
+     - LSB
+     - make linearity on commit 152beaf, model
+   * - Untrimmed output offset, sigma
+     - 30 mismatch samples, tt
+     -
+     - 1.53
+     -
+     - mV
+     - offset, extracted; row offset_sigma, at most 4 (200 samples of make mismatch on commit 326c877: 1.43)
+   * - Wake-up, release to READY and output within 0.1 %
+     - worst of four releases
+     - 1376.9 (ff)
+     - 1377.2
+     - 1377.7 (ss)
+     - ns
+     - wakeup, extracted; row wake_up, at most 2000
+   * - Supply current in power-down
+     -
+     - 0.29 (ss)
+     - 0.33
+     - 1.20 (ff)
+     - uA
+     - wakeup, extracted; row power_down_current, at most 2 at ff
+   * - Active power
+     - 5 MS/s
+     - 113.5 (ss)
+     - 189.8
+     - 288.8 (ff)
+     - uW
+     - function, extracted; row active_power, at most 450 at tt
+   * - Largest DTMOS source-gate forward bias
+     - wake-up, full-scale steps, over-range and rail holds
+     - 0.383 (tt)
+     - 0.383
+     - 0.421 (ss)
+     - V
+     - dtmos, extracted; row dtmos_forward_bias, at most 0.45
+   * - Largest DTMOS body current share
+     - end of each hold
+     - 5.3e-7 (ss)
+     - 2.5e-4
+     - 0.0073 (ff)
+     - %
+     - dtmos, extracted; row dtmos_body_current, at most 1
+   * - Bias start to 1 % of final current
+     -
+     - 132 (ff)
+     - 185
+     - 288 (ss)
+     - ns
+     - bias_start, extracted; row bias_start, at most 500
+   * - Input switch on-resistance
+     - at VCMO
+     - 44.9 (ff)
+     - 99.0
+     - 474.9 (ss)
+     - Ohm
+     - model bench's switch sweep, schematic
+   * - Effective feedback factor in hold
+     - loop gain over OTA gain
+     - 0.300 (ff)
+     - 0.347
+     - 0.380 (ss)
+     -
+     - model bench, extracted
+   * - Loop time constant in hold
+     - 1 / (2 pi crossover)
+     - 1.87 (ss)
+     - 2.77
+     - 2.77 (tt)
+     - ns
+     - model bench, extracted
+   * - Slew rate, differential
+     -
+     - 76.9 (tt)
+     - 76.9
+     - 118.7 (ff)
+     - V/us
+     - model bench, from the OTA's largest output current, extracted
+   * - kT/C noise, estimate from .noise
+     - sampling network in ph1
+     - 81.5 (ss)
+     - 95.1
+     - 107.6 (ff)
+     - uV rms
+     - model bench, schematic
+   * - OTA noise in hold, estimate from .noise
+     - 1 kHz to 10 GHz
+     - 177.8 (tt)
+     - 177.8
+     - 277.0 (ff)
+     - uV rms
+     - model bench, extracted
+   * - Total noise on the held value, estimate from .noise
+     -
+     - 201.7 (tt)
+     - 201.7
+     - 297.1 (ff)
+     - uV rms
+     - model bench
+   * - Model against transistors
+     - largest held-value difference over a 21-sample ramp
+     - 0.328 (tt)
+     - 0.328
+     - 0.777 (ff)
+     - mV
+     - model bench, model and extracted; row model_agreement, at most 1 at tt
+   * - SNDR near Nyquist
+     - 2.43 MHz, 0.5 V amplitude, 4096 samples
+     - 53.2 (ss)
+     - 63.9
+     - 63.9 (tt)
+     - dB
+     - model bench, model; stretch row sndr, at least 66, missed
+
+The sequencer's stock OpenROAD flow (flow bench) routes with 0 violations and leaves a worst setup slack of 19.40 ns (the 20 ns bound on the asynchronous PD paths) and a worst hold slack of 0.127 ns at the slow and fast Liberty corners with a 5 % derate. The logic bench counts 0 failures and the reset test 0 unknown outputs, on the RTL and on the gate netlist.
+
+At ff the model's INL over 1024 codes, 0.32 LSB, is three times the transistors' 0.10 LSB over 16 levels, and its agreement with them over the ramp is 0.78 mV against 0.33 mV at tt. The parabola of gain against output level is the model's only source of static bow, and at ff it bows the held value more than the whole circuit does.
+
+Crossings and mismatch
+----------------------
+
+The corners above are typical, slow and cold at low supply, and fast and hot at high supply. ``make -j4 crossings`` runs the transistor benches at the four other crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and each extreme with the passives of the other), and every row was met there. The worst DTMOS forward bias is 0.432 V at ss, 1.26 V, -40 C, the least phase margin 75.2 deg at ss with best-case passives, and the least gain at full-scale output 50.3 dB at ff, 1.14 V, 85 C, where the held-value INL is still 0.085 LSB. ``make mismatch`` gives an offset sigma of 1.43 mV over 200 samples at tt, with a worst sample of 5.01 mV. Both runs and their tables are in Crossings and mismatch (doc/crossings.rst).
+
+Layout
+------
+
+Only the OTA core ``ota_cmfb`` (the OTA with its switched-capacitor CMFB) is drawn. It measures 107.5 um by 53.9 um (5788 um2) and is drawn by layout/ota_cmfb.tcl with the kit's device generators. The PMOS inputs are 16 one-finger devices, each in its own n-well, in ABBA order with a dummy well at each end; the NMOS inputs form one common-centroid row; the fold and cascode rows are mirrored about the centre line with end dummies, and the CMFB capacitors sit to the right. The bias, sampling network, clock generator and sequencer are not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Pins of ota_cmfb
+     - Layer
+     - Edge
+   * - VDD, VSS, INP, INN, OUTP, OUTN, VBP, VBN, VBPC, VBNC, VCMFB, PD
+     - Metal4
+     - vertical strips inside the cell
+   * - VCMO, VBCM, PH1, PH1B, PH2, PH2B, RST, RSTB
+     - Metal3
+     - right edge
+
+.. image:: ota_cmfb_layout.png
+
+The sequencer goes through the kit's stock OpenROAD flow (flow/) on a 141.12 um by 147.42 um die. This places and routes it for timing and violations only; the macro has no top-level layout yet.
+
+Model
+-----
+
+model/sampler.sv is a real-number SystemVerilog model of the whole macro, module ``sampler``, with the ports of the table above except VDD, VSS and VCMI. It includes the sequencer's own RTL (rtl/sequencer.sv, with rtl/sg13g2_lgcp_1.sv as the simulation model of the kit's clock gate), so PD and READY follow the sequencer's RTL. It compiles in Icarus Verilog 13 with ``iverilog -g2012 model/sampler.sv rtl/sequencer.sv rtl/sg13g2_lgcp_1.sv`` and a testbench; benches/model_bench.sv is an example.
+
+While CLK is high each bottom plate tracks its input through the source resistance, the input switch and the top-plate switch in series with Cs, where the input switch's on-conductance is a parabola in the level about VCMO. The sample is taken SAMPLE_DELAY after CLK falls, with a kT/C noise sample added. From HOLD_DELAY after CLK falls the differential output slews at SLEW and then settles with the time constant TAU to the sampled value times 1/(1 + 1/(A beta)), where the open-loop gain A falls as a parabola from GAIN_CENTRE at zero output to GAIN_EDGE at full scale, and an OTA noise sample is added. The output common mode is VCMO plus CM_ERROR, and OFFSET adds to the held value. Noise samples come from ``$dist_normal`` with the seed SEED, so a run repeats exactly.
+
+The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the OTA's gain at zero and full-scale output (benches/ota_ac.sp), the differential loop gain and crossover in hold (benches/stability.sp), the OTA's output current against input for the slew rate, and .noise of the amplifier in hold and of the sampling network in ph1. SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
+
+The model bench of the CI run on commit 4b13dc2 set these parameters:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 34 14 14 14
+
+   * - Parameter
+     - Meaning
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v26_85c
+   * - GON_CENTRE, GON_SLOPE, GON_CURVE
+     - input switch on-conductance about VCMO: S, S/V, S/V2
+     - 10.10e-3, -18.30e-3, 0.2405
+     - 2.106e-3, -13.43e-3, 0.2583
+     - 22.25e-3, -15.88e-3, 0.1350
+   * - S1_OHMS
+     - top-plate switch at VCMI, Ohm
+     - 183.4
+     - 1264.6
+     - 82.6
+   * - SOURCE_OHMS
+     - driver resistance per side, Ohm (the application's; 0 by default)
+     - 500
+     - 500
+     - 500
+   * - GAIN_CENTRE, GAIN_EDGE
+     - OTA gain at zero and at full-scale output, V/V
+     - 851, 729
+     - 948, 825
+     - 809, 603
+   * - BETA
+     - effective feedback factor
+     - 0.347
+     - 0.380
+     - 0.300
+   * - TAU
+     - loop time constant, s
+     - 2.77e-9
+     - 1.87e-9
+     - 2.40e-9
+   * - SLEW
+     - differential slew rate, V/s
+     - 76.9e6
+     - 81.1e6
+     - 118.7e6
+   * - KTC_NOISE, OTA_NOISE
+     - noise on the held value, V rms differential (0 by default)
+     - 95.1e-6, 177.8e-6
+     - 81.5e-6, 188.9e-6
+     - 107.6e-6, 277.0e-6
+   * - SAMPLE_DELAY, HOLD_DELAY
+     - CLK fall to the sample and to the start of the hold, s
+     - 0.5e-9, 2.0e-9
+     - same
+     - same
+   * - CM_ERROR, OFFSET
+     - output common-mode error and held-value offset, V
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - SEED
+     - seed of the noise samples
+     - 1
+     - 1
+     - 1
+   * - BIAS_CYCLES, SETTLE_CYCLES
+     - the sequencer's counts
+     - 1, 1
+     - 1, 1
+     - 1, 1
+
+The model leaves out charge injection and clock feedthrough, the common-mode loop's dynamics, the supply current, the clamps beyond full scale and any effect of VCMI; CM_ERROR and OFFSET are zero unless set.
+
+What is not met
+---------------
+
+The stretch SNDR of 66 dB near Nyquist is not reached on the model at any corner: 63.9 dB at tt_1v20_27c, 53.2 dB at ss_1v14_m40c and 60.7 dB at ff_1v26_85c in the CI run on commit 4b13dc2. At tt and ff the estimated noise limits it, and at ss the input switch's on-resistance, which peaks near 790 Ohm at mid-rail, bends the tracked signal. The note on the model's SNDR (doc/model_sndr_noise.md) gives the figures. Every other row of the specification is met.
+
+Plots
+-----
+
+The curves are drawn by doc/plots.tcl (``make plots``) from the runs of ``make signoff``. The curves below were drawn by ``tclsh doc/plots.tcl`` from the run folders of the CI run on commit 4b13dc2. The held-value error is that of the whole circuit over the model bench's ramp, with the input read at each clock fall, so it includes the ramp's movement up to the sampling instant, which the first sample, taken before the ramp starts, does not have. The spectrum is the model's 4096-sample record at tt with its noise on.
+
+.. image:: held_error.png
+
+.. image:: settle_ss.png
+
+.. image:: loop_gain.png
+
+.. image:: model_spectrum.png

@@ -31,7 +31,7 @@ A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that driv
 
 ## Results
 
-The figures come from the whole `.ci/run` on commit c7b8809 in a clean clone with an empty HOME, which took about 12 minutes on 8 cores (the run on commit dbae0d3, the same circuit, gave the same figures). Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The ota_dc_gain row is also met on the extracted core alone in signoff/ota_cmfb.toml, which ends in SIGNOFF PASS. Active power at ss and ff and power-down current at tt and ss lie outside their rows' corners and come from the same runs.
+The figures come from the whole `.ci/run` on commit 4b13dc2 in a clean clone with an empty HOME, which took 20 minutes on 8 cores and ended in `SIGNOFF PASS` for both configurations. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. The ota_dc_gain row is also met on the extracted core alone in signoff/ota_cmfb.toml. Active power at ss and ff, power-down current at tt and ss, and the model's agreement at ss and ff lie outside their rows' corners and come from the same runs. The datasheet (doc/datasheet.rst) gives the electrical characteristics in full.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Bench |
 |---|---|---|---|---|---|
@@ -48,14 +48,19 @@ The figures come from the whole `.ci/run` on commit c7b8809 in a clean clone wit
 | function_typical | at most 0.5 LSB (tt) | 0.094 | 0.042 | 0.099 | function |
 | function_corners | at most 1 LSB | 0.094 | 0.042 | 0.099 | function |
 | offset_sigma | at most 4 mV (tt, 30 samples) | 1.53 (sigma) | | | offset |
-| model_agreement | at most 1 mV (tt) | not built | | | model |
-| sndr (stretch) | at least 66 dB | not built | | | model |
-| logic_bench, logic_reset | 0 | not built | | | logic |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 or more, 0 | not built | | | flow |
+| model_agreement | at most 1 mV (tt) | 0.33 | 0.35 | 0.78 | model |
+| sndr (stretch, model) | at least 66 dB | 63.9 | 53.2 | 60.7 | model |
+| logic_bench | 0 failures | 0 | | | logic |
+| logic_reset | 0 unknown outputs | 0 | | | logic |
+| flow_setup_slack | at least 0 ns (slow and fast, 5 % derate) | 19.40 | | | flow |
+| flow_hold_slack | at least 0 ns (slow and fast, 5 % derate) | 0.127 | | | flow |
+| flow_violations | 0 | 0 | | | flow |
 
-Every transistor row is met at the three corners and at the four crossings of the ranges (Crossings and mismatch, in doc/). The rows still open are those of the model, the logic bench and the flow, which are not built; they stand on the pending list with the planted circuit and logic faults and the datasheet.
+Every binding row is met. The stretch SNDR near Nyquist is missed at every corner and gates nothing: at tt and ff the estimated noise limits it, with 178 uV rms of amplifier noise in hold and 95 uV of kT/C at tt (estimates from .noise), and at ss the input switch's on-resistance, 475 Ohm at VCMO, bends the tracked signal. The note on the model's SNDR in doc/ gives the figures, and the miss stands on the pending list.
 
-Other design figures from the same run: OTA current 120 uA and bias current 28 uA at tt (ota_ac); unity-gain bandwidth 78 MHz at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 57.3 dB at tt and 55.6 dB at ff (ota_ac); static gain error -0.37 % at tt (settle); the largest cascode source-gate voltage over the over-range and rail holds 0.392 V at ss (dtmos); the clamps' current at the end of an in-range hold at most 48 nA at ff (dtmos); 200 mismatch samples of the offset bench give a sigma of 1.43 mV and a worst sample of 5.0 mV (`make mismatch` on commit 326c877, the same circuit). In power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 6.7 mV of VCMO at every corner (wakeup).
+The planted faults are caught in the same run: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement (19.5 mV in a hand run of the model bench at tt), a bias device at the wrong length fails ota_dc_gain, and a sequencer whose unused state codes hold fails logic_bench.
+
+Other design figures from the same run: OTA current 120 uA and bias current 28 uA at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 57.3 dB at tt and 55.6 dB at ff (model bench); static gain error -0.37 % at tt (settle); loop gain in hold 49.4 dB and crossover 57.5 MHz at tt (stability); the largest cascode source-gate voltage over the over-range and rail holds 0.392 V at ss (dtmos); the clamps' current at the end of an in-range hold at most 48 nA at ff (dtmos); in power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 6.7 mV of VCMO at every corner (wakeup). Outside CI, 200 mismatch samples of the offset bench give a sigma of 1.43 mV and a worst sample of 5.0 mV (`make mismatch` on commit 326c877, the same circuit), and the model over 1024 codes gives an INL of 0.12 LSB at tt, 0.10 LSB at ss and 0.32 LSB at ff (`make linearity` on commit 152beaf).
 
 ## Layout
 
@@ -76,7 +81,7 @@ Two commands set up and run everything on a fresh machine with the tools of `.ci
 | `make signoff` | netlists the xschem cells, synthesises the sequencer, draws the OTA core and runs `signoff run` on each configuration in signoff/ |
 | `make test` | runs the tests of the measurement code and of the rule script; its last line is `N passed, N failed` |
 
-The project needs `signoff`, its sign-off tool, on the PATH. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list, signoff/pending, which CI prints. While designing, `signoff sim signoff/sampler.toml BENCH --corner tt_1v20_27c` runs one bench at one corner.
+The project needs `signoff`, its sign-off tool, on the PATH, with ngspice, xschem, Yosys, Magic, Netgen, Icarus Verilog and OpenROAD with OpenROAD-flow-scripts in FLOW_HOME. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the pending list, signoff/pending, which CI prints. While designing, `signoff sim signoff/sampler.toml BENCH --corner tt_1v20_27c` runs one bench at one corner.
 
 Longer runs stay outside CI:
 
@@ -85,7 +90,13 @@ Longer runs stay outside CI:
 | `make rules` | the project's own LU.b and wide-metal spacing count on the drawn core |
 | `make -j4 crossings` | the crossings of supply, temperature and passives (crossings/sampler.toml), recorded in Crossings and mismatch (doc/) |
 | `make mismatch` | 200 mismatch samples of the offset bench at tt_1v20_27c, recorded in Crossings and mismatch (doc/) |
-| `make plots` | redraws doc/ota_cmfb_layout.png from the built GDS |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow in build/flow, as the flow bench does |
+| `make linearity` | the model bench at the three corners, then the model over 1024 codes at each, recorded in the datasheet |
+| `make plots` | redraws doc/ota_cmfb_layout.png from the built GDS and the datasheet's curves from the runs of `make signoff` |
+
+## Model
+
+model/sampler.sv is a real-number SystemVerilog model of the macro, module `sampler`, which includes the sequencer's RTL. The model bench takes its parameters from block runs at each corner and compares it with the transistors over a ramp; the datasheet lists the parameters, their figures at the three corners and what the model leaves out. It runs in Icarus Verilog with `iverilog -g2012 model/sampler.sv rtl/sequencer.sv rtl/sg13g2_lgcp_1.sv` and a testbench such as benches/model_bench.sv.
 
 ## Layout of the repository
 
@@ -93,11 +104,13 @@ Longer runs stay outside CI:
 |---|---|
 | cells/ | the xschem leaves, each with its symbol |
 | spice/ | the hand-written top level `sampler` |
-| rtl/ | the wake-up sequencer |
+| rtl/ | the wake-up sequencer, and the Icarus model of the kit's clock gate |
+| model/ | the real-number SystemVerilog model of the macro |
+| flow/ | the OpenROAD configuration, constraints and scripts of the sequencer |
 | layout/ | the Magic script of the OTA core and the rule script |
-| benches/ | one deck or command bench per group of rows, with its Tcl post script |
+| benches/ | one deck or command bench per group of rows, with its Tcl post script, and the SystemVerilog benches of the model and the sequencer |
 | scripts/ | the netlister, the synthesis script and the measurement procedures |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, kept out of signoff/ so that CI does not run it |
-| tests/ | tests of the measurement code and the rule script, their cases and the planted faults |
-| doc/ | the design review table, the crossings and the design notes |
+| tests/ | tests of the measurement code, the rule script and the benches' parsers, their cases and the planted faults |
+| doc/ | the datasheet, the design review table, the crossings, the design notes, the plots and the scripts that draw them |
