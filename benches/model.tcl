@@ -18,30 +18,38 @@ set tone_samples 4096
 set tone_cycles 1993
 set seed 1
 
-proc run_deck {name {includes {}}} {
+# A deck from its template in benches/, with the given words replaced first.
+proc run_deck {name {includes {}} {words {}}} {
     global root directory
+    set template [file join $root benches $name.sp]
+    if {[llength $words] > 0} {
+        set text [slurp $template]
+        foreach {key value} $words {
+            if {[string first $key $text] < 0} {
+                error "$name.sp has no $key"
+            }
+        }
+        set template [file join $directory ${name}_template.sp]
+        spill $template [string map $words $text]
+    }
     set path [file join $directory $name.sp]
-    write_deck [file join $root benches $name.sp] $path $includes
+    write_deck $template $path $includes
     simulate $path [file join $directory $name.log]
     return [slurp [file join $directory $name.log]]
 }
 
 # switch on-resistance against level, at the sizes of the simulated netlist
 proc switches {netlist vdd} {
-    global root directory
-    set text [slurp [file join $root benches model_switch.sp]]
+    global directory
+    set words {}
     foreach {key instance} {@INPUT@ xs2p @TOP@ xs1p} {
-        set words {}
+        set parameters {}
         dict for {name value} [model::instance_parameters $netlist sampling $instance] {
-            lappend words $name=$value
+            lappend parameters $name=$value
         }
-        set text [string map [list $key [join $words]] $text]
+        lappend words $key [join $parameters]
     }
-    set template [file join $directory model_switch_template.sp]
-    spill $template $text
-    set path [file join $directory model_switch.sp]
-    write_deck $template $path
-    simulate $path [file join $directory model_switch.log]
+    run_deck model_switch {} $words
 
     set table [measure::read_table [file join $directory model_switch.dat]]
     set levels [measure::column $table level]
@@ -62,7 +70,7 @@ proc loop {} {
     if {$failed} {
         error "the loop run failed: $output"
     }
-    return [model::printed $output {dm_loop_db dm_ugf_hz}]
+    return [model::printed $output {dm_loop_db dm_ugf_hz dm_beta_cross}]
 }
 
 proc main {} {
@@ -88,20 +96,25 @@ proc main {} {
     measure::figure gain_centre_db [dict get $gains gain_db]
     measure::figure gain_edge_db [dict get $gains gain_edge_db]
 
-    # feedback factor and time constant in hold
+    # Feedback factor and time constant in hold. The OTA's input capacitance
+    # falls from about 1.1 pF per side at 10 kHz to 0.4 pF above 1 MHz (tt), so
+    # the static error takes the feedback factor at DC, and the slew the one
+    # at crossover.
     set hold [loop]
     set loop_gain [expr {pow(10, [dict get $hold dm_loop_db] / 20.0)}]
     set beta [expr {$loop_gain / $gain_centre}]
+    set beta_cross [dict get $hold dm_beta_cross]
     set tau [expr {1.0 / (2.0 * acos(-1) * [dict get $hold dm_ugf_hz])}]
     measure::figure loop_gain_db [dict get $hold dm_loop_db]
     measure::figure beta $beta
+    measure::figure beta_crossover $beta_cross
     measure::figure tau_ns [expr {$tau * 1e9}]
 
     # slew from the largest output current
     run_deck model_transfer
     set table [measure::read_table [file join $directory model_transfer.dat]]
     lassign [model::transfer [measure::column $table input] [measure::column $table output]] gm current
-    set slew [expr {$current / ($beta * $gm * $tau)}]
+    set slew [expr {$current / ($beta_cross * $gm * $tau)}]
     measure::figure gm_us [expr {$gm * 1e6}]
     measure::figure slew_current_ua [expr {$current * 1e6}]
     measure::figure slew_v_per_us [expr {$slew * 1e-6}]
@@ -139,7 +152,10 @@ proc main {} {
         append text \n [slurp [file join $root $level]]
     }
     set stdcells [standard_cells $text $directory]
-    run_deck model_ramp [expr {$stdcells eq "" ? {} : [list $stdcells]}]
+    set last_sample [expr {$first_sample + ($ramp_samples - 1) * $period}]
+    run_deck model_ramp [expr {$stdcells eq "" ? {} : [list $stdcells]}] [list \
+        @FIRST@ [format %.6e $first_sample] @LAST@ [format %.6e $last_sample] \
+        @STOP@ [format %.6e [expr {$last_sample + $period}]]]
     set table [measure::read_table [file join $directory model_ramp.dat]]
     set time [measure::column $table time]
     set reads {}
@@ -160,8 +176,7 @@ proc main {} {
         GON_CENTRE $gon_centre GON_SLOPE $gon_slope GON_CURVE $gon_curve S1_OHMS $top_ohms \
         GAIN_CENTRE $gain_centre GAIN_EDGE $gain_edge BETA $beta TAU $tau SLEW $slew \
         FIRST_SAMPLE $first_sample]
-    set ramp [list {*}$parameters SAMPLES $ramp_samples RAMP_START $first_sample \
-        RAMP_END [expr {$first_sample + ($ramp_samples - 1) * $period}]]
+    set ramp [list {*}$parameters SAMPLES $ramp_samples RAMP_START $first_sample RAMP_END $last_sample]
     set tone [list {*}$parameters SAMPLES $tone_samples TONE 1 TONE_CYCLES $tone_cycles \
         KTC_NOISE $ktc_noise OTA_NOISE $ota_noise SEED $seed]
     set file [open [file join $directory model_parameters.txt] w]

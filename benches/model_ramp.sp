@@ -8,8 +8,8 @@ vddclk vddclk 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
 vclock clock 0 pulse({vdd} 0 100n 100p 100p 99.9n 200n)
 
-* -FS at the sample taken at 1.9 us to +FS at the one taken at 5.9 us
-vlevel level 0 pwl(0 -0.5 1.9u -0.5 5.9u 0.5)
+* -FS at the first sample to +FS at the last, which benches/model.tcl fills in
+vlevel level 0 pwl(0 -0.5 @FIRST@ -0.5 @LAST@ 0.5)
 binp inp_level 0 v = {vdd/2} + v(level)/2
 binn inn_level 0 v = {vdd/2} - v(level)/2
 
@@ -19,7 +19,7 @@ xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready sampler
 .option method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(level) v(ready) v(xdut.ph1e)
-tran 1n 6.1u 0 1n
+tran 1n @STOP@ 0 1n
 let diff = v(outp) - v(outn)
 let level = v(level)
 let ready = v(ready)

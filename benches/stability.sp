@@ -20,6 +20,7 @@ alter vinjectcm acmag=1
 ac dec 40 1k 10g
 let dm_vx = v(sumpdm) - v(sumndm)
 let dm_vy = v(otainpdm) - v(otainndm)
+let dm_vo = v(outpdm) - v(outndm)
 let cm_vx = v(vcmfbcmfb)
 let cm_vy = v(vcmfbota)
 
@@ -51,6 +52,11 @@ let cm_phase = cph(cm_loop)*180/pi
 meas ac dm_loop_db find dm_db at=10k
 meas ac dm_ugf_hz when dm_db=0
 meas ac dm_phase_deg find dm_phase when dm_db=0
+
+* feedback factor, the loop gain over the OTA's own gain in the loop
+let dm_beta = mag(dm_loop / (ac1.dm_vo / ac1.dm_vy))
+meas ac dm_beta_dc find dm_beta at=10k
+meas ac dm_beta_cross find dm_beta when dm_db=0
 meas ac cm_loop_db find cm_db at=10k
 meas ac cm_ugf_hz when cm_db=0
 meas ac cm_phase_deg find cm_phase when cm_db=0

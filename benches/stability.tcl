@@ -3,7 +3,7 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts split.tcl]
 source [file join $root scripts bench.tcl]
 
-set figures {op_error_mv dm_loop_db dm_ugf_hz dm_phase_deg cm_loop_db cm_ugf_hz cm_phase_deg pm_deg cm_pm_deg}
+set figures {op_error_mv dm_loop_db dm_ugf_hz dm_phase_deg dm_beta_dc dm_beta_cross cm_loop_db cm_ugf_hz cm_phase_deg pm_deg cm_pm_deg}
 
 proc main {} {
     global root figures

@@ -19,7 +19,7 @@ module sampler #(
     parameter real GAIN_EDGE = 729.0,
     parameter real BETA = 0.347,
     parameter real TAU = 2.77e-9,
-    parameter real SLEW = 76.9e6,
+    parameter real SLEW = 45.4e6,
     parameter real CM_ERROR = 0.0,
     parameter real OFFSET = 0.0,
 
