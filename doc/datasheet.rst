@@ -153,7 +153,7 @@ From a release just after a rising CLK edge, READY rises 6.5 clock periods later
 Electrical characteristics
 --------------------------
 
-The figures come from the whole ``.ci/run`` on commit 4b13dc2 in a clean clone, which took 20 minutes on 8 cores, unless the last column names another run. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient.
+The figures come from the whole ``.ci/run`` on commit b764be1 in a clean clone, which took 22 minutes on 8 cores, unless the last column names another run. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient.
 
 .. list-table::
    :header-rows: 1
@@ -320,11 +320,18 @@ The figures come from the whole ``.ci/run`` on commit 4b13dc2 in a clean clone, 
      - 2.77 (tt)
      - ns
      - model bench, extracted
+   * - Feedback factor at the loop's crossover
+     - loop gain over the OTA's gain in the loop
+     - 0.515 (ss)
+     - 0.589
+     - 0.589 (tt)
+     -
+     - stability, extracted
    * - Slew rate, differential
      -
-     - 76.9 (tt)
-     - 76.9
-     - 118.7 (ff)
+     - 45.4 (tt)
+     - 45.4
+     - 62.6 (ff)
      - V/us
      - model bench, from the OTA's largest output current, extracted
    * - kT/C noise, estimate from .noise
@@ -402,9 +409,9 @@ model/sampler.sv is a real-number SystemVerilog model of the whole macro, module
 
 While CLK is high each bottom plate tracks its input through the source resistance, the input switch and the top-plate switch in series with Cs, where the input switch's on-conductance is a parabola in the level about VCMO. The sample is taken SAMPLE_DELAY after CLK falls, with a kT/C noise sample added. From HOLD_DELAY after CLK falls the differential output slews at SLEW and then settles with the time constant TAU to the sampled value times 1/(1 + 1/(A beta)), where the open-loop gain A falls as a parabola from GAIN_CENTRE at zero output to GAIN_EDGE at full scale, and an OTA noise sample is added. The output common mode is VCMO plus CM_ERROR, and OFFSET adds to the held value. Noise samples come from ``$dist_normal`` with the seed SEED, so a run repeats exactly.
 
-The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the OTA's gain at zero and full-scale output (benches/ota_ac.sp), the differential loop gain and crossover in hold (benches/stability.sp), the OTA's output current against input for the slew rate, and .noise of the amplifier in hold and of the sampling network in ph1. SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
+The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the OTA's gain at zero and full-scale output (benches/ota_ac.sp), the differential loop gain and crossover in hold (benches/stability.sp), the OTA's output current against input, which gives the slew rate with the feedback factor at the loop's crossover, and .noise of the amplifier in hold and of the sampling network in ph1. SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
 
-The model bench of the CI run on commit 4b13dc2 set these parameters:
+The model bench of the CI run on commit b764be1 set these parameters:
 
 .. list-table::
    :header-rows: 1
@@ -436,7 +443,7 @@ The model bench of the CI run on commit 4b13dc2 set these parameters:
      - 948, 825
      - 809, 603
    * - BETA
-     - effective feedback factor
+     - effective feedback factor at DC, loop gain over OTA gain
      - 0.347
      - 0.380
      - 0.300
@@ -447,9 +454,9 @@ The model bench of the CI run on commit 4b13dc2 set these parameters:
      - 2.40e-9
    * - SLEW
      - differential slew rate, V/s
-     - 76.9e6
-     - 81.1e6
-     - 118.7e6
+     - 45.4e6
+     - 59.8e6
+     - 62.6e6
    * - KTC_NOISE, OTA_NOISE
      - noise on the held value, V rms differential (0 by default)
      - 95.1e-6, 177.8e-6
@@ -481,12 +488,12 @@ The model leaves out charge injection and clock feedthrough, the common-mode loo
 What is not met
 ---------------
 
-The stretch SNDR of 66 dB near Nyquist is not reached on the model at any corner: 63.9 dB at tt_1v20_27c, 53.2 dB at ss_1v14_m40c and 60.7 dB at ff_1v26_85c in the CI run on commit 4b13dc2. At tt and ff the estimated noise limits it, and at ss the input switch's on-resistance, which peaks near 790 Ohm at mid-rail, bends the tracked signal. The note on the model's SNDR (doc/model_sndr_noise.md) gives the figures. Every other row of the specification is met.
+The stretch SNDR of 66 dB near Nyquist is not reached on the model at any corner: 63.9 dB at tt_1v20_27c, 53.2 dB at ss_1v14_m40c and 60.7 dB at ff_1v26_85c in the CI run on commit b764be1. At tt and ff the estimated noise limits it, and at ss the input switch's on-resistance, which peaks near 790 Ohm at mid-rail, bends the tracked signal. The note on the model's SNDR (doc/model_sndr_noise.md) gives the figures. Every other row of the specification is met.
 
 Plots
 -----
 
-The curves are drawn by doc/plots.tcl (``make plots``) from the runs of ``make signoff``. The curves below were drawn by ``tclsh doc/plots.tcl`` from the run folders of the CI run on commit 4b13dc2. The held-value error is that of the whole circuit over the model bench's ramp, with the input read at each clock fall, so it includes the ramp's movement up to the sampling instant, which the first sample, taken before the ramp starts, does not have. The spectrum is the model's 4096-sample record at tt with its noise on.
+The curves are drawn by doc/plots.tcl (``make plots``) from the runs of ``make signoff``. The curves below were drawn by ``tclsh doc/plots.tcl`` from the run folders of the CI run on commit b764be1. The held-value error is that of the whole circuit over the model bench's ramp, with the input read at each clock fall, so it includes the ramp's movement up to the sampling instant, which the first sample, taken before the ramp starts, does not have. The spectrum is the model's 4096-sample record at tt with its noise on.
 
 .. image:: held_error.png
 
