@@ -133,9 +133,4 @@ proc logic::main {} {
     puts "reset_unknowns = [expr {$rtl + $gates}]"
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch logic::main message]} {
-        puts stderr "logic: $message"
-        exit 1
-    }
-}
+script_main logic logic::main

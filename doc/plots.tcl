@@ -229,9 +229,4 @@ proc main {runs} {
         "frequency (MHz)" "dBFS" [list [list "held value, 4096 samples" $points]] {ylow -140 yhigh 0}
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {main [lindex $argv 0]} message]} {
-        puts stderr "plots: $message"
-        exit 1
-    }
-}
+script_main plots {main [lindex $argv 0]}

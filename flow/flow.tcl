@@ -87,9 +87,4 @@ proc flow::main {} {
     }
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch flow::main message]} {
-        puts stderr "flow: $message"
-        exit 1
-    }
-}
+script_main flow flow::main

@@ -24,6 +24,18 @@ proc run_logged {log args} {
     }
 }
 
+# Runs a script's command when tclsh was started on the script itself, so
+# that tests can source it; an error goes to stderr and the exit status.
+proc script_main {name command} {
+    if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
+        return
+    }
+    if {[catch {uplevel #0 $command} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}
+
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "environment variable $name is not set"
