@@ -377,7 +377,7 @@ At ff the model's INL over 1024 codes, 0.32 LSB, is three times the transistors'
 Crossings and mismatch
 ----------------------
 
-The corners above are typical, slow and cold at low supply, and fast and hot at high supply. ``make -j4 crossings`` runs the transistor benches at the four other crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and each extreme with the passives of the other), and every row was met there. The worst DTMOS forward bias is 0.432 V at ss, 1.26 V, -40 C, the least phase margin 75.2 deg at ss with best-case passives, and the least gain at full-scale output 50.3 dB at ff, 1.14 V, 85 C, where the held-value INL is still 0.085 LSB. ``make mismatch`` gives an offset sigma of 1.43 mV over 200 samples at tt, with a worst sample of 5.01 mV. Both runs and their tables are in Crossings and mismatch (doc/crossings.rst).
+The corners above are typical, slow and cold at low supply, and fast and hot at high supply. ``make -j4 crossings`` on commit dbae0d3, whose circuit has not changed since, ran the transistor benches at the four other crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and each extreme with the passives of the other), and every row was met there. The worst DTMOS forward bias is 0.432 V at ss, 1.26 V, -40 C, the least phase margin 75.2 deg at ss with best-case passives, and the least gain at full-scale output 50.3 dB at ff, 1.14 V, 85 C, where the held-value INL is still 0.085 LSB. ``make mismatch`` on commit 326c877 gave an offset sigma of 1.43 mV over 200 samples at tt, with a worst sample of 5.01 mV. Both runs and their tables are in Crossings and mismatch.
 
 Layout
 ------
@@ -488,7 +488,7 @@ The model leaves out charge injection and clock feedthrough, the common-mode loo
 What is not met
 ---------------
 
-The stretch SNDR of 66 dB near Nyquist is not reached on the model at any corner: 63.9 dB at tt_1v20_27c, 53.2 dB at ss_1v14_m40c and 60.7 dB at ff_1v26_85c in the CI run on commit b764be1. At tt and ff the estimated noise limits it, and at ss the input switch's on-resistance, which peaks near 790 Ohm at mid-rail, bends the tracked signal. The note on the model's SNDR (doc/model_sndr_noise.md) gives the figures. Every other row of the specification is met.
+The stretch SNDR of 66 dB near Nyquist is not reached on the model at any corner: 63.9 dB at tt_1v20_27c, 53.2 dB at ss_1v14_m40c and 60.7 dB at ff_1v26_85c in the CI run on commit b764be1. At tt and ff the estimated noise limits it, and at ss the input switch's on-resistance, which peaks near 790 Ohm at mid-rail, bends the tracked signal. The note on the model's SNDR gives the figures. Every other row of the specification is met.
 
 Plots
 -----

@@ -31,7 +31,7 @@ A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that driv
 
 ## Results
 
-The figures come from the whole `.ci/run` on commit b764be1 in a clean clone with an empty HOME, which took 22 minutes on 8 cores and ended in `SIGNOFF PASS` for both configurations. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. The ota_dc_gain row is also met on the extracted core alone in signoff/ota_cmfb.toml. Active power at ss and ff, power-down current at tt and ss, and the model's agreement at ss and ff lie outside their rows' corners and come from the same runs. The datasheet (doc/datasheet.rst) gives the electrical characteristics in full.
+The figures come from the whole `.ci/run` on commit b764be1 in a clean clone with an empty HOME, which took 22 minutes on 8 cores and ended in `SIGNOFF PASS` for both configurations. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. The ota_dc_gain row is also met on the extracted core alone in signoff/ota_cmfb.toml. Active power at ss and ff, power-down current at tt and ss, and the model's agreement at ss and ff lie outside their rows' corners and come from the same runs. The datasheet, in doc/, gives the electrical characteristics in full.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Bench |
 |---|---|---|---|---|---|
