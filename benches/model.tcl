@@ -70,7 +70,7 @@ proc loop {} {
     if {$failed} {
         error "the loop run failed: $output"
     }
-    return [model::printed $output {dm_loop_db dm_ugf_hz dm_beta_cross}]
+    return [measure::printed $output {dm_loop_db dm_ugf_hz dm_beta_cross}]
 }
 
 proc main {} {
@@ -90,7 +90,7 @@ proc main {} {
     measure::figure top_switch_ohm $top_ohms
 
     # gain at VCMO and at the edge of full scale
-    set gains [model::printed [run_deck ota_ac] {gain_db gain_edge_db}]
+    set gains [measure::printed [run_deck ota_ac] {gain_db gain_edge_db}]
     set gain_centre [expr {pow(10, [dict get $gains gain_db] / 20.0)}]
     set gain_edge [expr {pow(10, [dict get $gains gain_edge_db] / 20.0)}]
     measure::figure gain_centre_db [dict get $gains gain_db]
@@ -122,8 +122,8 @@ proc main {} {
     # noise
     set split [file join $directory core_split.spice]
     spill $split [split::gates $netlist ota_cmfb VCMFB ota_cmfb_split VCMFB_GATES]
-    set noise [model::printed [run_deck model_noise [list $split]] hold_noise_v]
-    set noise [dict merge $noise [model::printed [run_deck model_track] \
+    set noise [measure::printed [run_deck model_noise [list $split]] hold_noise_v]
+    set noise [dict merge $noise [measure::printed [run_deck model_track] \
         {resistor_ohms track_noise_v resistor_density transistor_density}]]
     set thermal [expr {4.0 * 1.380649e-23 * $kelvin * [dict get $noise resistor_ohms]}]
     set ratio [expr {[dict get $noise resistor_density] ** 2 / $thermal}]

@@ -18,16 +18,8 @@ proc main {} {
     set log [file join $directory stability.log]
     simulate $path $log
 
-    set values [dict create]
-    foreach line [split [slurp $log] \n] {
-        if {[regexp {^\s*([a-z_]+)\s*=\s*(\S+)} $line -> name value] && $name in $figures} {
-            dict set values $name $value
-        }
-    }
+    set values [measure::printed [slurp $log] $figures]
     foreach name $figures {
-        if {![dict exists $values $name]} {
-            error "no $name in $log"
-        }
         measure::figure $name [dict get $values $name]
     }
 }

@@ -37,7 +37,4 @@ proc main {runs} {
     }
 }
 
-if {[catch {main [lindex $argv 0]} message]} {
-    puts stderr "linearity: $message"
-    exit 1
-}
+script_main linearity {main [lindex $argv 0]}

@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_table column interpolate crossings settle_time \
+    namespace export printed read_table column interpolate crossings settle_time \
         mean_between line_fit inl worst phase_margin figure
 }
 
@@ -103,6 +103,29 @@ proc measure::value_at {xs ys x} {
 # x where a segment meets a level; the ends lie on opposite sides of it
 proc measure::meet {x0 y0 x1 y1 level} {
     return [expr {$x0 + ($level - $y0) * ($x1 - $x0) / double($y1 - $y0)}]
+}
+
+# values printed by a tool as "name = value", each name exactly once
+proc measure::printed {log names} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && $name in $names} {
+            if {[dict exists $values $name]} {
+                error "$name is printed twice"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "no $name in the log"
+        }
+        if {![finite [dict get $values $name]]} {
+            error "$name is [list [dict get $values $name]], not a finite number"
+        }
+    }
+    return $values
 }
 
 # tables written by wrdata

@@ -129,29 +129,6 @@ proc model::transfer {inputs currents {probe 2e-3}} {
     return [list [expr {abs($gm)}] [expr {min(abs($first), abs($last))}]]
 }
 
-# values printed by ngspice as "name = value" in a log
-proc model::printed {log names} {
-    set values [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
-                && $name in $names} {
-            if {[dict exists $values $name]} {
-                error "$name is printed twice"
-            }
-            dict set values $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "no $name in the log"
-        }
-        if {![measure::finite [dict get $values $name]]} {
-            error "$name is [list [dict get $values $name]], not a finite number"
-        }
-    }
-    return $values
-}
-
 # Largest difference of two lists of held values, which must be equal in
 # length.
 proc model::largest_difference {first second} {

@@ -120,13 +120,13 @@ test transfer_bad {
 
 test printed_values {
     set log "Doing analysis\nhold_noise_v = 1.778354e-04\nother = 2\n  track_noise_v = 9.5e-05  \n"
-    set values [model::printed $log {hold_noise_v track_noise_v}]
+    set values [measure::printed $log {hold_noise_v track_noise_v}]
     near [dict get $values hold_noise_v] 1.778354e-04 1e-12
     near [dict get $values track_noise_v] 9.5e-05 1e-12
-    fails {model::printed $log {hold_noise_v missing_v}} "*no missing_v*"
-    fails {model::printed "$log\nhold_noise_v = 3\n" hold_noise_v} "*twice*"
-    fails {model::printed "hold_noise_v = nan\n" hold_noise_v} "*not a finite number*"
-    fails {model::printed "hold_noise_v = 1.2e-04x\n" hold_noise_v} "*not a finite number*"
+    fails {measure::printed $log {hold_noise_v missing_v}} "*no missing_v*"
+    fails {measure::printed "$log\nhold_noise_v = 3\n" hold_noise_v} "*twice*"
+    fails {measure::printed "hold_noise_v = nan\n" hold_noise_v} "*not a finite number*"
+    fails {measure::printed "hold_noise_v = 1.2e-04x\n" hold_noise_v} "*not a finite number*"
 }
 
 test largest_difference {
