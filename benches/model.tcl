@@ -42,20 +42,23 @@ proc run_deck {name {includes {}} {words {}}} {
 proc switches {netlist vdd} {
     global directory
     set words {}
-    foreach {key instance} {@INPUT@ xs2p @TOP@ xs1p} {
+    foreach {key instance} {@INPUT@ xs2p @TOP@ xs1p @CAPACITOR@ xcsp} {
         set parameters {}
         dict for {name value} [model::instance_parameters $netlist sampling $instance] {
             lappend parameters $name=$value
         }
         lappend words $key [join $parameters]
     }
-    run_deck model_switch {} $words
+    set capacitor [dict get [measure::printed [run_deck model_switch {} $words] sampling_farads] sampling_farads]
+    if {$capacitor <= 0} {
+        error "the sampling capacitor measures $capacitor F"
+    }
 
     set table [measure::read_table [file join $directory model_switch.dat]]
     set levels [measure::column $table level]
     set fit [model::switch_fit $levels [measure::column $table input_ohms] [expr {$vdd / 2.0}] 0.25]
     set top [measure::interpolate $levels [measure::column $table top_ohms] 0.56]
-    return [list {*}$fit $top]
+    return [list {*}$fit $top $capacitor]
 }
 
 # loop gain and crossover in hold, from the stability bench's own deck
@@ -82,7 +85,8 @@ proc main {} {
     set netlist [slurp [need SIGNOFF_NETLIST]]
 
     # switches
-    lassign [switches $netlist $vdd] gon_centre gon_slope gon_curve top_ohms
+    lassign [switches $netlist $vdd] gon_centre gon_slope gon_curve top_ohms capacitor
+    measure::figure sampling_capacitor_pf [expr {$capacitor * 1e12}]
     measure::figure input_switch_ohm [expr {1.0 / $gon_centre}]
     measure::figure gon_centre_ms [expr {$gon_centre * 1e3}]
     measure::figure gon_slope_ms_per_v [expr {$gon_slope * 1e3}]
@@ -122,7 +126,7 @@ proc main {} {
     # noise
     set split [file join $directory core_split.spice]
     spill $split [split::gates $netlist ota_cmfb VCMFB ota_cmfb_split VCMFB_GATES]
-    set noise [measure::printed [run_deck model_noise [list $split]] hold_noise_v]
+    set noise [measure::printed [run_deck model_noise [list $split]] {output_noise_v held_noise_v}]
     set noise [dict merge $noise [measure::printed [run_deck model_track] \
         {resistor_ohms track_noise_v resistor_density transistor_density}]]
     set thermal [expr {4.0 * 1.380649e-23 * $kelvin * [dict get $noise resistor_ohms]}]
@@ -134,14 +138,18 @@ proc main {} {
     if {[dict get $noise transistor_density] <= 0} {
         error "the NMOS makes no drain noise"
     }
-    foreach name {hold_noise_v track_noise_v} {
+    foreach name {output_noise_v held_noise_v track_noise_v} {
         if {[dict get $noise $name] <= 0} {
             error "$name is [dict get $noise $name]"
         }
     }
-    set ota_noise [dict get $noise hold_noise_v]
+    set table [measure::read_table [file join $directory model_noise.dat]]
+    set ota_noise [model::remaining_noise [measure::column $table frequency_hz] \
+        [measure::column $table onoise_spectrum] [measure::column $table adc_switch] \
+        [dict get $noise held_noise_v]]
     set ktc_noise [dict get $noise track_noise_v]
     puts "model: the noise figures are estimates from .noise, since devices are silent in a transient"
+    measure::figure output_noise_estimate_uv [expr {[dict get $noise output_noise_v] * 1e6}]
     measure::figure ota_noise_estimate_uv [expr {$ota_noise * 1e6}]
     measure::figure ktc_noise_estimate_uv [expr {$ktc_noise * 1e6}]
     measure::figure noise_estimate_uv [expr {hypot($ota_noise, $ktc_noise) * 1e6}]
@@ -172,7 +180,7 @@ proc main {} {
         [lmap read $reads {expr {$read - $read_delay}}]]
 
     # the model over the same ramp, noiseless as the transient is, and over a tone
-    set parameters [list VDD $vdd SOURCE_OHMS 500.0 \
+    set parameters [list VDD $vdd SOURCE_OHMS 500.0 CS $capacitor \
         GON_CENTRE $gon_centre GON_SLOPE $gon_slope GON_CURVE $gon_curve S1_OHMS $top_ohms \
         GAIN_CENTRE $gain_centre GAIN_EDGE $gain_edge BETA $beta TAU $tau SLEW $slew \
         FIRST_SAMPLE $first_sample]

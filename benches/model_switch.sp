@@ -13,6 +13,10 @@ xtop level top_end en enb vdd 0 tgate @TOP@
 etop top_follow 0 level 0 1
 vtop top_follow top_end 1m
 
+* the sampling capacitor at its own size, for its value at the corner
+vplate plate 0 dc 0 ac 1
+xplate plate 0 cap_cmim @CAPACITOR@
+
 .control
 dc vlevel 0.2 1.0 0.005
 let level = v(level)
@@ -21,5 +25,8 @@ let top_ohms = 1m / abs(i(vtop))
 set wr_singlescale
 set wr_vecnames
 wrdata model_switch.dat level input_ohms top_ohms
+ac lin 1 1meg 1meg
+let sampling_farads = -imag(i(vplate))/(2*pi*1e6)
+print sampling_farads
 .endc
 .end

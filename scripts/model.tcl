@@ -96,6 +96,40 @@ proc model::switch_fit {levels resistances centre span} {
     return $result
 }
 
+# The rms noise left when one part of a noise spectrum is taken off: the
+# total scaled by the share of power that the part does not carry. The powers
+# are integrated over frequency by trapezoids, and the total rms comes from
+# ngspice's own integral.
+proc model::remaining_noise {frequencies total removed total_rms} {
+    measure::pair $frequencies $total 2
+    measure::pair $frequencies $removed 2
+    measure::axis $frequencies
+    if {![measure::finite $total_rms] || $total_rms <= 0} {
+        error "total noise [list $total_rms] must be a positive number"
+    }
+    foreach list [list $total $removed] what {total removed} {
+        foreach density $list {
+            if {$density < 0} {
+                error "the $what spectrum holds a negative density, $density"
+            }
+        }
+    }
+    set whole 0.0
+    set part 0.0
+    for {set k 1} {$k < [llength $frequencies]} {incr k} {
+        set width [expr {[lindex $frequencies $k] - [lindex $frequencies $k-1]}]
+        set whole [expr {$whole + 0.5 * $width * ([lindex $total $k] ** 2 + [lindex $total $k-1] ** 2)}]
+        set part [expr {$part + 0.5 * $width * ([lindex $removed $k] ** 2 + [lindex $removed $k-1] ** 2)}]
+    }
+    if {$whole <= 0} {
+        error "the total spectrum holds no power"
+    }
+    if {$part >= $whole} {
+        error "the part taken off carries [format %.4g [expr {$part / $whole}]] of the total power"
+    }
+    return [expr {$total_rms * sqrt(1.0 - $part / $whole)}]
+}
+
 proc model::determinant {m} {
     lassign $m first second third
     lassign $first a b c

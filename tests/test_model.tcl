@@ -147,3 +147,31 @@ test instance_parameters {
     fails {model::instance_parameters $text sampling xs9p} "*no instance xs9p*"
     fails {model::instance_parameters $text nokit xs2p} "*no instance*"
 }
+
+test remaining_noise_known {
+    # a flat total of 2 units with a removed part of 1 unit leaves 3/4 of the power
+    set frequencies {0 1e6 2e6 3e6}
+    near [model::remaining_noise $frequencies {2 2 2 2} {1 1 1 1} 1e-4] [expr {1e-4 * sqrt(0.75)}] 1e-12
+
+    # a removed part above 1 MHz only, in a total that falls there by half
+    set part [model::remaining_noise $frequencies {2 2 1 1} {0 0 1 1} 1e-4]
+    near $part [expr {1e-4 * sqrt(1.0 - 1.5 / 7.5)}] 1e-12
+
+    # mirrored in frequency, the shares stay the same
+    set other [model::remaining_noise $frequencies {1 1 2 2} {1 1 0 0} 1e-4]
+    near $other [expr {1e-4 * sqrt(1.0 - 1.5 / 7.5)}] 1e-12
+    near [model::remaining_noise $frequencies {2 2 2 2} {0 0 0 0} 3e-5] 3e-5 1e-15
+}
+
+test remaining_noise_bad {
+    set frequencies {0 1e6 2e6}
+    fails {model::remaining_noise $frequencies {1 1 1} {1 1 1} 1e-4} "*carries 1 of the total*"
+    fails {model::remaining_noise $frequencies {1 1 1} {1 2 1} 1e-4} "*carries*"
+    fails {model::remaining_noise $frequencies {0 0 0} {0 0 0} 1e-4} "*no power*"
+    fails {model::remaining_noise $frequencies {1 1 1} {0 0} 1e-4} "*differ in length*"
+    fails {model::remaining_noise {0 2e6 1e6} {1 1 1} {0 0 0} 1e-4} "*falls*"
+    fails {model::remaining_noise $frequencies {1 -1 1} {0 0 0} 1e-4} "*negative density*"
+    fails {model::remaining_noise $frequencies {1 nan 1} {0 0 0} 1e-4} "*"
+    fails {model::remaining_noise $frequencies {1 1 1} {0 0 0} 0} "*positive*"
+    fails {model::remaining_noise $frequencies {1 1 1} {0 0 0} nan} "*positive*"
+}
