@@ -11,15 +11,19 @@ if op_error_mv > 1
 end
 alter vin_level acmag=1
 
+* The sweeps start at 1 MHz, since S1 resets the summing nodes every period.
+* Below it the spectrum is mostly the junction noise current of the DTMOS
+* inputs integrating on Cs, which in the sampler builds up over one hold only.
+
 * at the OTA's outputs, up to 10 GHz
-noise v(outpdm, outndm) vin_level dec 20 1k 10g
+noise v(outpdm, outndm) vin_level dec 20 1meg 10g
 let output_noise_v = noise2.onoise_total
 print output_noise_v
 
 * At the ADC's capacitors, whose switches filter the OTA's noise above a few
 * hundred MHz. The ADC's own switch noise is the ADC's kT/C, so its spectrum
 * goes out beside the total for the bench to take off.
-noise v(xadcp.held, xadcn.held) vin_level dec 20 1k 10g 1
+noise v(xadcp.held, xadcn.held) vin_level dec 20 1meg 10g 1
 let held_noise_v = noise4.onoise_total
 print held_noise_v
 setplot noise3
