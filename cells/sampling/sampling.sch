@@ -20,15 +20,15 @@ C {ipin.sym} -500 160 0 0 {name=p13 lab=PH2B}
 C {iopin.sym} -500 190 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -500 220 0 0 {name=p15 lab=VSS}
 
-T {S2 input switches: Ron at most 1 kOhm at mid-rail at ss, -40 C, 1.14 V (681 Ohm, 785 Ohm peak near 0.6 V); driven by the sample buffer so that they close slowly} -80 -160 0 0 0.2 0.2 {}
-C {tgate/tgate.sym} 0 0 0 0 {name=xs2p wn=40u wp=80u l=0.13u}
+T {S2 input switches: Ron peaks near 190 Ohm just above mid-rail at ss, -40 C, 1.14 V and falls to 16 Ohm at full scale, so the tracking time constant with Cs moves by about 0.4 ns over the swing; driven by the sample buffer so that they close slowly} -80 -160 0 0 0.2 0.2 {}
+C {tgate/tgate.sym} 0 0 0 0 {name=xs2p wn=160u wp=320u l=0.13u}
 C {lab_pin.sym} -60 -20 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} 60 -20 0 1 {name=l2 lab=BOTP}
 C {lab_pin.sym} -60 20 0 0 {name=l3 lab=SAMPLE}
 C {lab_pin.sym} 60 20 0 1 {name=l4 lab=SAMPLEB}
 C {lab_pin.sym} 0 -60 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 0 60 0 0 {name=l6 lab=VSS}
-C {tgate/tgate.sym} 0 200 0 0 {name=xs2n wn=40u wp=80u l=0.13u}
+C {tgate/tgate.sym} 0 200 0 0 {name=xs2n wn=160u wp=320u l=0.13u}
 C {lab_pin.sym} -60 180 0 0 {name=l7 lab=INN}
 C {lab_pin.sym} 60 180 0 1 {name=l8 lab=BOTN}
 C {lab_pin.sym} -60 220 0 0 {name=l9 lab=SAMPLE}
@@ -36,15 +36,15 @@ C {lab_pin.sym} 60 220 0 1 {name=l10 lab=SAMPLEB}
 C {lab_pin.sym} 0 140 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 0 260 0 0 {name=l12 lab=VSS}
 
-T {S1 top-plate switches at VCMI = 0.56 V: half of S2, about 1.2 kOhm at ss, -40 C, so that they hold the summing node while S2 swings the bottom plate by up to the supply} 320 -160 0 0 0.2 0.2 {}
-C {tgate/tgate.sym} 400 0 0 0 {name=xs1p wn=20u wp=40u l=0.13u}
+T {S1 top-plate switches at VCMI = 0.56 V: about 0.6 kOhm at ss, -40 C, so that they hold the summing node while S2 swings the bottom plate by up to the supply} 320 -160 0 0 0.2 0.2 {}
+C {tgate/tgate.sym} 400 0 0 0 {name=xs1p wn=40u wp=80u l=0.13u}
 C {lab_pin.sym} 340 -20 0 0 {name=l13 lab=SUMP}
 C {lab_pin.sym} 460 -20 0 1 {name=l14 lab=VCMI}
 C {lab_pin.sym} 340 20 0 0 {name=l15 lab=PH1E}
 C {lab_pin.sym} 460 20 0 1 {name=l16 lab=PH1EB}
 C {lab_pin.sym} 400 -60 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 400 60 0 0 {name=l18 lab=VSS}
-C {tgate/tgate.sym} 400 200 0 0 {name=xs1n wn=20u wp=40u l=0.13u}
+C {tgate/tgate.sym} 400 200 0 0 {name=xs1n wn=40u wp=80u l=0.13u}
 C {lab_pin.sym} 340 180 0 0 {name=l19 lab=SUMN}
 C {lab_pin.sym} 460 180 0 1 {name=l20 lab=VCMI}
 C {lab_pin.sym} 340 220 0 0 {name=l21 lab=PH1E}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 460 220 0 1 {name=l22 lab=PH1EB}
 C {lab_pin.sym} 400 140 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 400 260 0 0 {name=l24 lab=VSS}
 
-T {S3 flip-around switches: the same size as S2, so that their resistance adds a pole far above the loop's unity gain} 720 -160 0 0 0.2 0.2 {}
+T {S3 flip-around switches: their resistance adds a pole far above the loop's unity gain} 720 -160 0 0 0.2 0.2 {}
 C {tgate/tgate.sym} 800 0 0 0 {name=xs3p wn=40u wp=80u l=0.13u}
 C {lab_pin.sym} 740 -20 0 0 {name=l25 lab=BOTP}
 C {lab_pin.sym} 860 -20 0 1 {name=l26 lab=OUTP}
@@ -77,11 +77,11 @@ C {lab_pin.sym} 60 470 0 1 {name=l40 lab=PH1B}
 C {lab_pin.sym} 0 390 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 0 510 0 0 {name=l42 lab=VSS}
 
-T {Cs 1.0 pF per side; the Metal5 plate (MINUS) is the bottom plate, since its larger parasitic then sits on a driven node} 320 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 450 0 0 {name=CSP model=cap_cmim w=25.84u l=25.84u m=1 spiceprefix=X}
+T {Cs 2.0 pF per side, for the kT/C and amplifier noise on the held value; the Metal5 plate (MINUS) is the bottom plate, since its larger parasitic then sits on a driven node} 320 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 450 0 0 {name=CSP model=cap_cmim w=36.54u l=36.54u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 420 0 0 {name=l43 lab=SUMP}
 C {lab_pin.sym} 400 480 0 0 {name=l44 lab=BOTP}
-C {sg13g2_pr/cap_cmim.sym} 560 450 0 0 {name=CSN model=cap_cmim w=25.84u l=25.84u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 450 0 0 {name=CSN model=cap_cmim w=36.54u l=36.54u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 420 0 0 {name=l45 lab=SUMN}
 C {lab_pin.sym} 560 480 0 0 {name=l46 lab=BOTN}
 
@@ -137,28 +137,28 @@ C {sg13g2_pr/cap_cpara.sym} 840 1050 0 0 {name=CWHB model=cparasitic C=10f spice
 C {lab_pin.sym} 840 1020 0 0 {name=l77 lab=HOLDB}
 C {lab_pin.sym} 840 1080 0 0 {name=l78 lab=VSS}
 
-T {sample buffer: as the hold buffer, it ramps S2 on over about 6 ns, so that S1, closed at the fast ph1e edge, holds the summing node} -80 1200 0 0 0.2 0.2 {}
-T {while the bottom plate swings; the strong devices open S2 about 0.25 ns after ph1 falls at ss, -40 C, about 1 ns after ph1e has opened S1} -80 1225 0 0 0.2 0.2 {}
-T {weak, l=1u: SAMPLE rises over about 6 ns (10-90%) at ss, -40 C} -220 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MSU l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sample buffer: as the hold buffer, it ramps S2 on over about 5 ns, so that S1, closed at the fast ph1e edge, holds the summing node} -80 1200 0 0 0.2 0.2 {}
+T {while the bottom plate swings; the strong devices open S2 about 0.1 ns after ph1 falls at ss, -40 C, about 1.1 ns after ph1e has opened S1} -80 1225 0 0 0.2 0.2 {}
+T {weak, l=1u: SAMPLE rises over about 5.4 ns (10-90%) at ss, -40 C} -220 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MSU l=1u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 1 {name=l79 lab=SAMPLE}
 C {lab_pin.sym} -20 1300 0 0 {name=l80 lab=PH1B}
 C {lab_pin.sym} 20 1270 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 20 1300 0 1 {name=l82 lab=VDD}
 T {strong: opens S2 at the end of ph1} -220 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MSD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MSD l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l83 lab=SAMPLE}
 C {lab_pin.sym} -20 1440 0 0 {name=l84 lab=PH1B}
 C {lab_pin.sym} 20 1470 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 20 1440 0 1 {name=l86 lab=VSS}
 T {strong: opens S2 at the end of ph1} 260 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MSBU l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MSBU l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1330 0 1 {name=l87 lab=SAMPLEB}
 C {lab_pin.sym} 380 1300 0 0 {name=l88 lab=PH1}
 C {lab_pin.sym} 420 1270 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 420 1300 0 1 {name=l90 lab=VDD}
 T {weak, l=1u: SAMPLEB falls over about 5 ns (10-90%) at ss, -40 C} 260 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1440 0 0 {name=MSBD l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1440 0 0 {name=MSBD l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1410 0 1 {name=l91 lab=SAMPLEB}
 C {lab_pin.sym} 380 1440 0 0 {name=l92 lab=PH1}
 C {lab_pin.sym} 420 1470 0 1 {name=l93 lab=VSS}
