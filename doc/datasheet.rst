@@ -94,7 +94,7 @@ Operating conditions
      - 500 Ohm per side
      - as in every bench
    * - Output load
-     - 1 pF per side behind a switch closed while CLK is low
+     - 1 pF per side behind a 4u/8u transmission gate closed while CLK is low
      - the ADC's sampling capacitor, which keeps the previous sample through ph1
    * - VCMI, VCMO sources
      - 1 kOhm with 10 pF to VSS

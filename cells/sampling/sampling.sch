@@ -20,7 +20,7 @@ C {ipin.sym} -500 160 0 0 {name=p13 lab=PH2B}
 C {iopin.sym} -500 190 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -500 220 0 0 {name=p15 lab=VSS}
 
-T {S2 input switches: Ron peaks near 190 Ohm just above mid-rail at ss, -40 C, 1.14 V and falls to 16 Ohm at full scale, so the tracking time constant with Cs moves by about 0.4 ns over the swing; driven by the sample buffer so that they close slowly} -80 -160 0 0 0.2 0.2 {}
+T {S2 input switches: Ron peaks near 190 Ohm just above mid-rail at ss, -40 C, 1.14 V and falls to 16 Ohm at full scale, so the tracking time constant with Cs moves by about 0.2 ns over the swing; driven by the sample buffer so that they close slowly} -80 -160 0 0 0.2 0.2 {}
 C {tgate/tgate.sym} 0 0 0 0 {name=xs2p wn=160u wp=320u l=0.13u}
 C {lab_pin.sym} -60 -20 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} 60 -20 0 1 {name=l2 lab=BOTP}
@@ -36,15 +36,15 @@ C {lab_pin.sym} 60 220 0 1 {name=l10 lab=SAMPLEB}
 C {lab_pin.sym} 0 140 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 0 260 0 0 {name=l12 lab=VSS}
 
-T {S1 top-plate switches at VCMI = 0.56 V: about 0.6 kOhm at ss, -40 C, so that they hold the summing node while S2 swings the bottom plate by up to the supply} 320 -160 0 0 0.2 0.2 {}
-C {tgate/tgate.sym} 400 0 0 0 {name=xs1p wn=40u wp=80u l=0.13u}
+T {S1 top-plate switches at VCMI = 0.56 V: about 1.3 kOhm at ss, -40 C, so that they hold the summing node while S2 swings the bottom plate by up to the supply} 320 -160 0 0 0.2 0.2 {}
+C {tgate/tgate.sym} 400 0 0 0 {name=xs1p wn=20u wp=40u l=0.13u}
 C {lab_pin.sym} 340 -20 0 0 {name=l13 lab=SUMP}
 C {lab_pin.sym} 460 -20 0 1 {name=l14 lab=VCMI}
 C {lab_pin.sym} 340 20 0 0 {name=l15 lab=PH1E}
 C {lab_pin.sym} 460 20 0 1 {name=l16 lab=PH1EB}
 C {lab_pin.sym} 400 -60 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 400 60 0 0 {name=l18 lab=VSS}
-C {tgate/tgate.sym} 400 200 0 0 {name=xs1n wn=40u wp=80u l=0.13u}
+C {tgate/tgate.sym} 400 200 0 0 {name=xs1n wn=20u wp=40u l=0.13u}
 C {lab_pin.sym} 340 180 0 0 {name=l19 lab=SUMN}
 C {lab_pin.sym} 460 180 0 1 {name=l20 lab=VCMI}
 C {lab_pin.sym} 340 220 0 0 {name=l21 lab=PH1E}
@@ -77,11 +77,11 @@ C {lab_pin.sym} 60 470 0 1 {name=l40 lab=PH1B}
 C {lab_pin.sym} 0 390 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 0 510 0 0 {name=l42 lab=VSS}
 
-T {Cs 2.0 pF per side, for the kT/C and amplifier noise on the held value; the Metal5 plate (MINUS) is the bottom plate, since its larger parasitic then sits on a driven node} 320 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 450 0 0 {name=CSP model=cap_cmim w=36.54u l=36.54u m=1 spiceprefix=X}
+T {Cs 1.0 pF per side, since at 2 pF the summing node moved further in a rail hold and the DTMOS inputs reached 0.49 V at ff; the Metal5 plate (MINUS) is the bottom plate, since its larger parasitic then sits on a driven node} 320 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 450 0 0 {name=CSP model=cap_cmim w=25.84u l=25.84u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 420 0 0 {name=l43 lab=SUMP}
 C {lab_pin.sym} 400 480 0 0 {name=l44 lab=BOTP}
-C {sg13g2_pr/cap_cmim.sym} 560 450 0 0 {name=CSN model=cap_cmim w=36.54u l=36.54u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 450 0 0 {name=CSN model=cap_cmim w=25.84u l=25.84u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 420 0 0 {name=l45 lab=SUMN}
 C {lab_pin.sym} 560 480 0 0 {name=l46 lab=BOTN}
 

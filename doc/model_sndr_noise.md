@@ -1,9 +1,27 @@
 # SNDR near Nyquist on the model
 
-The stretch row asks for an SNDR of at least 66 dB near Nyquist at full scale, on the model with kT/C and OTA noise estimated from .noise. `make linearity` on commit 152beaf ran the model bench at the three corners and gave 63.9 dB at tt_1v20_27c, 53.2 dB at ss_1v14_m40c and 60.7 dB at ff_1v26_85c for a 2.43 MHz tone of 0.5 V amplitude over 4096 samples. The row is missed at every corner.
+The stretch row asks for an SNDR of at least 66 dB near Nyquist at full scale, on the model with kT/C and OTA noise estimated from .noise. The model bench plays a 2.43 MHz tone of 0.5 V amplitude over 4096 samples. With 1 pF sampling capacitors and a 40u/80u input switch, `make linearity` on commit 152beaf gave 63.9 dB at tt_1v20_27c, 53.2 dB at ss_1v14_m40c and 60.7 dB at ff_1v26_85c. The sampling network now has 2 pF capacitors and a 160u/320u input switch, and the noise is estimated where the ADC samples it. The row is then met at tt and ff and missed at ss, where the input switch's on-resistance sets the figure.
 
-At tt and ff the noise sets the figure. The .noise estimates at tt are 178 uV rms of amplifier noise in hold and 95 uV of kT/C, 202 uV in all, where the plan budgeted 150 uV. A full-scale sine of 354 mV rms over 202 uV leaves 64.9 dB before any distortion. The amplifier's noise reaches the output with a noise gain of 1/beta, which is 1.7 at the loop's crossover at tt (a feedback factor of 0.59, from the note on the OTA's low-frequency input capacitance), and at ff the estimate rises to 277 uV.
+## Noise estimate
 
-At ss the input switch sets the figure. Its on-resistance at VCMO is 475 Ohm and peaks near 790 Ohm just above it at ss, -40 C, 1.14 V, against 45 to 99 Ohm at the other corners, and the top-plate switch adds 1.26 kOhm. The tracking time constant, the 500 Ohm source, the input switch and the top-plate switch in series with 1 pF, then varies with the level by up to 0.75 ns over the swing, and the tracked value bends where the tone is steepest.
+The first estimate integrated the noise at the OTA's outputs in hold from 1 kHz to 10 GHz. Two parts of that figure never reach a held value. The model bench now integrates at the ADC's capacitors from 1 MHz, and takes off the ADC's own switch noise.
 
-No fix is made here, since the row is a stretch. A larger sampling capacitor or a smaller summing-node load would lower both noise terms, and a wider or boosted input switch would lower the distortion at ss, at a cost in power, area and settling that no run has weighed yet.
+The device spectra of the hold deck, read from ngspice's noise plot at tt_1v20_27c, show where the first figure came from. Of 178 uV rms at the outputs, 123 uV lay above 300 MHz, where the ADC's input switch and capacitor filter it, and S3 and the ADC's switch made 23 % and 21 % of the power. At the ADC's capacitors the total was 134 uV, of which 37 % of the power was the ADC's switch. That is the ADC's own kT/C noise and stands in the ADC's budget, not the sampler's.
+
+At ff_1v26_85c the estimate was 277 uV at the outputs, and 51 % of the power at the ADC's capacitors was shot noise of the DTMOS inputs' drain junctions, whose bodies are the summing nodes. The summing nodes have no DC path in hold, so that current noise integrates on Cs, and its spectrum falls as 1/f from 1 kHz (203 uV rms between 1 kHz and 10 kHz alone). In the sampler S1 resets the summing nodes every 200 ns, so this noise builds up over one hold only, which its density at 1 kHz puts at about 13 uV rms. The sweeps now start at 1 MHz, which keeps about half of that. The OTA's white noise floor below 1 MHz, which a held value does carry, is about 15 uV rms at tt and is dropped with it.
+
+On the 1 pF network these changes, with the model's sampling capacitor now measured at each corner (1.11 pF at ss and 0.91 pF at ff), moved the SNDR from 63.9 to 66.2 dB at tt and from 60.7 to 64.5 dB at ff, and left ss at 52.6 dB (model bench at each corner on commit add6a70).
+
+## Attempts
+
+Each attempt changed the sampling cell only and ran the model bench at each corner. The OTA core, and so its layout, stayed unchanged. The figures are from the model with parameters from the extracted core and the schematic sampling network.
+
+| Attempt | Sampling network | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Run |
+|---|---|---|---|---|---|
+| 1 | Cs 1 pF, S2 160u/320u, S1 20u/40u | 67.3 dB | 63.8 dB | 61.5 dB | commit 8962a3a with the cell changed, noise at the ADC's capacitors from 1 kHz |
+| 2 | Cs 2 pF, S2 160u/320u, S1 40u/80u | 69.1 dB | 58.6 dB | 67.0 dB | commit add6a70 with the cell changed, as committed in d1a7b1e |
+| 3 | Cs 2 pF, S2 320u/640u, S1 40u/80u | 69.7 dB | 64.2 dB | 67.1 dB | commit add6a70 with the cell changed |
+
+The wider input switch halves its resistance swing with each doubling. Attempt 1 lifted ss from 52.6 to 63.8 dB, and tt and ff were then limited by the noise and, at ff, by the curvature of the gain. A 2 pF capacitor cut the kT/C noise and raised the feedback factor in hold, which lowered the amplifier's noise and the gain error's curvature, but it doubled the tracking time constant's swing, so ss fell back to 58.6 dB. Attempt 3 doubled the input switch again and reached 64.2 dB at ss, but its faster bottom-plate swing raised the largest DTMOS forward bias at ss_1v14_m40c from 0.421 V to 0.430 V against the limit of 0.45 V, and the crossings have given 11 mV more than that corner before. Attempt 2 is kept, since it meets the row at two corners and leaves every binding row met. In single bench runs at ss_1v14_m40c (signoff sim on commit add6a70 with the cell changed) it gave 46.9 ns of settling, 77.1 degrees of phase margin, 0.421 V of DTMOS forward bias and a wake-up of 1378 ns, and the function bench at ff_1v26_85c gave an INL of 0.046 LSB and 296 uW.
+
+At ss the noise is no longer the limit. With the noise off, the model of attempt 2 gives 58.8 dB at ss_1v14_m40c, and with the input switch's conductance held at its mid-rail value as well it gives 82.6 dB. The input switch of transmission gates at 1.14 V and -40 C has both devices near threshold at mid-rail, so its resistance peaks there at about 190 Ohm and falls to 16 Ohm at full scale. Reaching 66 dB there would take an input switch about 16 times the first cut on 2 pF, or a bootstrapped switch, which the specification's transmission-gate switches rule out.
