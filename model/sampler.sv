@@ -5,21 +5,21 @@ module sampler #(
     // noise off; the bench sets every one from its block runs at its corner.
 
     // sampling network
-    parameter real CS = 2.01e-12,
+    parameter real CS = 1.006e-12,
     parameter real SOURCE_OHMS = 0.0,
     parameter real GON_CENTRE = 40.4e-3,
     parameter real GON_SLOPE = -73.2e-3,
     parameter real GON_CURVE = 0.962,
-    parameter real S1_OHMS = 91.7,
+    parameter real S1_OHMS = 183.4,
     parameter real SAMPLE_DELAY = 0.5e-9,
     parameter real HOLD_DELAY = 2.0e-9,
 
     // amplifier in hold
     parameter real GAIN_CENTRE = 851.0,
     parameter real GAIN_EDGE = 729.0,
-    parameter real BETA = 0.510,
-    parameter real TAU = 2.68e-9,
-    parameter real SLEW = 40.2e6,
+    parameter real BETA = 0.347,
+    parameter real TAU = 3.05e-9,
+    parameter real SLEW = 40.7e6,
     parameter real CM_ERROR = 0.0,
     parameter real OFFSET = 0.0,
 
