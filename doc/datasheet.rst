@@ -409,7 +409,7 @@ model/sampler.sv is a real-number SystemVerilog model of the whole macro, module
 
 While CLK is high each bottom plate tracks its input through the source resistance, the input switch and the top-plate switch in series with Cs, where the input switch's on-conductance is a parabola in the level about VCMO. The sample is taken SAMPLE_DELAY after CLK falls, with a kT/C noise sample added. From HOLD_DELAY after CLK falls the differential output slews at SLEW and then settles with the time constant TAU to the sampled value times 1/(1 + 1/(A beta)), where the open-loop gain A falls as a parabola from GAIN_CENTRE at zero output to GAIN_EDGE at full scale, and an OTA noise sample is added. The output common mode is VCMO plus CM_ERROR, and OFFSET adds to the held value. Noise samples come from ``$dist_normal`` with the seed SEED, so a run repeats exactly.
 
-The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the OTA's gain at zero and full-scale output (benches/ota_ac.sp), the differential loop gain and crossover in hold (benches/stability.sp), the OTA's output current against input, which gives the slew rate with the feedback factor at the loop's crossover, and .noise of the amplifier in hold and of the sampling network in ph1. SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
+The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the OTA's gain at zero and full-scale output (benches/ota_ac.sp), the differential loop gain and crossover in hold (benches/stability.sp), the OTA's output current against input, which gives the slew rate with the feedback factor at the loop's crossover, an AC run of the kit's MIM capacitor at the sampling cell's size, and .noise of the amplifier in hold and of the sampling network in ph1. The amplifier's noise is taken at the ADC's capacitors from 1 MHz to 10 GHz, less the ADC's own switch noise, since S1 resets the summing nodes every period (the note on the model's SNDR gives the reasons). SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
 
 The model bench of the CI run on commit b764be1 set these parameters:
 
