@@ -153,7 +153,7 @@ From a release just after a rising CLK edge, READY rises 6.5 clock periods later
 Electrical characteristics
 --------------------------
 
-The figures come from the whole ``.ci/run`` on commit b764be1 in a clean clone, which took 22 minutes on 8 cores, unless the last column names another run. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient.
+The figures come from the whole ``.ci/run`` on commit 669f08a in a clean clone, unless the last column names another run. Its sign-off failed only on the planted fault of the swapped sampling phases, whose patch no longer applied to the wider input switch's buffer. The next commit carried the patch over, and the circuit has not changed since. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient.
 
 .. list-table::
    :header-rows: 1
@@ -203,60 +203,60 @@ The figures come from the whole ``.ci/run`` on commit b764be1 in a clean clone, 
      - stability, extracted
    * - Differential loop crossover in hold
      -
-     - 57.5 (tt)
-     - 57.5
-     - 85.0 (ss)
+     - 52.2 (tt)
+     - 52.2
+     - 70.8 (ss)
      - MHz
      - stability, extracted
    * - Hold phase margin, differential
      -
-     - 78.3 (ss)
-     - 87.8
-     - 87.8 (tt)
+     - 81.0 (ss)
+     - 87.1
+     - 87.1 (tt)
      - deg
      - stability, extracted; row hold_phase_margin, at least 60
    * - Hold phase margin, common mode
      -
-     - 104.8 (tt)
-     - 104.8
-     - 109.2 (ss)
+     - 104.7 (tt)
+     - 104.7
+     - 108.0 (ff)
      - deg
      - stability, extracted; row cm_phase_margin, at least 60
    * - Hold settling to 0.05 %
      - 1 V differential step, load holding -FS
-     - 20.4 (ff)
-     - 29.2
-     - 47.6 (ss)
+     - 22.1 (ff)
+     - 31.2
+     - 49.8 (ss)
      - ns
      - settle, extracted; row hold_settling, at most 80
    * - Static gain error
      - +FS, 1 us hold
-     - -0.445 (ff)
-     - -0.366
-     - -0.292 (ss)
+     - -0.447 (ff)
+     - -0.365
+     - -0.290 (ss)
      - %
      - settle, extracted
    * - Held-value INL
      - 16 levels over full scale, best-fit line
-     - 0.042 (ss)
-     - 0.094
-     - 0.099 (ff)
+     - 0.031 (ss)
+     - 0.084
+     - 0.092 (ff)
      - LSB
      - function, extracted; rows function_typical, at most 0.5 (tt), and function_corners, at most 1
    * - Held-value INL
      - 1024 codes over full scale, noise off
-     - 0.096 (ss)
+     - 0.097 (ss)
      - 0.123
      - 0.317 (ff)
      - LSB
-     - make linearity on commit 152beaf, model
+     - make linearity on commit 669f08a, model
    * - Untrimmed output offset, sigma
      - 30 mismatch samples, tt
      -
      - 1.53
      -
      - mV
-     - offset, extracted; row offset_sigma, at most 4 (200 samples of make mismatch on commit 326c877: 1.43)
+     - offset, extracted; row offset_sigma, at most 4 (200 samples of make mismatch on commit 326c877, with the earlier input switch: 1.43)
    * - Wake-up, release to READY and output within 0.1 %
      - worst of four releases
      - 1376.9 (ff)
@@ -268,21 +268,21 @@ The figures come from the whole ``.ci/run`` on commit b764be1 in a clean clone, 
      -
      - 0.29 (ss)
      - 0.33
-     - 1.20 (ff)
+     - 1.25 (ff)
      - uA
      - wakeup, extracted; row power_down_current, at most 2 at ff
    * - Active power
      - 5 MS/s
-     - 113.5 (ss)
-     - 189.8
-     - 288.8 (ff)
+     - 118.0 (ss)
+     - 195.0
+     - 295.0 (ff)
      - uW
      - function, extracted; row active_power, at most 450 at tt
    * - Largest DTMOS source-gate forward bias
      - wake-up, full-scale steps, over-range and rail holds
-     - 0.383 (tt)
-     - 0.383
-     - 0.421 (ss)
+     - 0.385 (tt)
+     - 0.385
+     - 0.434 (ff)
      - V
      - dtmos, extracted; row dtmos_forward_bias, at most 0.45
    * - Largest DTMOS body current share
@@ -299,11 +299,18 @@ The figures come from the whole ``.ci/run`` on commit b764be1 in a clean clone, 
      - 288 (ss)
      - ns
      - bias_start, extracted; row bias_start, at most 500
+   * - Sampling capacitor
+     - per side
+     - 0.906 (ff)
+     - 1.006
+     - 1.106 (ss)
+     - pF
+     - model bench's AC run of cap_cmim, schematic
    * - Input switch on-resistance
-     - at VCMO
-     - 44.9 (ff)
-     - 99.0
-     - 474.9 (ss)
+     - at VCMO, from the fitted conductance
+     - 11.2 (ff)
+     - 24.8
+     - 118.7 (ss)
      - Ohm
      - model bench's switch sweep, schematic
    * - Effective feedback factor in hold
@@ -315,64 +322,71 @@ The figures come from the whole ``.ci/run`` on commit b764be1 in a clean clone, 
      - model bench, extracted
    * - Loop time constant in hold
      - 1 / (2 pi crossover)
-     - 1.87 (ss)
-     - 2.77
-     - 2.77 (tt)
+     - 2.25 (ss)
+     - 3.05
+     - 3.05 (tt)
      - ns
      - model bench, extracted
    * - Feedback factor at the loop's crossover
      - loop gain over the OTA's gain in the loop
-     - 0.515 (ss)
-     - 0.589
-     - 0.589 (tt)
+     - 0.535 (ss)
+     - 0.595
+     - 0.595 (tt)
      -
      - stability, extracted
    * - Slew rate, differential
      -
-     - 45.4 (tt)
-     - 45.4
-     - 62.6 (ff)
+     - 40.7 (tt)
+     - 40.7
+     - 56.5 (ff)
      - V/us
      - model bench, from the OTA's largest output current, extracted
    * - kT/C noise, estimate from .noise
      - sampling network in ph1
-     - 81.5 (ss)
+     - 80.5 (ss)
      - 95.1
-     - 107.6 (ff)
+     - 108.8 (ff)
      - uV rms
      - model bench, schematic
    * - OTA noise in hold, estimate from .noise
-     - 1 kHz to 10 GHz
-     - 177.8 (tt)
-     - 177.8
-     - 277.0 (ff)
+     - at the OTA's outputs, 1 MHz to 10 GHz
+     - 169.1 (tt)
+     - 169.1
+     - 182.5 (ss)
+     - uV rms
+     - model bench, extracted
+   * - OTA noise in hold, estimate from .noise
+     - at the ADC's capacitors, 1 MHz to 10 GHz, less the ADC's switch
+     - 54.8 (ss)
+     - 95.8
+     - 116.6 (ff)
      - uV rms
      - model bench, extracted
    * - Total noise on the held value, estimate from .noise
-     -
-     - 201.7 (tt)
-     - 201.7
-     - 297.1 (ff)
+     - kT/C and OTA noise at the ADC's capacitors
+     - 97.4 (ss)
+     - 134.9
+     - 159.5 (ff)
      - uV rms
      - model bench
    * - Model against transistors
      - largest held-value difference over a 21-sample ramp
-     - 0.328 (tt)
-     - 0.328
-     - 0.777 (ff)
+     - 0.361 (ss)
+     - 0.366
+     - 0.773 (ff)
      - mV
      - model bench, model and extracted; row model_agreement, at most 1 at tt
    * - SNDR near Nyquist
      - 2.43 MHz, 0.5 V amplitude, 4096 samples
-     - 53.2 (ss)
-     - 63.9
-     - 63.9 (tt)
+     - 63.8 (ss)
+     - 67.7
+     - 67.7 (tt)
      - dB
-     - model bench, model; stretch row sndr, at least 66, missed
+     - model bench, model; stretch row sndr, at least 66, met at tt only
 
 The sequencer's stock OpenROAD flow (flow bench) routes with 0 violations and leaves a worst setup slack of 19.40 ns (the 20 ns bound on the asynchronous PD paths) and a worst hold slack of 0.127 ns at the slow and fast Liberty corners with a 5 % derate. The logic bench counts 0 failures and the reset test 0 unknown outputs, on the RTL and on the gate netlist.
 
-At ff the model's INL over 1024 codes, 0.32 LSB, is three times the transistors' 0.10 LSB over 16 levels, and its agreement with them over the ramp is 0.78 mV against 0.33 mV at tt. The parabola of gain against output level is the model's only source of static bow, and at ff it bows the held value more than the whole circuit does.
+At ff the model's INL over 1024 codes, 0.32 LSB, is three times the transistors' 0.092 LSB over 16 levels, and its agreement with them over the ramp is 0.77 mV against 0.37 mV at tt. The parabola of gain against output level is the model's only source of static bow, and at ff it bows the held value more than the whole circuit does.
 
 Crossings and mismatch
 ----------------------
@@ -409,9 +423,9 @@ model/sampler.sv is a real-number SystemVerilog model of the whole macro, module
 
 While CLK is high each bottom plate tracks its input through the source resistance, the input switch and the top-plate switch in series with Cs, where the input switch's on-conductance is a parabola in the level about VCMO. The sample is taken SAMPLE_DELAY after CLK falls, with a kT/C noise sample added. From HOLD_DELAY after CLK falls the differential output slews at SLEW and then settles with the time constant TAU to the sampled value times 1/(1 + 1/(A beta)), where the open-loop gain A falls as a parabola from GAIN_CENTRE at zero output to GAIN_EDGE at full scale, and an OTA noise sample is added. The output common mode is VCMO plus CM_ERROR, and OFFSET adds to the held value. Noise samples come from ``$dist_normal`` with the seed SEED, so a run repeats exactly.
 
-The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the OTA's gain at zero and full-scale output (benches/ota_ac.sp), the differential loop gain and crossover in hold (benches/stability.sp), the OTA's output current against input, which gives the slew rate with the feedback factor at the loop's crossover, an AC run of the kit's MIM capacitor at the sampling cell's size, and .noise of the amplifier in hold and of the sampling network in ph1. The amplifier's noise is taken at the ADC's capacitors from 1 MHz to 10 GHz, less the ADC's own switch noise, since S1 resets the summing nodes every period (the note on the model's SNDR gives the reasons). SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
+The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the OTA's gain at zero and full-scale output (benches/ota_ac.sp), the differential loop gain and crossover in hold (benches/stability.sp), the OTA's output current against input, which gives the slew rate with the feedback factor at the loop's crossover, an AC run of the kit's MIM capacitor at the sampling cell's size, and .noise of the amplifier in hold and of the sampling network in ph1. The amplifier's noise is taken at the ADC's capacitors, less the ADC's own switch noise, and from 1 MHz to 10 GHz, since S1 resets the summing nodes every period. The note on the model's SNDR gives the reasons. SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
 
-The model bench of the CI run on commit b764be1 set these parameters:
+The model bench of the CI run on commit 669f08a set these parameters:
 
 .. list-table::
    :header-rows: 1
@@ -422,11 +436,16 @@ The model bench of the CI run on commit b764be1 set these parameters:
      - tt_1v20_27c
      - ss_1v14_m40c
      - ff_1v26_85c
+   * - CS
+     - sampling capacitor per side, F
+     - 1.006e-12
+     - 1.106e-12
+     - 0.906e-12
    * - GON_CENTRE, GON_SLOPE, GON_CURVE
      - input switch on-conductance about VCMO: S, S/V, S/V2
-     - 10.10e-3, -18.30e-3, 0.2405
-     - 2.106e-3, -13.43e-3, 0.2583
-     - 22.25e-3, -15.88e-3, 0.1350
+     - 40.40e-3, -73.20e-3, 0.9621
+     - 8.423e-3, -53.74e-3, 1.0331
+     - 89.01e-3, -63.52e-3, 0.5400
    * - S1_OHMS
      - top-plate switch at VCMI, Ohm
      - 183.4
@@ -449,19 +468,19 @@ The model bench of the CI run on commit b764be1 set these parameters:
      - 0.300
    * - TAU
      - loop time constant, s
-     - 2.77e-9
-     - 1.87e-9
-     - 2.40e-9
+     - 3.05e-9
+     - 2.25e-9
+     - 2.63e-9
    * - SLEW
      - differential slew rate, V/s
-     - 45.4e6
-     - 59.8e6
-     - 62.6e6
+     - 40.7e6
+     - 48.1e6
+     - 56.5e6
    * - KTC_NOISE, OTA_NOISE
      - noise on the held value, V rms differential (0 by default)
-     - 95.1e-6, 177.8e-6
-     - 81.5e-6, 188.9e-6
-     - 107.6e-6, 277.0e-6
+     - 95.1e-6, 95.8e-6
+     - 80.5e-6, 54.8e-6
+     - 108.8e-6, 116.6e-6
    * - SAMPLE_DELAY, HOLD_DELAY
      - CLK fall to the sample and to the start of the hold, s
      - 0.5e-9, 2.0e-9
@@ -488,12 +507,12 @@ The model leaves out charge injection and clock feedthrough, the common-mode loo
 What is not met
 ---------------
 
-The stretch SNDR of 66 dB near Nyquist is not reached on the model at any corner: 63.9 dB at tt_1v20_27c, 53.2 dB at ss_1v14_m40c and 60.7 dB at ff_1v26_85c in the CI run on commit b764be1. At tt and ff the estimated noise limits it, and at ss the input switch's on-resistance, which peaks near 790 Ohm at mid-rail, bends the tracked signal. The note on the model's SNDR gives the figures. Every other row of the specification is met.
+The stretch SNDR of 66 dB near Nyquist is met on the model at tt_1v20_27c with 67.7 dB and missed at ss_1v14_m40c with 63.8 dB and at ff_1v26_85c with 64.6 dB, in the CI run on commit 669f08a. At ss the input switch's on-resistance, which peaks near 190 Ohm just above mid-rail, bends the tracked signal, and at ff the estimated noise and the curvature of the OTA's gain against output level share the error. Three attempts on the sampling network are recorded in the note on the model's SNDR. A 2 pF sampling capacitor met the row at tt and ff but forward-biased the DTMOS inputs to 0.494 V in a rail hold at ff, so the capacitors stay at 1 pF. Every other row of the specification is met.
 
 Plots
 -----
 
-The curves are drawn by doc/plots.tcl (``make plots``) from the runs of ``make signoff``. The curves below were drawn by ``tclsh doc/plots.tcl`` from the run folders of the CI run on commit b764be1. The held-value error is that of the whole circuit over the model bench's ramp, with the input read at each clock fall, so it includes the ramp's movement up to the sampling instant, which the first sample, taken before the ramp starts, does not have. The spectrum is the model's 4096-sample record at tt with its noise on.
+The curves are drawn by doc/plots.tcl (``make plots``) from the runs of ``make signoff``. The curves below were drawn by ``tclsh doc/plots.tcl build/signoff/sampler`` from the run folders of the CI run on commit 669f08a. The held-value error is that of the whole circuit over the model bench's ramp, with the input read at each clock fall, so it includes the ramp's movement up to the sampling instant, which the first sample, taken before the ramp starts, does not have. The spectrum is the model's 4096-sample record at tt with its noise on.
 
 .. image:: held_error.png
 

@@ -31,36 +31,36 @@ A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that driv
 
 ## Results
 
-The figures come from the whole `.ci/run` on commit b764be1 in a clean clone with an empty HOME, which took 22 minutes on 8 cores and ended in `SIGNOFF PASS` for both configurations. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. The ota_dc_gain row is also met on the extracted core alone in signoff/ota_cmfb.toml. Active power at ss and ff, power-down current at tt and ss, and the model's agreement at ss and ff lie outside their rows' corners and come from the same runs. The datasheet, in doc/, gives the electrical characteristics in full.
+The figures come from the whole `.ci/run` on commit 669f08a in a clean clone with an empty HOME. Its sign-off failed only on the planted fault of the swapped sampling phases, whose patch no longer applied to the wider input switch's buffer. The next commit carried the patch over without changing the circuit, and the whole `.ci/run` on the latest commit ends in `SIGNOFF PASS` for both configurations. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. The ota_dc_gain row is also met on the extracted core alone in signoff/ota_cmfb.toml. Active power at ss and ff, power-down current at tt and ss, and the model's agreement at ss and ff lie outside their rows' corners and come from the same runs. The datasheet, in doc/, gives the electrical characteristics in full.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Bench |
 |---|---|---|---|---|---|
 | ota_dc_gain | at least 55 dB | 58.6 | 59.5 | 58.2 | ota_ac |
-| hold_phase_margin | at least 60 deg | 87.8 | 78.3 | 81.4 | stability |
-| cm_phase_margin | at least 60 deg | 104.8 | 109.2 | 108.1 | stability |
-| dtmos_forward_bias | at most 0.45 V | 0.383 | 0.421 | 0.419 | dtmos |
+| hold_phase_margin | at least 60 deg | 87.1 | 81.0 | 81.7 | stability |
+| cm_phase_margin | at least 60 deg | 104.7 | 108.0 | 108.0 | stability |
+| dtmos_forward_bias | at most 0.45 V | 0.385 | 0.419 | 0.434 | dtmos |
 | dtmos_body_current | at most 1 % | 2.5e-4 | 5.3e-7 | 0.0073 | dtmos |
 | bias_start | at most 500 ns | 185 | 288 | 132 | bias_start |
-| hold_settling | at most 80 ns | 29.2 | 47.6 | 20.4 | settle |
+| hold_settling | at most 80 ns | 31.2 | 49.8 | 22.1 | settle |
 | wake_up | at most 2000 ns | 1377 | 1378 | 1377 | wakeup |
-| power_down_current | at most 2 uA (ff) | 0.33 | 0.29 | 1.20 | wakeup |
-| active_power | at most 450 uW (tt) | 189.8 | 113.5 | 288.8 | function |
-| function_typical | at most 0.5 LSB (tt) | 0.094 | 0.042 | 0.099 | function |
-| function_corners | at most 1 LSB | 0.094 | 0.042 | 0.099 | function |
+| power_down_current | at most 2 uA (ff) | 0.33 | 0.29 | 1.25 | wakeup |
+| active_power | at most 450 uW (tt) | 195.0 | 118.0 | 295.0 | function |
+| function_typical | at most 0.5 LSB (tt) | 0.084 | 0.031 | 0.092 | function |
+| function_corners | at most 1 LSB | 0.084 | 0.031 | 0.092 | function |
 | offset_sigma | at most 4 mV (tt, 30 samples) | 1.53 (sigma) | | | offset |
-| model_agreement | at most 1 mV (tt) | 0.33 | 0.35 | 0.78 | model |
-| sndr (stretch, model) | at least 66 dB | 63.9 | 53.2 | 60.7 | model |
+| model_agreement | at most 1 mV (tt) | 0.37 | 0.36 | 0.77 | model |
+| sndr (stretch, model) | at least 66 dB | 67.7 | 63.8 | 64.6 | model |
 | logic_bench | 0 failures | 0 | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic |
 | flow_setup_slack | at least 0 ns (slow and fast, 5 % derate) | 19.40 | | | flow |
 | flow_hold_slack | at least 0 ns (slow and fast, 5 % derate) | 0.127 | | | flow |
 | flow_violations | 0 | 0 | | | flow |
 
-Every binding row is met. The stretch SNDR near Nyquist is missed at every corner and gates nothing: at tt and ff the estimated noise limits it, with 178 uV rms of amplifier noise in hold and 95 uV of kT/C at tt (estimates from .noise), and at ss the input switch's on-resistance, 475 Ohm at VCMO, bends the tracked signal. The note on the model's SNDR in doc/ gives the figures, and the miss stands on the pending list.
+Every binding row is met. The stretch SNDR near Nyquist is met at tt and missed at ss and ff, and gates nothing. At ss the input switch's on-resistance, which peaks near 190 Ohm just above mid-rail, bends the tracked signal, and at ff the estimated noise (109 uV rms of kT/C and 117 uV of amplifier noise at the ADC's capacitors, estimates from .noise) and the curvature of the OTA's gain share the error. The note on the model's SNDR in doc/ gives the noise estimate and three recorded attempts on the sampling network, and the miss stands on the pending list.
 
-The planted faults are caught in the same run: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement (19.5 mV in a hand run of the model bench at tt), a bias device at the wrong length fails ota_dc_gain, and a sequencer whose unused state codes hold fails logic_bench.
+The planted faults are caught in CI: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement (61.4 mV in a run of the model bench at tt on a patched copy of commit 7c6fd38), a bias device at the wrong length fails ota_dc_gain, and a sequencer whose unused state codes hold fails logic_bench.
 
-Other design figures from the same run: OTA current 120 uA and bias current 28 uA at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 57.3 dB at tt and 55.6 dB at ff (model bench); static gain error -0.37 % at tt (settle); loop gain in hold 49.4 dB and crossover 57.5 MHz at tt (stability); the largest cascode source-gate voltage over the over-range and rail holds 0.392 V at ss (dtmos); the clamps' current at the end of an in-range hold at most 48 nA at ff (dtmos); in power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 6.7 mV of VCMO at every corner (wakeup). Outside CI, 200 mismatch samples of the offset bench give a sigma of 1.43 mV and a worst sample of 5.0 mV (`make mismatch` on commit 326c877, the same circuit), and the model over 1024 codes gives an INL of 0.12 LSB at tt, 0.10 LSB at ss and 0.32 LSB at ff (`make linearity` on commit 152beaf).
+Other design figures from the same run: OTA current 120 uA and bias current 28 uA at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 57.3 dB at tt and 55.6 dB at ff (model bench); static gain error -0.36 % at tt (settle); loop gain in hold 49.4 dB and crossover 52.2 MHz at tt (stability); the largest cascode source-gate voltage over the over-range and rail holds 0.392 V at ss (dtmos); the clamps' current at the end of an in-range hold at most 49 nA at ff (dtmos); in power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 6.7 mV of VCMO at every corner (wakeup). Outside CI, the model over 1024 codes gives an INL of 0.12 LSB at tt, 0.10 LSB at ss and 0.32 LSB at ff (`make linearity` on commit 669f08a). 200 mismatch samples of the offset bench gave a sigma of 1.43 mV and a worst sample of 5.0 mV (`make mismatch` on commit 326c877, with the earlier 40u/80u input switch). That run was not repeated for the wider switch, which opens after the top-plate switch and so does not enter the sampled charge, and the 30 samples of CI give 1.53 mV as before.
 
 ## Layout
 
