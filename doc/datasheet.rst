@@ -391,7 +391,7 @@ At ff the model's INL over 1024 codes, 0.32 LSB, is three times the transistors'
 Crossings and mismatch
 ----------------------
 
-The corners above are typical, slow and cold at low supply, and fast and hot at high supply. ``make -j4 crossings`` on commit dbae0d3, whose circuit has not changed since, ran the transistor benches at the four other crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and each extreme with the passives of the other), and every row was met there. The worst DTMOS forward bias is 0.432 V at ss, 1.26 V, -40 C, the least phase margin 75.2 deg at ss with best-case passives, and the least gain at full-scale output 50.3 dB at ff, 1.14 V, 85 C, where the held-value INL is still 0.085 LSB. ``make mismatch`` on commit 326c877 gave an offset sigma of 1.43 mV over 200 samples at tt, with a worst sample of 5.01 mV. Both runs and their tables are in Crossings and mismatch.
+The corners above are typical, slow and cold at low supply, and fast and hot at high supply. ``make -j4 crossings`` on commit 7c6fd38 ran the transistor benches at the four other crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and each extreme with the passives of the other), and every row was met there. The worst DTMOS forward bias is 0.428 V at ss, 1.26 V, -40 C, the least phase margin 78.3 deg at ss with best-case passives, and the least gain at full-scale output 50.3 dB at ff, 1.14 V, 85 C, where the held-value INL is still 0.085 LSB. ``make mismatch`` on commit 326c877, with the earlier 40u/80u input switch, gave an offset sigma of 1.43 mV over 200 samples at tt, with a worst sample of 5.01 mV. Both runs and their tables are in Crossings and mismatch.
 
 Layout
 ------
