@@ -38,8 +38,9 @@ proc run_deck {name {includes {}} {words {}}} {
     return [slurp [file join $directory $name.log]]
 }
 
-# switch on-resistance against level, at the sizes of the simulated netlist
-proc switches {netlist vdd} {
+# switch on-resistance against level and the sampling capacitor, at the sizes
+# of the simulated netlist
+proc sampling_network {netlist vdd} {
     global directory
     set words {}
     foreach {key instance} {@INPUT@ xs2p @TOP@ xs1p @CAPACITOR@ xcsp} {
@@ -84,8 +85,8 @@ proc main {} {
     set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
     set netlist [slurp [need SIGNOFF_NETLIST]]
 
-    # switches
-    lassign [switches $netlist $vdd] gon_centre gon_slope gon_curve top_ohms capacitor
+    # sampling network
+    lassign [sampling_network $netlist $vdd] gon_centre gon_slope gon_curve top_ohms capacitor
     measure::figure sampling_capacitor_pf [expr {$capacitor * 1e12}]
     measure::figure input_switch_ohm [expr {1.0 / $gon_centre}]
     measure::figure gon_centre_ms [expr {$gon_centre * 1e3}]

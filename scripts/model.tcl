@@ -97,30 +97,24 @@ proc model::switch_fit {levels resistances centre span} {
 }
 
 # The rms noise left when one part of a noise spectrum is taken off: the
-# total scaled by the share of power that the part does not carry. The powers
-# are integrated over frequency by trapezoids, and the total rms comes from
-# ngspice's own integral.
+# total scaled by the share of power that the part does not carry. The total
+# rms comes from ngspice's own integral.
 proc model::remaining_noise {frequencies total removed total_rms} {
-    measure::pair $frequencies $total 2
-    measure::pair $frequencies $removed 2
-    measure::axis $frequencies
     if {![measure::finite $total_rms] || $total_rms <= 0} {
         error "total noise [list $total_rms] must be a positive number"
     }
     foreach list [list $total $removed] what {total removed} {
+        measure::pair $frequencies $list 2
         foreach density $list {
             if {$density < 0} {
                 error "the $what spectrum holds a negative density, $density"
             }
         }
     }
-    set whole 0.0
-    set part 0.0
-    for {set k 1} {$k < [llength $frequencies]} {incr k} {
-        set width [expr {[lindex $frequencies $k] - [lindex $frequencies $k-1]}]
-        set whole [expr {$whole + 0.5 * $width * ([lindex $total $k] ** 2 + [lindex $total $k-1] ** 2)}]
-        set part [expr {$part + 0.5 * $width * ([lindex $removed $k] ** 2 + [lindex $removed $k-1] ** 2)}]
-    }
+    set low [lindex $frequencies 0]
+    set high [lindex $frequencies end]
+    set whole [measure::mean_between $frequencies [lmap density $total {expr {$density ** 2}}] $low $high]
+    set part [measure::mean_between $frequencies [lmap density $removed {expr {$density ** 2}}] $low $high]
     if {$whole <= 0} {
         error "the total spectrum holds no power"
     }
