@@ -21,6 +21,13 @@ set hold_lead 1e-9
 # previous sample, so each sign change is a loaded full-scale step.
 set samples {-1 1 -1 1 1.2 -1.2 rail_positive rail_negative 1 -1}
 
+# Samples of the periods before the first of those, from the first period on,
+# so that the wake-up holds carry signal. The input sits at a rail through
+# power-down and the CMFB-reset hold, whose CMFB is pinned to VBCM, and the
+# first hold with the CMFB free takes the opposite over-range step.
+set wake_samples {rail_positive rail_positive rail_positive rail_positive rail_positive
+    -1.2 rail_negative 1.2 -1 1 -1 1}
+
 proc in_range {sample} {
     return [expr {[string is double -strict $sample] && abs($sample) <= 1}]
 }
@@ -46,19 +53,37 @@ proc first_sample_edge {} {
     return [expr {$clock_delay + $cycles * $period}]
 }
 
+# every sample from the first period on, held in the hold that ends at the
+# rising edge after its period's
+proc all_samples {} {
+    global samples wake_samples period clock_delay
+    set periods [expr {round(([first_sample_edge] - $clock_delay) / $period)}]
+    if {[llength $wake_samples] != $periods} {
+        error "[llength $wake_samples] wake-up samples for the $periods periods before the first sample"
+    }
+    return [concat $wake_samples $samples]
+}
+
+proc sample_index {rising} {
+    global period clock_delay
+    return [expr {round(($rising - $clock_delay) / $period) - 1}]
+}
+
 proc input_sources {} {
-    global samples period input_lag edge
-    set start [first_sample_edge]
-    set last_positive "{vdd/2}"
-    set last_negative "{vdd/2}"
-    set positive [list 0 $last_positive]
-    set negative [list 0 $last_negative]
+    global period clock_delay input_lag edge
+    set positive {}
+    set negative {}
     set index 0
-    foreach sample $samples {
-        set time [expr {$start + $index * $period + $input_lag}]
+    foreach sample [all_samples] {
         lassign [sides $sample] high low
-        lappend positive [format %.6e $time] $last_positive [format %.6e [expr {$time + $edge}]] $high
-        lappend negative [format %.6e $time] $last_negative [format %.6e [expr {$time + $edge}]] $low
+        if {$index == 0} {
+            lappend positive 0 $high
+            lappend negative 0 $low
+        } else {
+            set time [expr {$clock_delay + $index * $period + $input_lag}]
+            lappend positive [format %.6e $time] $last_positive [format %.6e [expr {$time + $edge}]] $high
+            lappend negative [format %.6e $time] $last_negative [format %.6e [expr {$time + $edge}]] $low
+        }
         set last_positive $high
         set last_negative $low
         incr index
@@ -121,7 +146,7 @@ xvcmo vcmolevel VCMO VSS reference
 xloadp OUTP holden holdenb VDDCLK VSS adc_load
 xloadn OUTN holden holdenb VDDCLK VSS adc_load
 "
-    set saved {v(clk) v(pd) v(ready) v(outp) v(outn)}
+    set saved {v(clk) v(pd) v(ready) v(outp) v(outn) v(xdut.ph2) v(xdut.cmfb_reset)}
     foreach device $devices {
         foreach key {gate source drain} {
             set net [dict get $device $key]
@@ -142,6 +167,7 @@ xloadn OUTN holden holdenb VDDCLK VSS adc_load
 
     set lets {}
     set columns {}
+    set areas {}
     set index 0
     foreach device $devices {
         set at "@n.[dict get $device path].nsg13_lv_pmos"
@@ -153,6 +179,7 @@ xloadn OUTN holden holdenb VDDCLK VSS adc_load
         lappend lets "let isb_$index = $at\[isb\]"
         lappend lets "let ids_$index = $at\[ids\]"
         lappend columns vsg_$index isb_$index ids_$index
+        lappend areas "print $at\[as\] $at\[ps\]"
         incr index
     }
     set index 0
@@ -168,13 +195,78 @@ set wr_vecnames
 option numdgt=10
 run
 [join $lets \n]
-wrdata [file join [file dirname $path] dtmos_wave.txt] v(clk) v(pd) v(ready) v(outp) v(outn)
+wrdata [file join [file dirname $path] dtmos_wave.txt] v(clk) v(pd) v(ready) v(outp) v(outn) v(xdut.ph2) v(xdut.cmfb_reset)
 wrdata [file join [file dirname $path] dtmos_devices.txt] [join $columns]
+[join $areas \n]
 quit
 .endc
 .end
 "
     spill $path $deck
+}
+
+# Source area and perimeter of a device, summed over its fingers (every
+# device on the same nets), from the values that the run printed.
+proc source_junction {log devices device} {
+    set printed [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(@\S+) = (\S+)\s*$} $line -> name value]} {
+            dict set printed $name $value
+        }
+    }
+    set key [dtmos::key $device]
+    set area 0.0
+    set perimeter 0.0
+    set fingers 0
+    foreach other $devices {
+        if {[dtmos::key $other] ne $key} {
+            continue
+        }
+        set at "@n.[dict get $other path].nsg13_lv_pmos"
+        foreach {name total} {as area ps perimeter} {
+            if {![dict exists $printed "$at\[$name\]"]} {
+                error "the run printed no $name for [dict get $other path]"
+            }
+            set value [dict get $printed "$at\[$name\]"]
+            if {![measure::finite $value] || $value <= 0} {
+                error "the run printed $name = $value for [dict get $other path]"
+            }
+            set $total [expr {[set $total] + $value}]
+        }
+        incr fingers
+    }
+    if {$fingers == 0} {
+        error "no finger of [dict get $device path] among the devices"
+    }
+    return [list $area $perimeter]
+}
+
+# Collector current of the kit's vertical PNP (pnpMPA: source diffusion as
+# emitter, n-well as base, substrate as collector) with the given emitter
+# and its junction forward biased by vsg, at the corner's temperature.
+proc pnp_collector {directory area perimeter vsg} {
+    set deck [file join $directory pnp.sp]
+    spill $deck "* vertical pnp under a DTMOS source at $::env(SIGNOFF_CORNER)
+.include $::env(SIGNOFF_HEADER)
+xpnp collector base emitter pnpMPA a=[format %.6e $area] p=[format %.6e $perimeter]
+vemitter emitter 0 [format %.6f $vsg]
+vbase base 0 0
+vcollector collector 0 0
+.control
+op
+let pnp_collector = i(vcollector)
+print pnp_collector
+quit
+.endc
+.end
+"
+    set log [file join $directory pnp.log]
+    simulate $deck $log
+    set current [dict get [measure::printed [slurp $log] pnp_collector] pnp_collector]
+    if {$current <= 0} {
+        error "the PNP's collector carries [format %.4g $current] A out of the substrate"
+    }
+    return $current
 }
 
 proc evaluate {devices clamps directory stop report notes} {
@@ -200,26 +292,39 @@ proc evaluate {devices clamps directory stop report notes} {
     # and over range, measured over the whole hold
     set clock [measure::column $wave v(clk)]
     set falls [measure::crossings $time $clock [expr {$vdd / 2}] fall]
-    set start [first_sample_edge]
+    set all [all_samples]
     set ends {}
     set names {}
     set over {}
+    set resets {}
     foreach rising [measure::crossings $time $clock [expr {$vdd / 2}] rise] {
+        set index [sample_index $rising]
+        set sample [expr {$index < 0 ? "none" : [lindex $all $index]}]
+        set opened {}
+        foreach fall $falls {
+            if {$fall < $rising} {
+                set opened $fall
+            }
+        }
+        if {$opened eq ""} {
+            continue
+        }
+
+        # a hold in the CMFB-reset state: ph2 and the reset both high within it
+        set middle [expr {($opened + $rising) / 2}]
+        set phase [measure::interpolate $time [measure::column $wave v(xdut.ph2)] $middle]
+        set reset [measure::interpolate $time [measure::column $wave v(xdut.cmfb_reset)] $middle]
+        if {$phase > $vdd / 2 && $reset > $vdd / 2} {
+            lappend resets [list $opened $rising $sample]
+        }
+
         if {$rising <= $ready} {
             continue
         }
-        set index [expr {round(($rising - $start) / $period) - 1}]
-        set sample [expr {$index < 0 ? 0 : [lindex $samples $index]}]
         if {[in_range $sample]} {
             lappend ends [expr {$rising - $hold_lead}]
             lappend names "hold ending [format %.1f [expr {$rising * 1e9}]] ns, sample $sample"
         } elseif {[string is double -strict $sample]} {
-            set opened {}
-            foreach fall $falls {
-                if {$fall < $rising} {
-                    set opened $fall
-                }
-            }
             lappend over [list $opened $rising]
         }
     }
@@ -229,11 +334,26 @@ proc evaluate {devices clamps directory stop report notes} {
     if {[llength $over] == 0} {
         error "no over-range hold after READY"
     }
+    if {[llength $resets] == 0} {
+        error "no hold ran with the CMFB in reset"
+    }
+    set railed [lsearch -all -inline -glob [lmap hold $resets {lindex $hold 2}] rail_*]
+    if {[llength $railed] == 0} {
+        error "no CMFB-reset hold held a rail sample, only [join [lmap hold $resets {lindex $hold 2}] {, }]"
+    }
 
-    set lines [concat $notes [list "READY rose at [format %.1f [expr {$ready * 1e9}]] ns" ""]]
+    set lines [concat $notes [list "READY rose at [format %.1f [expr {$ready * 1e9}]] ns"]]
+    foreach hold $resets {
+        lassign $hold opened closed sample
+        lappend lines "CMFB-reset hold from [format %.1f [expr {$opened * 1e9}]] to [format %.1f [expr {$closed * 1e9}]] ns, sample $sample"
+    }
+    lappend lines ""
+    set reset_windows [lmap hold $resets {lrange $hold 0 1}]
     set vsg_worst {}
     set body_worst {}
     set cascode_worst {}
+    set reset_worst {}
+    set highest_at {}
     set index 0
     foreach device $devices {
         set vsg [measure::column $table vsg_$index]
@@ -250,10 +370,14 @@ proc evaluate {devices clamps directory stop report notes} {
         set largest [measure::worst $shares max]
         lappend vsg_worst $highest
         lappend body_worst $largest
-        set at [lindex $time [lsearch -exact -real $vsg $highest]]
+        lappend reset_worst [dtmos::largest_within $time $vsg $reset_windows]
+        set position [lsearch -exact -real $vsg $highest]
+        set at [lindex $time $position]
+        set body [lindex [measure::column $table isb_$index] $position]
+        lappend highest_at [list $highest $index $at $body]
         set hold [lindex $names [lsearch -exact -real $shares $largest]]
         lappend lines "[dict get $device path]: diffusions [dict get $device source] and [dict get $device drain], gate [dict get $device gate]"
-        lappend lines "  largest vsg [format %.4f $highest] V at [format %.2f [expr {$at * 1e9}]] ns"
+        lappend lines "  largest vsg [format %.4f $highest] V at [format %.2f [expr {$at * 1e9}]] ns, body current [format %.4g [expr {abs($body) * 1e9}]] nA"
         lappend lines "  largest isb/ids [format %.4g $largest] % at the $hold"
         if {[dict get $device drain] in {outp outn} || [dict get $device source] in {outp outn}} {
             set within [dtmos::largest_within $time $vsg $over]
@@ -290,8 +414,11 @@ proc evaluate {devices clamps directory stop report notes} {
         lappend lines "clamp on $output: largest current [format %.4g [expr {$largest * 1e9}]] nA at the $hold"
     }
     spill $report "[join $lines \n]\n"
-    return [list [measure::worst $vsg_worst max] [measure::worst $body_worst max] \
-        [measure::worst $cascode_worst max] [expr {1e9 * [measure::worst $clamp_worst max]}]]
+    set highest [lindex [lsort -real -decreasing -index 0 $highest_at] 0]
+    return [dict create vsg [measure::worst $vsg_worst max] body [measure::worst $body_worst max] \
+        cascode [measure::worst $cascode_worst max] clamp [expr {1e9 * [measure::worst $clamp_worst max]}] \
+        reset [measure::worst $reset_worst max] highest_device [lindex $highest 1] \
+        highest_body [expr {abs([lindex $highest 3])}]]
 }
 
 proc main {} {
@@ -351,14 +478,20 @@ proc main {} {
     set deck [file join $directory dtmos.sp]
     write_deck $deck $devices $clamps $stdcells $stop
     simulate $deck [file join $directory dtmos.log]
-    lassign [evaluate $devices $clamps $directory $stop [file join $directory dtmos_report.txt] $notes] vsg body cascode clamp
-    measure::figure vsg_max_v $vsg
-    measure::figure body_pct $body
-    measure::figure overrange_cascode_vsg_v $cascode
-    measure::figure inrange_clamp_na $clamp
+    set result [evaluate $devices $clamps $directory $stop [file join $directory dtmos_report.txt] $notes]
+    measure::figure vsg_max_v [dict get $result vsg]
+    measure::figure body_pct [dict get $result body]
+    measure::figure overrange_cascode_vsg_v [dict get $result cascode]
+    measure::figure inrange_clamp_na [dict get $result clamp]
+    measure::figure reset_hold_vsg_v [dict get $result reset]
+
+    # the vertical PNP under the device with the largest forward bias
+    set device [lindex $devices [dict get $result highest_device]]
+    lassign [source_junction [slurp [file join $directory dtmos.log]] $devices $device] area perimeter
+    set collector [pnp_collector $directory $area $perimeter [dict get $result vsg]]
+    measure::figure body_at_vsg_max_na [expr {[dict get $result highest_body] * 1e9}]
+    measure::figure pnp_emitter_um2 [expr {$area * 1e12}]
+    measure::figure pnp_collector_na [expr {$collector * 1e9}]
 }
 
-if {[catch main message]} {
-    puts stderr "dtmos bench: $message"
-    exit 1
-}
+script_main "dtmos bench" main

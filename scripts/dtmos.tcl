@@ -247,12 +247,16 @@ proc dtmos::find {netlist_text top_instance top_subckt {top_nets {}}} {
 
 # Fingers and parallel copies of one device share all their nets, so devices
 # are counted by their nets, which makes a layout's count equal its schematic's.
+proc dtmos::key {device} {
+    dict with device {
+        return [list $gate $bulk [lsort [list $drain $source]]]
+    }
+}
+
 proc dtmos::groups {devices} {
     set keys {}
     foreach device $devices {
-        dict with device {
-            set key [list $gate $bulk [lsort [list $drain $source]]]
-        }
+        set key [key $device]
         if {$key ni $keys} {
             lappend keys $key
         }
