@@ -3,7 +3,7 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts dtmos.tcl]
 source [file join $root scripts bench.tcl]
 
-set ports {VDD VSS INP INN OUTP OUTN VCMI VCMO CLK PD READY}
+set ports {VDD VSS INP INN OUTP OUTN VCMI VCMO CLK PD READY GAIN1 GAIN0}
 set upper_levels {spice/sampler.spice build/rtl/sequencer.spice benches/harness.spice}
 set stdcell_library [file join ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
@@ -104,6 +104,12 @@ xclock source CLK holden holdenb VDDCLK VSS clock_driver
 * power-down, released at [expr {$release * 1e9}] ns
 vpd pdsource 0 pwl(0 {vdd} $release {vdd} [expr {$release + $edge}] 0)
 rpd pdsource PD 500
+
+* gain 1, a fixed code
+vgain1 gain1source 0 0
+rgain1 gain1source GAIN1 500
+vgain0 gain0source 0 0
+rgain0 gain0source GAIN0 500
 
 * inputs
 vinp inpsource 0 pwl($positive)

@@ -8,7 +8,7 @@ module logic_bench #(
     localparam real PERIOD = 200.0;
     localparam real HALF = PERIOD / 2.0;
     localparam real VCMO = 0.6;
-    localparam int CASES = 32;
+    localparam int CASES = 35;
 
     // the model's hold, as in its defaults
     localparam real GAIN_EDGE = 730.0;
@@ -31,6 +31,8 @@ module logic_bench #(
     real vcmo = VCMO;
     logic clk = 1'b1;
     logic pd = 1'b0;
+    logic gain1 = 1'b0;
+    logic gain0 = 1'b0;
     real outp;
     real outn;
     logic ready;
@@ -90,14 +92,28 @@ module logic_bench #(
     logic [2:0] forced_code;
     int restart_edge;
 
+    // expected FB1 and FB23: gain 1 in power-down, and GAIN decoded at each
+    // edge of the gated clock, the third rising edge after release onwards
+    logic [1:0] expect_feedback = 2'b11;
+
+    function automatic logic [1:0] decoded(input logic high, input logic low);
+        return {~high, ~high & ~low};
+    endfunction
+
     always @(posedge pd) begin
         edges = 0;
         expect_ready = 1'b0;
         forced = 1'b0;
+        expect_feedback = 2'b11;
         power_downs++;
     end
 
-    always @(posedge clk) if (pd === 1'b0) edges++;
+    always @(posedge clk) begin
+        if (pd === 1'b0) begin
+            edges++;
+            if (edges >= 3) expect_feedback = decoded(gain1, gain0);
+        end
+    end
 
     function automatic logic [2:0] code_after(input int count);
         if (count < 3) return OFF;
@@ -128,6 +144,9 @@ module logic_bench #(
         if (dut.cmfb_rst !== ~state[2])
             fail($sformatf("cmfb_rst is %b, expected %b", dut.cmfb_rst, ~state[2]));
         if (ready !== expect_ready) fail($sformatf("READY is %b, expected %b", ready, expect_ready));
+        if ({dut.control.fb1, dut.control.fb23} !== expect_feedback)
+            fail($sformatf("FB1 FB23 are %b%b with GAIN %b%b, expected %b", dut.control.fb1,
+                           dut.control.fb23, gain1, gain0, expect_feedback));
     endtask
 
     task automatic check_outputs_at_vcmo();
@@ -140,9 +159,11 @@ module logic_bench #(
     // most |s|/(1 + GAIN_EDGE BETA), 0.95 mV at 0.5 V. The 10 uV is far above
     // what is left 88 ns into the hold: 40 time constants after an 8 ns slew.
     real sample;
+    // The model holds at gain 1 alone, so a hold at another gain is not checked.
     task automatic check_held(input string when);
         real error;
         real limit;
+        if (expect_feedback != 2'b11) return;
         error = (outp - outn) - sample;
         limit = (sample < 0.0 ? -sample : sample) / (1.0 + GAIN_EDGE * BETA) + 10.0e-6;
         held_checks++;
@@ -153,7 +174,7 @@ module logic_bench #(
 
     // each change, checked once it has settled
     always @(dut.control.state, dut.bias_en, dut.clk_en, dut.cmfb_rst, ready, pd, edges,
-             expect_ready, forced) begin
+             expect_ready, forced, dut.control.fb1, dut.control.fb23, expect_feedback) begin
         #0.001;
         check_sequencer();
     end
@@ -172,7 +193,15 @@ module logic_bench #(
         #0.001;
         if (ready !== 1'b0) fail("READY not low at once in power-down");
         if (dut.bias_en !== 1'b0) fail("bias_en not low at once in power-down");
+        if ({dut.control.fb1, dut.control.fb23} !== 2'b11) fail("gain not 1 at once in power-down");
         check_outputs_at_vcmo();
+    end
+
+    // the gain moves only with a rising CLK edge or with PD, never in a hold
+    always @(dut.control.fb1, dut.control.fb23) begin
+        if (pd === 1'b0 && clk !== 1'b1)
+            fail($sformatf("FB1 FB23 changed to %b%b with CLK %b", dut.control.fb1, dut.control.fb23,
+                           clk));
     end
 
     // held value near the end of each hold while READY is expected
@@ -345,6 +374,96 @@ module logic_bench #(
         end_case(4);
     endtask
 
+    // GAIN set a quarter into a hold; the hold keeps its gain to the end
+    task automatic set_gain_in_hold(input logic [1:0] code);
+        logic [1:0] held_code;
+        @(negedge clk);
+        held_code = {dut.control.fb1, dut.control.fb23};
+        #(HALF / 4.0);
+        {gain1, gain0} = code;
+        #(HALF / 2.0);
+        if ({dut.control.fb1, dut.control.fb23} !== held_code)
+            fail($sformatf("GAIN %b moved FB1 FB23 in a hold", code));
+    endtask
+
+    // each code set in a hold, then held over two periods
+    task automatic gain_codes_case(input string name);
+        real expected;
+        logic [1:0] codes[9] = '{2'b01, 2'b10, 2'b11, 2'b00, 2'b11, 2'b01, 2'b10, 2'b01, 2'b00};
+        begin_case(name);
+        {gain1, gain0} = 2'b00;
+        release_after_rise(expected);
+        run_to_ready(expected);
+        foreach (codes[i]) begin
+            set_gain_in_hold(codes[i]);
+            @(posedge clk);
+            #1;
+            if ({dut.control.fb1, dut.control.fb23} !== decoded(codes[i][1], codes[i][0]))
+                fail($sformatf("GAIN %b gave FB1 FB23 %b%b after the next rising edge", codes[i],
+                               dut.control.fb1, dut.control.fb23));
+            #(PERIOD);
+        end
+        #(4.0 * PERIOD);
+        end_case(8);
+    endtask
+
+    // PD in a hold at gain 4 gives gain 1 at once and keeps it, whatever
+    // GAIN does, until the first gated edge of the next wake-up loads GAIN
+    task automatic gain_power_down_case(input string name);
+        real expected;
+        begin_case(name);
+        {gain1, gain0} = 2'b10;
+        release_after_rise(expected);
+        run_to_ready(expected);
+        @(negedge clk);
+        #(HALF / 2.0);
+        pd = 1'b1;
+        #(PERIOD);
+        {gain1, gain0} = 2'b11;
+        #(PERIOD);
+        {gain1, gain0} = 2'b01;
+        #(PERIOD);
+        release_after_rise(expected);
+        wait (edges >= 2);
+        #(HALF / 2.0);
+        if ({dut.control.fb1, dut.control.fb23} !== 2'b11)
+            fail("gain not 1 before the first gated edge after release");
+        wait (edges >= 3);
+        #1;
+        if ({dut.control.fb1, dut.control.fb23} !== 2'b10)
+            fail("GAIN 01 not loaded at the first gated edge after release");
+        set_gain_in_hold(2'b00);
+        run_to_ready(expected);
+        end_case(4);
+    endtask
+
+    // a GAIN change while the clock is stopped low waits for its restart
+    task automatic gain_stopped_case(input string name);
+        real expected;
+        int count;
+        begin_case(name);
+        {gain1, gain0} = 2'b00;
+        release_after_rise(expected);
+        run_to_ready(expected);
+        count = edges;
+        stop_clock(count, 1'b0);
+        #(PERIOD);
+        {gain1, gain0} = 2'b10;
+        #(3.0 * PERIOD);
+        if ({dut.control.fb1, dut.control.fb23} !== 2'b11) fail("GAIN loaded while the clock was stopped");
+        {gain1, gain0} = 2'b00;
+        #(PERIOD);
+        {gain1, gain0} = 2'b01;
+        running = 1'b1;
+        @(posedge clk);
+        #1;
+        if ({dut.control.fb1, dut.control.fb23} !== 2'b10)
+            fail("GAIN 01 not loaded at the first rising edge after the restart");
+        set_gain_in_hold(2'b00);
+        #(5.0 * PERIOD);
+        end_case(4);
+    endtask
+
     task automatic report();
         if (cases_done != CASES || cases_started != CASES)
             fail($sformatf("%0d of %0d cases ran to their end", cases_done, CASES));
@@ -402,6 +521,11 @@ module logic_bench #(
         unused_code_case("unused_010_gate_open", 3'b010, 1'b1);
         unused_code_case("unused_100_gate_open", 3'b100, 1'b1);
         unused_code_case("unused_101_gate_open", 3'b101, 1'b1);
+
+        // hold gain
+        gain_codes_case("gain_codes");
+        gain_power_down_case("gain_power_down");
+        gain_stopped_case("gain_stopped_low");
 
         report();
     end

@@ -13,18 +13,24 @@ module reset_bench;
     real outn;
     logic ready;
 
+    // GAIN stays unknown over the whole test, so that PD alone must set the gain
+    logic gain1;
+    logic gain0;
+
     sampler dut (.*);
 
-    logic [4:0] outputs;
+    localparam int OUTPUTS = 7;
+    logic [OUTPUTS-1:0] outputs;
     assign outputs = {dut.control.bias_en, dut.control.clk_en, dut.control.cmfb_rst,
-                      dut.control.ready, ready};
-    string names[5] = '{"bias_en", "clk_en", "cmfb_rst", "ready", "READY"};
-    logic [4:0] unknown = '0;
+                      dut.control.ready, dut.control.fb1, dut.control.fb23, ready};
+    string names[OUTPUTS] = '{"bias_en", "clk_en", "cmfb_rst", "ready", "fb1", "fb23", "READY"};
+    logic [OUTPUTS-1:0] unknown = '0;
 
     task automatic count_unknown();
-        for (int i = 0; i < 5; i++) begin
-            if ((outputs[4 - i] === 1'bx || outputs[4 - i] === 1'bz) && !unknown[4 - i]) begin
-                unknown[4 - i] = 1'b1;
+        for (int i = 0; i < OUTPUTS; i++) begin
+            if ((outputs[OUTPUTS - 1 - i] === 1'bx || outputs[OUTPUTS - 1 - i] === 1'bz)
+                    && !unknown[OUTPUTS - 1 - i]) begin
+                unknown[OUTPUTS - 1 - i] = 1'b1;
                 $display("unknown %s at %0.3f ns", names[i], $realtime);
             end
         end
@@ -34,7 +40,8 @@ module reset_bench;
     initial begin
         #1;
         if (dut.control.clk_en !== 1'bx || dut.control.cmfb_rst !== 1'bx
-                || dut.control.ready !== 1'bx) begin
+                || dut.control.ready !== 1'bx || dut.control.fb1 !== 1'bx
+                || dut.control.fb23 !== 1'bx) begin
             $display("reset_bench: the sequencer's flops are known before power-down");
             $fatal(1);
         end

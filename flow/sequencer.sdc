@@ -3,9 +3,10 @@ create_clock -name clk -period 200 -waveform {0 100} [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# the clock generator and the pd driver are kit buffers; the outputs drive
-# the enables of the bias, the clock generator and the CMFB, and the READY pin
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk pd}]
+# the clock generator and the pd and gain drivers are kit buffers; the outputs
+# drive the enables of the bias, the clock generator and the CMFB, the
+# sampling network's gain decode and the READY pin
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk pd gain1 gain0}]
 set_load 0.010 [all_outputs]
 
 # clk_en, cmfb_rst and ready leave flops and go to blocks clocked from the
@@ -14,6 +15,15 @@ set_load 0.010 [all_outputs]
 # that hold, so its path gets half a period less the same 40 ns.
 set_output_delay -clock clk -max 40 [get_ports {clk_en cmfb_rst ready}]
 set_output_delay -clock clk -min 0 [get_ports {clk_en cmfb_rst ready}]
+
+# GAIN comes from logic on the same clk and is loaded at its rising edge, so
+# it gets the same fifth of the period outside. fb1 and fb23 leave flops at
+# the rising edge and set the sampling network's switches from the next
+# falling edge, the start of a hold.
+set_input_delay -clock clk -max 40 [get_ports {gain1 gain0}]
+set_input_delay -clock clk -min 0 [get_ports {gain1 gain0}]
+set_output_delay -clock clk -clock_fall -max 40 [get_ports {fb1 fb23}]
+set_output_delay -clock clk -clock_fall -min 0 [get_ports {fb1 fb23}]
 
 # pd is asynchronous: release_sync resynchronises its release for the clock
 # gate, which keeps the state and ready flops unclocked for two cycles after

@@ -39,6 +39,8 @@ module sampler #(
     input  real  vcmo,
     input  logic clk,
     input  logic pd,
+    input  logic gain1,
+    input  logic gain0,
     output real  outp,
     output real  outn,
     output logic ready
@@ -49,6 +51,8 @@ module sampler #(
     logic bias_en;
     logic clk_en;
     logic cmfb_rst;
+    logic fb1;
+    logic fb23;
 
     sequencer #(
         .BIAS_CYCLES(BIAS_CYCLES),
@@ -56,10 +60,14 @@ module sampler #(
     ) control (
         .clk(clk),
         .pd(pd),
+        .gain1(gain1),
+        .gain0(gain0),
         .bias_en(bias_en),
         .clk_en(clk_en),
         .cmfb_rst(cmfb_rst),
-        .ready(ready)
+        .ready(ready),
+        .fb1(fb1),
+        .fb23(fb23)
     );
 
     // bottom plates, differential output and its target

@@ -4,10 +4,14 @@ module sequencer #(
 ) (
     input  logic clk,
     input  logic pd,
+    input  logic gain1,
+    input  logic gain0,
     output logic bias_en,
     output logic clk_en,
     output logic cmfb_rst,
-    output logic ready
+    output logic ready,
+    output logic fb1,
+    output logic fb23
 );
 
     // Gray sequence, so that each output is one state bit and never glitches
@@ -64,6 +68,19 @@ module sequencer #(
         end else begin
             state <= next_state;
             count <= next_count;
+        end
+    end
+
+    // Hold gain, loaded at the start of each sample phase. The register keeps
+    // the decoded flip enables rather than GAIN itself, so that FB1 and FB23
+    // come straight from flops and never glitch into the sampling network.
+    always_ff @(posedge gated_clk or posedge pd) begin
+        if (pd) begin
+            fb1 <= 1'b1;
+            fb23 <= 1'b1;
+        end else begin
+            fb1 <= ~gain1;
+            fb23 <= ~gain1 & ~gain0;
         end
     end
 

@@ -6,7 +6,7 @@
 package require json
 
 lassign $argv json_file spice_file
-set ports {clk pd bias_en clk_en cmfb_rst ready VDD VSS}
+set ports {clk pd gain1 gain0 bias_en clk_en cmfb_rst ready fb1 fb23 VDD VSS}
 set kit_spice [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 # kit pin orders

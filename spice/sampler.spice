@@ -1,7 +1,7 @@
-.subckt sampler VDD VSS INP INN OUTP OUTN VCMI VCMO CLK PD READY
+.subckt sampler VDD VSS INP INN OUTP OUTN VCMI VCMO CLK PD READY GAIN1 GAIN0
 
 * wake-up sequencer
-xsequencer CLK PD bias_en clock_en cmfb_reset READY VDD VSS sequencer
+xsequencer CLK PD GAIN1 GAIN0 bias_en clock_en cmfb_reset READY FB1 FB23 VDD VSS sequencer
 xbias_enb bias_enb bias_en VDD VSS sg13g2_inv_1
 xreset_b cmfb_resetb cmfb_reset VDD VSS sg13g2_inv_1
 
