@@ -11,6 +11,10 @@ vph2b ph2b 0 0
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 
+* gain 1: every unit flips; a bench sets the other gains with alter
+vfb1 fb1 0 {vdd}
+vfb23 fb23 0 {vdd}
+
 vcmi_level cmi_level 0 0.56
 xcmi cmi_level cmi 0 reference
 vcmo_level cmo_level 0 {vdd/2}
@@ -25,7 +29,7 @@ rinn in_level inn 500
 * and its OTA input, so that S3, Cs and the switch junctions are in the loop.
 * The OTA inputs are crossed as in the sampler.
 xbiasdm vdd 0 en enb vbpdm vbndm vbpcdm vbncdm vbcmdm bias
-xsampledm inp inn sumpdm sumndm outpdm outndm cmi ph1 ph1b ph1 ph1b ph2 ph2b vdd 0 sampling
+xsampledm inp inn sumpdm sumndm outpdm outndm cmi cmo ph1 ph1b ph1 ph1b ph2 ph2b fb1 fb23 vdd 0 sampling
 xcoredm vdd 0 otainndm otainpdm outpdm outndm vbpdm vbndm vbpcdm vbncdm cmo vbcmdm vcmfbdm ph1 ph1b ph2 ph2b rst rstb pd ota_cmfb
 xadcp outpdm vdd 0 vdd 0 adc_load
 xadcn outndm vdd 0 vdd 0 adc_load
@@ -48,7 +52,7 @@ xwiresumndm sumndm 0 cparasitic c=10f
 * Common-mode loop, opened between the CMFB's output and the OTA's sink
 * gates, in a copy of the core whose sink gates have a port of their own.
 xbiascm vdd 0 en enb vbpcm vbncm vbpccm vbnccm vbcmcm bias
-xsamplecm inp inn sumpcm sumncm outpcm outncm cmi ph1 ph1b ph1 ph1b ph2 ph2b vdd 0 sampling
+xsamplecm inp inn sumpcm sumncm outpcm outncm cmi cmo ph1 ph1b ph1 ph1b ph2 ph2b fb1 fb23 vdd 0 sampling
 xcorecm vdd 0 sumncm sumpcm outpcm outncm vbpcm vbncm vbpccm vbnccm cmo vbcmcm vcmfbcmfb ph1 ph1b ph2 ph2b rst rstb pd vcmfbota ota_cmfb_split
 xadcpcm outpcm vdd 0 vdd 0 adc_load
 xadcncm outncm vdd 0 vdd 0 adc_load

@@ -4,6 +4,7 @@
 .include $ROOT/benches/hold_loop.spice
 
 .control
+@GAIN@
 op
 let op_error_mv = 1e3*(abs(v(vcmfbdm) - v(servodm)) + abs(v(vcmfbcmfb) - v(servocm)) + abs(v(sumpdm) - v(cmi)) + abs(v(sumncm) - v(cmi)))
 print op_error_mv
@@ -65,6 +66,6 @@ let cm_pm_deg = 180 + cm_phase_deg
 print pm_deg cm_pm_deg
 set wr_singlescale
 set wr_vecnames
-wrdata stability_loop.dat dm_db dm_phase
+wrdata @LOOP_DATA@ dm_db dm_phase
 .endc
 .end

@@ -1,7 +1,7 @@
 .subckt sampler VDD VSS INP INN OUTP OUTN VCMI VCMO CLK PD READY GAIN1 GAIN0
 
 * wake-up sequencer
-xsequencer CLK PD GAIN1 GAIN0 bias_en clock_en cmfb_reset READY FB1 FB23 VDD VSS sequencer
+xsequencer CLK PD GAIN1 GAIN0 bias_en clock_en cmfb_reset READY fb1_register fb23_register VDD VSS sequencer
 xbias_enb bias_enb bias_en VDD VSS sg13g2_inv_1
 xreset_b cmfb_resetb cmfb_reset VDD VSS sg13g2_inv_1
 
@@ -10,13 +10,19 @@ xreset_b cmfb_resetb cmfb_reset VDD VSS sg13g2_inv_1
 * see 0.63 V of forward bias.
 xota_off ota_off clock_en VDD VSS sg13g2_inv_1
 
+* The sequencer loads the gain at a rising CLK edge only 0.1 ns after ph2
+* has fallen at tt, so FB1 and FB23 pass to the sampling network through
+* latches open in ph1 alone, and the non-overlap keeps them clear of ph2.
+xfb1_latch FB1 fb1_register PH1 VDD VSS sg13g2_dlhq_1
+xfb23_latch FB23 fb23_register PH1 VDD VSS sg13g2_dlhq_1
+
 * bias and phases
 xbias VDD VSS bias_en bias_enb VBP VBN VBPC VBNC VBCM bias
 xclock VDD VSS CLK clock_en PH1 PH1B PH1E PH1EB PH2 PH2B clockgen
 
 * The OTA inputs are crossed so that each capacitor flips around from its own
 * output back to the summing node that drives the inverting input.
-xsampling INP INN SUMP SUMN OUTP OUTN VCMI PH1 PH1B PH1E PH1EB PH2 PH2B VDD VSS sampling
+xsampling INP INN SUMP SUMN OUTP OUTN VCMI VCMO PH1 PH1B PH1E PH1EB PH2 PH2B FB1 FB23 VDD VSS sampling
 xcore VDD VSS SUMN SUMP OUTP OUTN VBP VBN VBPC VBNC VCMO VBCM VCMFB
 + PH1 PH1B PH2 PH2B cmfb_reset cmfb_resetb ota_off ota_cmfb
 
@@ -46,4 +52,9 @@ xwire_vbn VBN VSS cparasitic c=20f
 xwire_vbpc VBPC VSS cparasitic c=20f
 xwire_vbnc VBNC VSS cparasitic c=20f
 xwire_vbcm VBCM VSS cparasitic c=20f
+xwire_fb1_register fb1_register VSS cparasitic c=5f
+xwire_fb23_register fb23_register VSS cparasitic c=5f
+xwire_fb1 FB1 VSS cparasitic c=15f
+xwire_fb23 FB23 VSS cparasitic c=15f
+xwire_vcmo VCMO VSS cparasitic c=15f
 .ends
