@@ -67,6 +67,10 @@ Ports
      - out
      - CMOS
      - high once the held output is valid after a wake-up
+   * - GAIN1, GAIN0
+     - in
+     - CMOS, synchronous to CLK
+     - hold gain, 1 at 00, 2 at 01 and 4 at 10 or 11; loaded at each rising CLK edge once awake, and gain 1 in power-down
 
 Operating conditions
 --------------------

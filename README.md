@@ -28,6 +28,7 @@ A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that driv
 | CLK | in | CMOS, 5 MHz, 50% duty | sample while high, hold while low |
 | PD | in | CMOS, asynchronous | power-down while high; must be high while VDD ramps, since the macro has no power-on reset |
 | READY | out | CMOS | high once the held output is valid after a wake-up |
+| GAIN1, GAIN0 | in | CMOS, synchronous to CLK | hold gain, 1 at 00, 2 at 01 and 4 at 10 or 11; loaded at each rising CLK edge once awake, and gain 1 in power-down |
 
 ## Results
 
