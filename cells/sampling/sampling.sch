@@ -146,8 +146,8 @@ T {U0 always flips; its S5 has its gates held off, so that every bottom plate ca
 C {tgate/tgate.sym} 0 1000 0 0 {name=xs5p0 wn=10u wp=20u l=0.13u}
 C {lab_pin.sym} -60 980 0 0 {name=l97 lab=BOTP0}
 C {lab_pin.sym} 60 980 0 1 {name=l98 lab=VCMO}
-C {lab_pin.sym} -60 1020 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 60 1020 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} -60 1020 0 0 {name=l99 lab=PARK0}
+C {lab_pin.sym} 60 1020 0 1 {name=l100 lab=PARK0B}
 C {lab_pin.sym} 0 940 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 0 1060 0 0 {name=l102 lab=VSS}
 C {tgate/tgate.sym} 200 1000 0 0 {name=xs5p1 wn=10u wp=20u l=0.13u}
@@ -174,8 +174,8 @@ C {lab_pin.sym} 600 1060 0 0 {name=l120 lab=VSS}
 C {tgate/tgate.sym} 0 1200 0 0 {name=xs5n0 wn=10u wp=20u l=0.13u}
 C {lab_pin.sym} -60 1180 0 0 {name=l121 lab=BOTN0}
 C {lab_pin.sym} 60 1180 0 1 {name=l122 lab=VCMO}
-C {lab_pin.sym} -60 1220 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 60 1220 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} -60 1220 0 0 {name=l123 lab=PARK0}
+C {lab_pin.sym} 60 1220 0 1 {name=l124 lab=PARK0B}
 C {lab_pin.sym} 0 1140 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 0 1260 0 0 {name=l126 lab=VSS}
 C {tgate/tgate.sym} 200 1200 0 0 {name=xs5n1 wn=10u wp=20u l=0.13u}
@@ -609,3 +609,18 @@ C {lab_pin.sym} 420 4710 0 1 {name=l403 lab=SAMPLEB}
 C {lab_pin.sym} 380 4740 0 0 {name=l404 lab=PH1}
 C {lab_pin.sym} 420 4770 0 1 {name=l405 lab=VSS}
 C {lab_pin.sym} 420 4740 0 1 {name=l406 lab=VSS}
+
+T {off level of U0's S5: its PMOS gate is a net of its own rather than VDD, since a PMOS whose gate and body share a net is a DTMOS connection} 980 2260 0 0 0.2 0.2 {}
+T {and would carry junction leakage against no drain current} 980 2285 0 0 0.2 0.2 {}
+T {holds PARK0B high; minimum size, it drives a static gate} 980 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2360 0 0 {name=MPARK0U l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2390 0 1 {name=l407 lab=PARK0B}
+C {lab_pin.sym} 1180 2360 0 0 {name=l408 lab=VSS}
+C {lab_pin.sym} 1220 2330 0 1 {name=l409 lab=VDD}
+C {lab_pin.sym} 1220 2360 0 1 {name=l410 lab=VDD}
+T {holds PARK0 low; minimum size, it drives a static gate} 980 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2480 0 0 {name=MPARK0D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2450 0 1 {name=l411 lab=PARK0}
+C {lab_pin.sym} 1180 2480 0 0 {name=l412 lab=VDD}
+C {lab_pin.sym} 1220 2510 0 1 {name=l413 lab=VSS}
+C {lab_pin.sym} 1220 2480 0 1 {name=l414 lab=VSS}
