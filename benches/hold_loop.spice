@@ -35,11 +35,12 @@ iinjectp 0 otainpdm dc 0 ac 0
 iinjectn 0 otainndm dc 0 ac 0
 
 * n-wells and wiring of the core, as in the sampler
-xwellsumpdm otainpdm 0 cparasitic c=118f
-xwellsumndm otainndm 0 cparasitic c=118f
-xwellvbpcdm vbpcdm 0 cparasitic c=64f
-xwelloutpdm outpdm 0 cparasitic c=10f
-xwelloutndm outndm 0 cparasitic c=10f
+xwellsumpdm otainpdm 0 cparasitic c=215f
+xwellsumndm otainndm 0 cparasitic c=215f
+xwellvbpcdm vbpcdm 0 cparasitic c=73f
+xwelloutpdm outpdm 0 cparasitic c=11f
+xwelloutndm outndm 0 cparasitic c=11f
+xwellvbndm vbndm 0 cparasitic c=34f
 xwireoutpdm outpdm 0 cparasitic c=40f
 xwireoutndm outndm 0 cparasitic c=40f
 xwiresumpdm sumpdm 0 cparasitic c=10f
@@ -54,11 +55,12 @@ xadcpcm outpcm vdd 0 vdd 0 adc_load
 xadcncm outncm vdd 0 vdd 0 adc_load
 vinjectcm vcmfbota vcmfbcmfb dc 0 ac 0
 iinjectcm 0 vcmfbota dc 0 ac 0
-xwellsumpcm sumpcm 0 cparasitic c=118f
-xwellsumncm sumncm 0 cparasitic c=118f
-xwellvbpccm vbpccm 0 cparasitic c=64f
-xwelloutpcm outpcm 0 cparasitic c=10f
-xwelloutncm outncm 0 cparasitic c=10f
+xwellsumpcm sumpcm 0 cparasitic c=215f
+xwellsumncm sumncm 0 cparasitic c=215f
+xwellvbpccm vbpccm 0 cparasitic c=73f
+xwelloutpcm outpcm 0 cparasitic c=11f
+xwelloutncm outncm 0 cparasitic c=11f
+xwellvbncm vbncm 0 cparasitic c=34f
 xwireoutpcm outpcm 0 cparasitic c=40f
 xwireoutncm outncm 0 cparasitic c=40f
 xwiresumpcm sumpcm 0 cparasitic c=10f

@@ -163,57 +163,314 @@ proc sense_nmos {name x y l drain} {
     list $xd $xf [gate_via $xf [expr {$y + 0.5}] 0]
 }
 
-# placement
-set l_cascode 0.25
-set y_n3 0.8
-set y_n2 8.6
-set y_n1 16.2
-set y_p3 23.8
-set y_p2 38.0
-set y_p1 47.2
+# Metal1 bars over groups of fingers that share a gate net, one gate via
+# each to the level of that net
+proc gate_groups {x y w l groups} {
+    foreach {first last level} $groups {
+        bar $x $y $w $l $first $last
+        gate_via [finger $x $l [expr {($first + $last) / 2}]] [expr {$y + $w}] $level
+    }
+}
+
+# Via2 from each drain strip (2, 4, ...) to the track of its net, taken from
+# a pattern that repeats along the row, and the centroid of each net's
+# fingers in um, so that the log shows how well the pairs match
+proc drains {x y l pattern tracks} {
+    set nets [lsort -unique $pattern]
+    foreach net $nets {
+        set sum($net) 0.0
+        set count($net) 0
+    }
+    set index 0
+    foreach net $pattern {
+        set xs [strip $x $l [expr {2 + 2 * $index}]]
+        cut via2 $xs [dict get $tracks $net]
+        set sum($net) [expr {$sum($net) + $xs}]
+        incr count($net)
+        incr index
+    }
+    set result {}
+    foreach net $nets {
+        dict set result $net [list [expr {$sum($net) / $count($net)}] $count($net)]
+    }
+    return $result
+}
+
+proc centroid {name parts} {
+    set sx 0.0
+    set sy 0.0
+    set total 0
+    foreach {x y count} $parts {
+        set sx [expr {$sx + $x * $count}]
+        set sy [expr {$sy + $y * $count}]
+        incr total $count
+    }
+    set cx [expr {$sx / $total}]
+    set cy [expr {$sy / $total}]
+    puts [format "centroid %-9s x %7.3f um  y %7.3f um  over %d parts" $name $cx $cy $total]
+    list $cx $cy
+}
+
+# placement: rows bottom to top, y at the lower edge of the active area
+set y_sink_a 0.8
+set y_sink_b 8.6
+set y_tail 16.4
+set y_cascode_n 24.2
+set y_clamp 31.3
+set y_input_a 38.8
+set y_input_b 52.0
+set y_cascode_p 66.0
+set y_source_a 80.0
+set y_source_b 86.8
 set vdd_x 33.5
 set vss_x 34.5
 
-# Metal4 columns of the core, mirrored about x = 0
+# Metal4 columns of the core, mirrored about x = 0 where a net has two sides
 array set column {
     fold_high 11.0 fold_low 8.0 out 13.5 sense 19.0 vbn 24.0 tail_p -5.5 vbp 5.5
-    input 2.5 tail_n 0.0 vbpc 0.0 vbnc -4.0 pd -9.5 vcmfb 31.0
+    input 2.5 vbpc 0.0 vbnc -4.0 pd -9.5 vcmfb 16.5
 }
 
-# fold sources and P tail: one VDD well with its tie below
-set y $y_p1
-set top [expr {$y + 5}]
-foreach {name x net} {MSOURCEP -25.21 fold_high_p MTAILP -8.07 tail_p MSOURCEN 9.07 fold_high_n} {
-    device $name pmos $x $y 5 0.5 18
-    dummies $x $y 5 0.5 18
-    bar $x $y 5 0.5 1 16
+# fold sinks: two rows of one interleaved device each, P and N drains in
+# ABBA order in the lower row and BAAB in the upper, so that both centroids
+# fall on the centre of the pair of rows
+set x_sink -21.57
+foreach {name y pattern} [list MSINKA $y_sink_a {p n n p p n n p} MSINKB $y_sink_b {n p p n n p p n}] {
+    set top [expr {$y + 5}]
+    device $name nmos $x_sink $y 5 2 18
+    dummies $x_sink $y 5 2 18
+    bar $x_sink $y 5 2 1 16
     foreach k {4 13} {
-        gate_via [finger $x 0.5 $k] $top 0
+        gate_via [finger $x_sink 2 $k] $top 0
     }
-    jumpers $x $y 0.5 [concat 0 [odd 1 17] 18]
-    strip_vias $x 0.5 [odd 2 16] [expr {$y + 2.5}]
-    set drain_span($net) [list [expr {[strip $x 0.5 2] - 0.3}] [expr {[strip $x 0.5 16] + 0.3}]]
+    jumpers $x_sink $y 2 [concat 0 [odd 1 17] 18]
+    set found [drains $x_sink $y 2 $pattern [list p [expr {$y + 1.5}] n [expr {$y + 3.5}]]]
+    foreach side {p n} sign {-1 1} track {1.5 3.5} {
+        lappend sink_parts($side) [lindex [dict get $found $side] 0] [expr {$y + 2.5}] [lindex [dict get $found $side] 1]
+        track m3 [expr {$y + $track}] [expr {[strip $x_sink 2 2] - 0.3}] [expr {[strip $x_sink 2 16] + 0.3}]
+        cut via3 [expr {$sign * $column(fold_low)}] [expr {$y + $track}]
+    }
+    set center [gate_level $top 0]
+    track m3 $center [expr {[finger $x_sink 2 1] - 0.3}] [expr {[finger $x_sink 2 16] + 0.3}]
+    cut via3 $column(vcmfb) $center
+    set vcmfb_y($name) $center
 }
-foreach {net x} [list fold_high_p -$column(fold_high) tail_p $column(tail_p) fold_high_n $column(fold_high)] {
-    track m3 [expr {$y + 2.5}] [lindex $drain_span($net) 0] [lindex $drain_span($net) 1]
-    cut via3 $x [expr {$y + 2.5}]
-}
-rect nwell -25.52 [expr {$y - 1.04}] 25.52 [expr {$top + 0.31}]
-tie ns -25.21 25.21 $y [list [expr {-$vdd_x - 0.3}] [expr {$vdd_x + 0.3}]]
-set vbp_y [gate_level $top 0]
-track m3 $vbp_y -25.0 25.0
-cut via3 $column(vbp) $vbp_y
+centroid MSINKP $sink_parts(p)
+centroid MSINKN $sink_parts(n)
+tie ps -21.57 21.57 $y_sink_a [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
 
-# DTMOS cascodes, each in its own VBPC well tied at its top, and the output
-# sensors, each in a well on its output tied below
-set y $y_p2
+# over-range clamps at the ends of the upper sink row: shunt (drain on the
+# output, gate on the sense node), sense load (gate on VBN) and sense reset
+# (gate on PD)
+set y $y_sink_b
 set top [expr {$y + 5}]
-set l $l_cascode
 foreach {side sign} {p -1 n 1} {
     set out OUT[string toupper $side]
+    set x [expr {$sign < 0 ? -23.92 : 22.6}]
+    device MSHUNT[string toupper $side] nmos $x $y 4 0.13 2
+    cut via2 [strip $x 0.13 1] [expr {$y + 2.5}]
+    jumpers $x $y 0.13 {0 2}
+    bar $x $y 4 0.13 0 1
+    set xf [finger $x 0.13 [expr {$sign < 0 ? 1 : 0}]]
+    set center [gate_via $xf [expr {$y + 4}] 0]
+    track m3 $center [expr {$xf + $sign * 0.25}] [expr {$sign * ($column(sense) - 0.2)}]
+    cut via3 [expr {$sign * $column(sense)}] $center
+    track m3 [expr {$y + 2.5}] [expr {[strip $x 0.13 1] + $sign * 0.3}] [expr {$sign * ($column(out) - 0.3)}]
+    cut via3 [expr {$sign * $column(out)}] [expr {$y + 2.5}]
+
+    set x [expr {$sign < 0 ? -26.68 : 25.0}]
+    lassign [sense_nmos MLOAD[string toupper $side] $x $y 1 [expr {$sign < 0 ? 1 : 0}]] xd xf center
+    track m3 [expr {$y + 0.15}] [expr {$xd + $sign * 0.2}] [expr {$sign * ($column(sense) - 0.2)}] 0.38
+    cut via3 [expr {$sign * $column(sense)}] [expr {$y + 0.15}]
+    track m3 $center [expr {$xf + $sign * 0.25}] [expr {$sign * ($column(vbn) - 0.3)}]
+    cut via3 [expr {$sign * $column(vbn)}] $center
+    set vbn_load_y $center
+
+    set x [expr {$sign < 0 ? -28.6 : 27.79}]
+    lassign [sense_nmos MSENSEOFF[string toupper $side] $x $y 0.13 [expr {$sign < 0 ? 1 : 0}]] xr xf center
+    track m3 [expr {$y + 0.15}] [expr {$xr + $sign * 0.2}] $xd 0.38
+    track m3 $center [expr {$xf - 0.25}] [expr {$xf + 0.25}]
+    cut via3 $xf $center
+    set pd_y 14.6
+    vline m4 $xf [expr {$center - 0.25}] [expr {$pd_y + 0.25}]
+    cut via4 $xf $pd_y
+    set pd_x($side) $xf
+}
+track m5 $pd_y [expr {$pd_x(p) - 0.25}] [expr {$pd_x(n) + 0.25}] 0.4
+cut via4 $column(pd) $pd_y
+tie ps -29.0 29.0 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
+
+# N tail in two halves about the NMOS inputs, which form one common-centroid
+# row, and the power-down switch on the P tail
+set y $y_tail
+set top [expr {$y + 5}]
+foreach {name x} {MTAILNL -18.17 MTAILNR 9.07} {
+    device $name nmos $x $y 5 0.5 10
+    dummies $x $y 5 0.5 10
+    bar $x $y 5 0.5 1 8
+    foreach k {2 7} {
+        gate_via [finger $x 0.5 $k] $top 0
+    }
+    jumpers $x $y 0.5 [concat 0 [odd 1 9] 10]
+    strip_vias $x 0.5 {2 4 6 8} [expr {$y + 1.5}]
+    set sign [expr {$x < 0 ? -1 : 1}]
+    set center [gate_level $top 0]
+    if {$sign < 0} {
+        track m3 $center [expr {-$column(vbn) - 0.3}] [expr {[finger $x 0.5 8] + 0.3}]
+    } else {
+        track m3 $center [expr {[finger $x 0.5 1] - 0.3}] [expr {$column(vbn) + 0.3}]
+    }
+    cut via3 [expr {$sign * $column(vbn)}] $center
+}
+set x -8.07
+device MINPUTN nmos $x $y 5 0.5 18
+dummies $x $y 5 0.5 18
+gate_groups $x $y 5 0.5 {1 2 0 3 6 1 7 10 0 11 14 1 15 16 0}
+strip_vias $x 0.5 [concat 0 [odd 1 17] 18] [expr {$y + 1.5}]
+track m3 [expr {$y + 1.5}] [expr {[strip -18.17 0.5 2] - 0.3}] [expr {[strip 9.07 0.5 8] + 0.3}]
+set found [drains $x $y 0.5 {a b b a a b b a} [list a [expr {$y + 2.75}] b [expr {$y + 4.0}]]]
+centroid M1N [list [lindex [dict get $found a] 0] [expr {$y + 2.5}] [lindex [dict get $found a] 1]]
+centroid M2N [list [lindex [dict get $found b] 0] [expr {$y + 2.5}] [lindex [dict get $found b] 1]]
+track m3 [expr {$y + 2.75}] [expr {[strip $x 0.5 2] - 0.3}] [expr {$column(fold_high) + 0.3}]
+cut via3 $column(fold_high) [expr {$y + 2.75}]
+track m3 [expr {$y + 4.0}] [expr {-$column(fold_high) - 0.3}] [expr {[strip $x 0.5 14] + 0.3}]
+cut via3 -$column(fold_high) [expr {$y + 4.0}]
+set center [gate_level $top 0]
+track m3 $center [expr {[finger $x 0.5 1] - 0.3}] [expr {[finger $x 0.5 16] + 0.3}]
+cut via3 -$column(input) $center
+set input_n(0) $center
+set center [gate_level $top 1]
+track m3 $center [expr {[finger $x 0.5 4] - 0.3}] [expr {[finger $x 0.5 12] + 0.3}]
+cut via3 $column(input) $center
+set input_n(1) $center
+
+set x -19.4
+device MPOWERDOWN nmos $x $y 1 0.13 1
+jumpers $x $y 0.13 1
+cut via2 [strip $x 0.13 0] [expr {$y + 0.5}]
+track m3 [expr {$y + 0.5}] [expr {[strip $x 0.13 0] - 0.2}] [expr {$column(tail_p) + 0.2}] 0.38
+cut via3 $column(tail_p) [expr {$y + 0.5}]
+bar $x $y 1 0.13 0 0
+set center [gate_via [finger $x 0.13 0] [expr {$y + 1}] 6]
+track m3 $center [expr {[finger $x 0.13 0] - 0.2}] [expr {$column(pd) + 0.2}]
+cut via3 $column(pd) $center
+set pd_top $center
+tie ps -19.4 18.17 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
+
+# NMOS cascodes, mirrored about the centre
+set y $y_cascode_n
+set top [expr {$y + 5}]
+foreach {side sign} {p -1 n 1} {
+    set x [expr {$sign < 0 ? -25.79 : 0.65}]
+    device MCASCL[string toupper $side] nmos $x $y 5 1 18
+    dummies $x $y 5 1 18
+    bar $x $y 5 1 1 16
+    foreach k {4 13} {
+        gate_via [finger $x 1 $k] $top 0
+    }
+    strip_vias $x 1 [concat 0 [odd 1 17] 18] [expr {$y + 1.0}]
+    strip_vias $x 1 {2 4 6 8 10 12 14 16} [expr {$y + 2.5}]
+    track m3 [expr {$y + 1.0}] [expr {[strip $x 1 0] - 0.3}] [expr {[strip $x 1 18] + 0.3}]
+    cut via3 [expr {$sign * $column(fold_low)}] [expr {$y + 1.0}]
+    track m3 [expr {$y + 2.5}] [expr {[strip $x 1 2] - 0.3}] [expr {[strip $x 1 16] + 0.3}]
+    cut via3 [expr {$sign * $column(out)}] [expr {$y + 2.5}]
+}
+set vbnc_y [gate_level $top 0]
+track m3 $vbnc_y [expr {[finger -25.79 1 1] - 0.3}] [expr {[finger 0.65 1 16] + 0.3}]
+cut via3 $column(vbnc) $vbnc_y
+tie ps -25.79 25.79 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
+
+# rail-hold clamps in one n-well on VBN: source on a lower fold node, gate on
+# the other, drain on VSS
+set y $y_clamp
+set top [expr {$y + 5}]
+foreach {side sign level} {p -1 0 n 1 1} {
+    set x [expr {$sign < 0 ? -9.7 : 5.16}]
+    device MFOLDCLAMP[string toupper $side] pmos $x $y 5 0.15 8
+    bar $x $y 5 0.15 0 7
+    foreach k {1 6} {
+        gate_via [finger $x 0.15 $k] $top $level
+    }
+    strip_vias $x 0.15 {0 2 4 6 8} [expr {$y + 1.0}]
+    strip_vias $x 0.15 {1 3 5 7} [expr {$y + 2.5}]
+    track m3 [expr {$y + 1.0}] [expr {[strip $x 0.15 0] - 0.3}] [expr {[strip $x 0.15 8] + 0.3}]
+    cut via3 [expr {$sign * $column(fold_low)}] [expr {$y + 1.0}]
+    set center [gate_level $top $level]
+    if {$sign < 0} {
+        track m3 $center [expr {[finger $x 0.15 1] - 0.3}] [expr {$column(fold_low) + 0.3}]
+        cut via3 $column(fold_low) $center
+    } else {
+        track m3 $center [expr {-$column(fold_low) - 0.3}] [expr {[finger $x 0.15 6] + 0.3}]
+        cut via3 -$column(fold_low) $center
+    }
+}
+track m3 [expr {$y + 2.5}] [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]
+foreach sign {-1 1} {
+    cut via3 [expr {$sign * $vss_x}] [expr {$y + 2.5}]
+}
+set clamp_vss_y [expr {$y + 2.5}]
+tie ns -9.7 9.7 $y
+rect nwell -10.01 [expr {$y - 1.04}] 10.01 [expr {$top + 0.31}]
+stack 0 [expr {$y - 0.6}] 1 3
+track m3 [expr {$y - 0.6}] [expr {-$column(vbn) - 0.3}] [expr {$column(vbn) + 0.3}]
+foreach sign {-1 1} {
+    cut via3 [expr {$sign * $column(vbn)}] [expr {$y - 0.6}]
+}
+set vbn_top [expr {$y - 0.6}]
+
+# DTMOS inputs: one finger per well, A (M1P, INP) and B (M2P, INN), in two
+# rows of ABBA and BAAB order with a dummy well on VDD at each end
+set l 0.25
+# wells on INP and INN keep 1.8 um of p-well between them (NW.b1)
+set pitch 3.35
+foreach {row y order} [list 0 $y_input_a "DABBAABBAABBAABBAD" 1 $y_input_b "DBAABBAABBAABBAABD"] {
+    set top [expr {$y + 10}]
+    for {set i 0} {$i < 18} {incr i} {
+        set x [expr {($i - 8.5) * $pitch - 0.465}]
+        set kind [string index $order $i]
+        device M$kind$row$i pmos $x $y 10 $l 1
+        rect nwell [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 1.24}] [expr {$top + 1.09}]
+        rect nsd $x [expr {$top + 0.45}] [expr {$x + 0.93}] [expr {$top + 0.85}]
+        rect nsc [expr {$x + 0.07}] [expr {$top + 0.57}] [expr {$x + 0.86}] [expr {$top + 0.73}]
+        if {$kind eq "D"} {
+            set outer [expr {$i == 0 ? -$vdd_x - 0.3 : $vdd_x + 0.3}]
+            rect m1 [expr {$x - 0.0}] [expr {$top - 0.07}] [expr {$x + 0.93}] [expr {$top + 0.85}]
+            rect m1 [expr {min($x, $outer)}] [expr {$top + 0.14}] [expr {max($x + 0.93, $outer)}] [expr {$top + 0.85}]
+            continue
+        }
+        rect m1 $x [expr {$top + 0.14}] [expr {$x + 0.93}] [expr {$top + 0.85}]
+        gate_via [finger $x $l 0] $top [expr {$kind eq "A" ? 0 : 1}]
+        cut via2 [strip $x $l 1] [expr {$y + 1.5}]
+        cut via2 [strip $x $l 0] [expr {$y + ($kind eq "A" ? 4.0 : 6.5)}]
+        lappend input_parts($kind) [finger $x $l 0] [expr {$y + 5}] 1
+    }
+    track m3 [expr {$y + 1.5}] -25.3 25.75
+    cut via3 $column(tail_p) [expr {$y + 1.5}]
+    track m3 [expr {$y + 4.0}] -25.75 25.3
+    cut via3 $column(fold_low) [expr {$y + 4.0}]
+    track m3 [expr {$y + 6.5}] -25.75 25.3
+    cut via3 -$column(fold_low) [expr {$y + 6.5}]
+    foreach {level sign} {0 -1 1 1} {
+        set center [gate_level $top $level]
+        track m3 $center -25.45 25.45
+        cut via3 [expr {$sign * $column(input)}] $center
+        set input_p($row,$level) $center
+    }
+}
+centroid M1P $input_parts(A)
+centroid M2P $input_parts(B)
+
+# DTMOS cascodes, each in its own VBPC well tied at its top, and the output
+# sensors, each in a well on its output tied below, raised so that their
+# gates meet the cascodes' gate track
+set y $y_cascode_p
+set top [expr {$y + 10}]
+set l 0.25
+set y_sensor [expr {$y + 5}]
+foreach {side sign} {p -1 n 1} {
     set x [expr {$sign < 0 ? -15.37 : 1.21}]
-    device MCASCH[string toupper $side] pmos $x $y 5 $l 22
-    dummies $x $y 5 $l 22
+    device MCASCH[string toupper $side] pmos $x $y 10 $l 22
+    dummies $x $y 10 $l 22
     set x1 [expr {[finger $x $l 1] - 0.18}]
     set x2 [expr {[finger $x $l 20] + 0.18}]
     rect m1 $x1 [expr {$top + 0.14}] $x2 [expr {$top + 0.85}]
@@ -224,190 +481,60 @@ foreach {side sign} {p -1 n 1} {
         gate_via [finger $x $l $k] $top 0
     }
     strip_vias $x $l [concat 0 [odd 1 21] 22] [expr {$y + 1.0}]
-    strip_vias $x $l [odd 2 20] [expr {$y + 2.5}]
+    strip_vias $x $l [odd 2 20] [expr {$y + 7.5}]
     track m3 [expr {$y + 1.0}] [expr {[strip $x $l 0] - 0.3}] [expr {[strip $x $l 22] + 0.3}]
     cut via3 [expr {$sign * $column(fold_high)}] [expr {$y + 1.0}]
 
     set x [expr {$sign < 0 ? -20.61 : 17.79}]
-    device MSENSE[string toupper $side] pmos $x $y 5 $l 4
-    bar $x $y 5 $l 0 3
+    device MSENSE[string toupper $side] pmos $x $y_sensor 5 $l 4
+    bar $x $y_sensor 5 $l 0 3
     gate_via [finger $x $l 1] $top 0
-    tie ns $x [expr {$x + 2.82}] $y
-    rect nwell [expr {$x - 0.31}] [expr {$y - 1.04}] [expr {$x + 3.13}] [expr {$top + 0.31}]
-    jumpers $x $y $l {1 3}
-    strip_vias $x $l {0 2 4} [expr {$y + 1.0}]
-    strip_vias $x $l {1 3} [expr {$y + 2.5}]
-    track m3 [expr {$y + 1.0}] [expr {[strip $x $l 0] - 0.3}] [expr {[strip $x $l 4] + 0.3}]
-    cut via3 [expr {$sign * $column(sense)}] [expr {$y + 1.0}]
-    track m3 [expr {$y + 2.5}] [expr {$sign * 20.13}] [expr {$sign * 1.55}]
-    cut via3 [expr {$sign * $column(out)}] [expr {$y + 2.5}]
+    tie ns $x [expr {$x + 2.82}] $y_sensor
+    rect nwell [expr {$x - 0.31}] [expr {$y_sensor - 1.04}] [expr {$x + 3.13}] [expr {$top + 0.31}]
+    jumpers $x $y_sensor $l {1 3}
+    strip_vias $x $l {0 2 4} [expr {$y_sensor + 1.0}]
+    strip_vias $x $l {1 3} [expr {$y + 7.5}]
+    track m3 [expr {$y_sensor + 1.0}] [expr {[strip $x $l 0] - 0.3}] [expr {[strip $x $l 4] + 0.3}]
+    cut via3 [expr {$sign * $column(sense)}] [expr {$y_sensor + 1.0}]
+    track m3 [expr {$y + 7.5}] [expr {$sign * 20.13}] [expr {$sign * 1.55}]
+    cut via3 [expr {$sign * $column(out)}] [expr {$y + 7.5}]
 }
 set vbpc_y [gate_level $top 0]
 track m3 $vbpc_y -20.6 20.6
 cut via3 $column(vbpc) $vbpc_y
 
-# DTMOS inputs: one finger per well, A (M1P, INP) and B (M2P, INN) in ABBA
-# order, a dummy well on VDD at each end
-set y $y_p3
-set top [expr {$y + 10}]
-set order "DABBAABBAABBAABBAD"
-# wells on INP and INN keep 1.8 um of p-well between them (NW.b1)
-set pitch 3.35
-for {set i 0} {$i < 18} {incr i} {
-    set x [expr {($i - 8.5) * $pitch - 0.465}]
-    set kind [string index $order $i]
-    device M$kind$i pmos $x $y 10 $l 1
-    rect nwell [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 1.24}] [expr {$top + 1.09}]
-    rect nsd $x [expr {$top + 0.45}] [expr {$x + 0.93}] [expr {$top + 0.85}]
-    rect nsc [expr {$x + 0.07}] [expr {$top + 0.57}] [expr {$x + 0.86}] [expr {$top + 0.73}]
-    if {$kind eq "D"} {
-        set outer [expr {$i == 0 ? -$vdd_x - 0.3 : $vdd_x + 0.3}]
-        rect m1 [expr {$x - 0.0}] [expr {$top - 0.07}] [expr {$x + 0.93}] [expr {$top + 0.85}]
-        rect m1 [expr {min($x, $outer)}] [expr {$top + 0.14}] [expr {max($x + 0.93, $outer)}] [expr {$top + 0.85}]
-        continue
+# fold sources and P tail: two rows of one interleaved device each in one
+# VDD well, every group of six drains holding the pair of fold sources and
+# the tail about its own centre
+set x_source -22.15
+foreach {name y pattern} [list MSOURCEA $y_source_a {p n t t n p} MSOURCEB $y_source_b {n p t t p n}] {
+    set top [expr {$y + 5}]
+    device $name pmos $x_source $y 5 0.5 50
+    dummies $x_source $y 5 0.5 50
+    bar $x_source $y 5 0.5 1 48
+    foreach k {6 18 30 42} {
+        gate_via [finger $x_source 0.5 $k] $top 0
     }
-    rect m1 $x [expr {$top + 0.14}] [expr {$x + 0.93}] [expr {$top + 0.85}]
-    gate_via [finger $x $l 0] $top [expr {$kind eq "A" ? 0 : 1}]
-    cut via2 [strip $x $l 1] [expr {$y + 1.5}]
-    cut via2 [strip $x $l 0] [expr {$y + ($kind eq "A" ? 4.0 : 6.5)}]
-}
-track m3 [expr {$y + 1.5}] -25.3 25.75
-cut via3 $column(tail_p) [expr {$y + 1.5}]
-track m3 [expr {$y + 4.0}] -25.75 25.3
-cut via3 $column(fold_low) [expr {$y + 4.0}]
-track m3 [expr {$y + 6.5}] -25.75 25.3
-cut via3 -$column(fold_low) [expr {$y + 6.5}]
-foreach {level sign} {0 -1 1 1} {
-    set center [gate_level $top $level]
-    track m3 $center -25.45 25.45
-    cut via3 [expr {$sign * $column(input)}] $center
-    set input_y($level) $center
-}
-
-# NMOS inputs, common centroid ABBA in one row, with the power-down switch
-set y $y_n1
-set top [expr {$y + 5}]
-set x -4.55
-device MINPUTN nmos $x $y 5 0.5 10
-dummies $x $y 5 0.5 10
-bar $x $y 5 0.5 1 2
-bar $x $y 5 0.5 3 6
-bar $x $y 5 0.5 7 8
-foreach {k level} {1 0 8 0 4 1 5 1} {
-    gate_via [finger $x 0.5 $k] $top $level
-}
-strip_vias $x 0.5 {0 1 3 5 7 9 10} [expr {$y + 1.0}]
-strip_vias $x 0.5 {2 8} [expr {$y + 2.5}]
-strip_vias $x 0.5 {4 6} [expr {$y + 4.0}]
-track m3 [expr {$y + 1.0}] -4.7 4.7
-cut via3 $column(tail_n) [expr {$y + 1.0}]
-track m3 [expr {$y + 2.5}] [expr {[strip $x 0.5 2] - 0.3}] [expr {$column(fold_high) + 0.3}]
-cut via3 $column(fold_high) [expr {$y + 2.5}]
-track m3 [expr {$y + 4.0}] [expr {-$column(fold_high) - 0.3}] [expr {[strip $x 0.5 6] + 0.3}]
-cut via3 -$column(fold_high) [expr {$y + 4.0}]
-set center [gate_level $top 0]
-track m3 $center [expr {[finger $x 0.5 1] - 0.3}] [expr {[finger $x 0.5 8] + 0.3}]
-cut via3 -$column(input) $center
-set input_n1(0) $center
-set center [gate_level $top 1]
-track m3 $center [expr {[finger $x 0.5 4] - 0.3}] [expr {$column(input) + 0.3}]
-cut via3 $column(input) $center
-set input_n1(1) $center
-
-set x -7.5
-device MPOWERDOWN nmos $x $y 1 0.13 1
-jumpers $x $y 0.13 1
-cut via2 [strip $x 0.13 0] [expr {$y + 0.5}]
-track m3 [expr {$y + 0.5}] [expr {[strip $x 0.13 0] - 0.2}] [expr {$column(tail_p) + 0.2}]
-cut via3 $column(tail_p) [expr {$y + 0.5}]
-bar $x $y 1 0.13 0 0
-set center [gate_via [finger $x 0.13 0] [expr {$y + 1}] 0]
-track m3 $center [expr {$column(pd) - 0.2}] [expr {[finger $x 0.13 0] + 0.2}]
-cut via3 $column(pd) $center
-set pd_y $center
-tie ps -8.0 5.0 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
-
-# NMOS cascodes, with the clamp shunts and their sense loads at the ends
-set y $y_n2
-set top [expr {$y + 5}]
-foreach {side sign} {p -1 n 1} {
-    set x [expr {$sign < 0 ? -15.1 : 1.0}]
-    device MCASCL[string toupper $side] nmos $x $y 5 1 10
-    dummies $x $y 5 1 10
-    bar $x $y 5 1 1 8
-    foreach k {2 7} {
-        gate_via [finger $x 1 $k] $top 0
+    jumpers $x_source $y 0.5 [concat 0 [odd 1 49] 50]
+    set tracks [list p [expr {$y + 1.0}] t [expr {$y + 2.5}] n [expr {$y + 4.0}]]
+    set found [drains $x_source $y 0.5 [concat $pattern $pattern $pattern $pattern] $tracks]
+    foreach net {p n t} {
+        lappend source_parts($net) [lindex [dict get $found $net] 0] [expr {$y + 2.5}] [lindex [dict get $found $net] 1]
+        track m3 [dict get $tracks $net] [expr {[strip $x_source 0.5 2] - 0.3}] [expr {[strip $x_source 0.5 48] + 0.3}]
     }
-    strip_vias $x 1 [concat 0 [odd 1 9] 10] [expr {$y + 1.0}]
-    strip_vias $x 1 [odd 2 8] [expr {$y + 2.5}]
-    track m3 [expr {$y + 1.0}] [expr {[strip $x 1 0] - 0.3}] [expr {[strip $x 1 10] + 0.3}]
-    cut via3 [expr {$sign * $column(fold_low)}] [expr {$y + 1.0}]
-    track m3 [expr {$y + 2.5}] [expr {$sign * 17.55}] [expr {$sign * 1.55}]
-    cut via3 [expr {$sign * $column(out)}] [expr {$y + 2.5}]
-
-    # shunt: drain on the output, gate on the sense node, source on VSS
-    set x [expr {$sign < 0 ? -17.5 : 16.69}]
-    device MSHUNT[string toupper $side] nmos $x $y 4 0.13 1
-    set drain [expr {$sign < 0 ? 0 : 1}]
-    cut via2 [strip $x 0.13 $drain] [expr {$y + 2.5}]
-    jumpers $x $y 0.13 [expr {1 - $drain}]
-    bar $x $y 4 0.13 0 0
-    set xf [finger $x 0.13 0]
-    set center [gate_via $xf [expr {$y + 4}] 0]
-    track m3 $center [expr {$xf - $sign * 0.25}] [expr {$sign * ($column(sense) + 0.2)}]
-    cut via3 [expr {$sign * $column(sense)}] $center
-
-    # sense load: drain on the sense node, gate on VBN
-    set x [expr {$sign < 0 ? -22.5 : 20.82}]
-    lassign [sense_nmos MLOAD[string toupper $side] $x $y 1 [expr {$sign < 0 ? 0 : 1}]] xd xf center
-    track m3 [expr {$y + 0.15}] [expr {$xd + $sign * 0.2}] [expr {$sign * ($column(sense) - 0.2)}] 0.38
-    cut via3 [expr {$sign * $column(sense)}] [expr {$y + 0.15}]
-    track m3 $center [expr {$xf - $sign * 0.25}] [expr {$sign * ($column(vbn) + 0.2)}]
-    cut via3 [expr {$sign * $column(vbn)}] $center
-    set vbn_load_y $center
-
-    # sense reset: drain on the sense node, gate on PD, source on VSS
-    set x [expr {$sign < 0 ? -26.0 : 25.19}]
-    lassign [sense_nmos MSENSEOFF[string toupper $side] $x $y 0.13 [expr {$sign < 0 ? 1 : 0}]] xr xf center
-    track m3 [expr {$y + 0.15}] [expr {$xr + $sign * 0.2}] $xd 0.38
-    track m3 $center [expr {$xf - 0.25}] [expr {$xf + 0.25}]
-    cut via3 $xf $center
-    vline m4 $xf [expr {$center - 0.25}] [expr {$pd_y + 0.25}]
-    cut via4 $xf $pd_y
-    set pd_x($side) $xf
+    cut via3 -$column(fold_high) [dict get $tracks p]
+    cut via3 $column(fold_high) [dict get $tracks n]
+    cut via3 $column(tail_p) [dict get $tracks t]
+    tie ns $x_source [expr {-$x_source}] $y [list [expr {-$vdd_x - 0.3}] [expr {$vdd_x + 0.3}]]
+    set center [gate_level $top 0]
+    track m3 $center [expr {[finger $x_source 0.5 1] - 0.3}] [expr {[finger $x_source 0.5 48] + 0.3}]
+    cut via3 $column(vbp) $center
+    set vbp_y($name) $center
 }
-track m5 $pd_y [expr {$pd_x(p) - 0.25}] [expr {$pd_x(n) + 0.25}] 0.4
-cut via4 $column(pd) $pd_y
-set vbnc_y [gate_level $top 0]
-track m3 $vbnc_y -15.0 15.0
-cut via3 $column(vbnc) $vbnc_y
-tie ps -26.3 26.3 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
-
-# fold sinks (gate VCMFB) and N tail (gate VBN), sources tied down to VSS
-set y $y_n3
-set top [expr {$y + 5}]
-foreach {name x l drain level} [list \
-    MSINKP -29.65 2 -$column(fold_low) 1 MTAILN -4.55 0.5 $column(tail_n) 0 MSINKN 5.55 2 $column(fold_low) 1
-] {
-    device $name nmos $x $y 5 $l 10
-    dummies $x $y 5 $l 10
-    bar $x $y 5 $l 1 8
-    foreach k {2 7} {
-        gate_via [finger $x $l $k] $top $level
-    }
-    jumpers $x $y $l [concat 0 [odd 1 9] 10]
-    strip_vias $x $l [odd 2 8] [expr {$y + 2.5}]
-    track m3 [expr {$y + 2.5}] [expr {min([strip $x $l 2], $drain) - 0.3}] [expr {max([strip $x $l 8], $drain) + 0.3}]
-    cut via3 $drain [expr {$y + 2.5}]
-}
-set vbn_y [gate_level $top 0]
-track m3 $vbn_y [expr {-$column(vbn) - 0.3}] [expr {$column(vbn) + 0.3}]
-cut via3 -$column(vbn) $vbn_y
-cut via3 $column(vbn) $vbn_y
-set vcmfb_y [gate_level $top 1]
-track m3 $vcmfb_y -29.5 [expr {$column(vcmfb) + 0.3}]
-cut via3 $column(vcmfb) $vcmfb_y
-tie ps -29.65 29.65 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
+centroid MSOURCEP $source_parts(p)
+centroid MSOURCEN $source_parts(n)
+centroid MTAILP $source_parts(t)
+rect nwell [expr {$x_source - 0.31}] [expr {$y_source_a - 1.04}] [expr {-$x_source + 0.31}] [expr {$y_source_b + 5.31}]
 
 # CMFB switches: one column per transmission gate, NMOS on top with its gate
 # above, PMOS below with its gate below, and a Metal3 bus between them
@@ -497,58 +624,60 @@ foreach {from to y} [list -$column(out) [lindex $drop(CSENSEP) 1] 30.0 \
     cut via4 $to $y
 }
 
+
 # Metal4 columns of the core
 foreach sign {-1 1} {
-    vline m4 [expr {$sign * $column(fold_high)}] [expr {$y_n1 + 2.25}] [expr {$y_p1 + 2.75}]
-    vline m4 [expr {$sign * $column(fold_low)}] [expr {$y_n3 + 2.25}] [expr {$y_p3 + 6.75}]
-    vline m4 [expr {$sign * $column(out)}] [expr {$y_n2 + 2.25}] [expr {$y_p2 + 2.75}]
-    vline m4 [expr {$sign * $column(sense)}] [expr {$y_n2 - 0.10}] [expr {$y_p2 + 1.25}]
-    vline m4 [expr {$sign * $column(vbn)}] [expr {$vbn_y - 0.25}] [expr {$vbn_load_y + 0.25}]
-    vline m4 [expr {$sign * $column(input)}] [expr {$input_n1(0) - 0.25}] [expr {$input_y(1) + 0.25}]
+    vline m4 [expr {$sign * $column(fold_high)}] [expr {$y_tail + 2.5}] [expr {$y_source_b + 4.25}]
+    vline m4 [expr {$sign * $column(fold_low)}] [expr {$y_sink_a + 1.25}] [expr {$y_input_b + 6.75}]
+    vline m4 [expr {$sign * $column(out)}] [expr {$y_sink_b + 2.25}] [expr {$y_cascode_p + 7.75}]
+    vline m4 [expr {$sign * $column(sense)}] [expr {$y_sink_b - 0.10}] [expr {$y_sensor + 1.25}]
+    vline m4 [expr {$sign * $column(vbn)}] [expr {$vbn_load_y - 0.25}] [expr {$vbn_top + 0.25}]
+    vline m4 [expr {$sign * $column(input)}] [expr {$input_n(0) - 0.25}] [expr {$input_p(1,1) + 0.25}]
 }
-vline m4 $column(tail_p) [expr {$y_n1 + 0.25}] [expr {$y_p1 + 2.75}]
-vline m4 $column(vbp) [expr {$vbp_y - 0.25}] [expr {$vbp_y + 1.0}]
-vline m4 $column(tail_n) [expr {$y_n3 + 2.25}] [expr {$y_n1 + 1.25}]
+vline m4 $column(tail_p) [expr {$y_tail + 0.25}] [expr {$y_source_b + 2.75}]
+vline m4 $column(vbp) [expr {$vbp_y(MSOURCEA) - 0.25}] [expr {$vbp_y(MSOURCEB) + 0.25}]
 vline m4 $column(vbpc) [expr {$vbpc_y - 0.25}] [expr {$vbpc_y + 1.0}]
 vline m4 $column(vbnc) [expr {$vbnc_y - 0.25}] [expr {$vbnc_y + 1.0}]
-vline m4 $column(pd) [expr {$pd_y - 0.6}] [expr {$pd_y + 0.6}]
-vline m4 $column(vcmfb) [expr {$vcmfb_y - 0.25}] 28.4
+vline m4 $column(pd) [expr {$pd_y - 0.25}] [expr {$pd_top + 0.25}]
+vline m4 $column(vcmfb) [expr {$vcmfb_y(MSINKA) - 0.25}] 28.4
 
 # supply columns: VDD and VSS ties of every row meet them through stacks
-vline m4 -$vdd_x [expr {$y_p3 + 10.0}] [expr {$y_p1 - 0.1}] 0.6
-vline m4 $vdd_x [expr {$y_pmos - 3.3}] [expr {$y_p1 - 0.1}] 0.6
-vline m4 -$vss_x [expr {$y_n3 - 1.1}] [expr {$y_n1 - 0.1}] 0.6
-vline m4 $vss_x [expr {$y_n3 - 1.1}] [expr {$y_nmos + 3.3}] 0.6
+vline m4 -$vdd_x [expr {$y_input_a + 10.0}] [expr {$y_source_b - 0.1}] 0.6
+vline m4 $vdd_x [expr {$y_pmos - 3.3}] [expr {$y_source_b - 0.1}] 0.6
+vline m4 -$vss_x [expr {$y_sink_a - 1.1}] [expr {$clamp_vss_y + 0.3}] 0.6
+vline m4 $vss_x [expr {$y_sink_a - 1.1}] [expr {$y_nmos + 3.3}] 0.6
 stack $vdd_x [expr {$y_pmos - 2.8}]
 stack $vss_x [expr {$y_nmos + 2.8}]
 foreach sign {-1 1} {
-    foreach y [list [expr {$y_p1 - 0.6}] [expr {$y_p3 + 10.5}]] {
+    foreach y [list [expr {$y_source_a - 0.6}] [expr {$y_source_b - 0.6}] \
+        [expr {$y_input_a + 10.5}] [expr {$y_input_b + 10.5}]] {
         stack [expr {$sign * $vdd_x}] $y
     }
-    foreach y [list [expr {$y_n3 - 0.6}] [expr {$y_n2 - 0.6}] [expr {$y_n1 - 0.6}]] {
+    foreach y [list [expr {$y_sink_a - 0.6}] [expr {$y_sink_b - 0.6}] [expr {$y_tail - 0.6}] \
+        [expr {$y_cascode_n - 0.6}]] {
         stack [expr {$sign * $vss_x}] $y
     }
 }
 
 # ports, in the order of the schematic
-pin VDD m4 [expr {$vdd_x - 0.3}] [expr {$y_p3 + 10.0}] [expr {$vdd_x + 0.3}] [expr {$y_p1 - 0.1}]
-pin VSS m4 [expr {$vss_x - 0.3}] [expr {$y_n3 - 1.1}] [expr {$vss_x + 0.3}] [expr {$y_n1 - 0.1}]
-pin INP m4 [expr {-$column(input) - 0.19}] [expr {$input_n1(0) - 0.25}] [expr {-$column(input) + 0.19}] [expr {$input_y(1) + 0.25}]
-pin INN m4 [expr {$column(input) - 0.19}] [expr {$input_n1(0) - 0.25}] [expr {$column(input) + 0.19}] [expr {$input_y(1) + 0.25}]
-pin OUTP m4 [expr {-$column(out) - 0.19}] [expr {$y_n2 + 2.25}] [expr {-$column(out) + 0.19}] [expr {$y_p2 + 2.75}]
-pin OUTN m4 [expr {$column(out) - 0.19}] [expr {$y_n2 + 2.25}] [expr {$column(out) + 0.19}] [expr {$y_p2 + 2.75}]
-pin VBP m4 [expr {$column(vbp) - 0.19}] [expr {$vbp_y - 0.25}] [expr {$column(vbp) + 0.19}] [expr {$vbp_y + 1.0}]
-pin VBN m4 [expr {-$column(vbn) - 0.19}] [expr {$vbn_y - 0.25}] [expr {-$column(vbn) + 0.19}] [expr {$vbn_load_y + 0.25}]
+pin VDD m4 [expr {$vdd_x - 0.3}] [expr {$y_pmos - 3.3}] [expr {$vdd_x + 0.3}] [expr {$y_source_b - 0.1}]
+pin VSS m4 [expr {$vss_x - 0.3}] [expr {$y_sink_a - 1.1}] [expr {$vss_x + 0.3}] [expr {$y_nmos + 3.3}]
+pin INP m4 [expr {-$column(input) - 0.19}] [expr {$input_n(0) - 0.25}] [expr {-$column(input) + 0.19}] [expr {$input_p(1,1) + 0.25}]
+pin INN m4 [expr {$column(input) - 0.19}] [expr {$input_n(0) - 0.25}] [expr {$column(input) + 0.19}] [expr {$input_p(1,1) + 0.25}]
+pin OUTP m4 [expr {-$column(out) - 0.19}] [expr {$y_sink_b + 2.25}] [expr {-$column(out) + 0.19}] [expr {$y_cascode_p + 7.75}]
+pin OUTN m4 [expr {$column(out) - 0.19}] [expr {$y_sink_b + 2.25}] [expr {$column(out) + 0.19}] [expr {$y_cascode_p + 7.75}]
+pin VBP m4 [expr {$column(vbp) - 0.19}] [expr {$vbp_y(MSOURCEA) - 0.25}] [expr {$column(vbp) + 0.19}] [expr {$vbp_y(MSOURCEB) + 0.25}]
+pin VBN m4 [expr {-$column(vbn) - 0.19}] [expr {$vbn_load_y - 0.25}] [expr {-$column(vbn) + 0.19}] [expr {$vbn_top + 0.25}]
 pin VBPC m4 [expr {$column(vbpc) - 0.19}] [expr {$vbpc_y - 0.25}] [expr {$column(vbpc) + 0.19}] [expr {$vbpc_y + 1.0}]
 pin VBNC m4 [expr {$column(vbnc) - 0.19}] [expr {$vbnc_y - 0.25}] [expr {$column(vbnc) + 0.19}] [expr {$vbnc_y + 1.0}]
 pin VCMO m3 $x_end [expr {$bus_y(VCMO) - 0.25}] [expr {$x_end + 1.0}] [expr {$bus_y(VCMO) + 0.25}]
 pin VBCM m3 $x_end [expr {$bus_y(VBCM) - 0.25}] [expr {$x_end + 1.0}] [expr {$bus_y(VBCM) + 0.25}]
-pin VCMFB m4 [expr {$column(vcmfb) - 0.19}] [expr {$vcmfb_y - 0.25}] [expr {$column(vcmfb) + 0.19}] 28.4
+pin VCMFB m4 [expr {$column(vcmfb) - 0.19}] [expr {$vcmfb_y(MSINKA) - 0.25}] [expr {$column(vcmfb) + 0.19}] 28.4
 foreach {name row level} {PH1 n 0 PH1B p 0 PH2 n 1 PH2B p 1 RST n 2 RSTB p 2} {
     set y $clock_y($row$level)
     pin $name m3 $x_end [expr {$y - 0.25}] [expr {$x_end + 1.0}] [expr {$y + 0.25}]
 }
-pin PD m4 [expr {$column(pd) - 0.19}] [expr {$pd_y - 0.6}] [expr {$column(pd) + 0.19}] [expr {$pd_y + 0.6}]
+pin PD m4 [expr {$column(pd) - 0.19}] [expr {$pd_y - 0.25}] [expr {$column(pd) + 0.19}] [expr {$pd_top + 0.25}]
 
 gds write $output
 quit -noprompt
