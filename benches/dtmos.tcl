@@ -17,24 +17,47 @@ set edge 100e-12
 set hold_lead 1e-9
 
 # Held samples after the wake-up, as differential input in units of half
-# the full scale (0.25 V per side), or a rail. The ADC capacitor keeps the
-# previous sample, so each sign change is a loaded full-scale step.
-set samples {-1 1 -1 1 1.2 -1.2 rail_positive rail_negative 1 -1}
+# the input full scale (0.25 V per side at gain 1), or a rail, each with its
+# hold gain after a colon where it is not 1. The ADC capacitor keeps the
+# previous sample, so each sign change is a loaded full-scale step. At gains
+# 2 and 4 the flipped capacitance cannot take the charge of a rail sample,
+# so the summing nodes move apart and steer the tail into one input.
+set samples {1.2:4 -1.2:4 rail_positive:4 rail_negative:4 -1 1 -1 1 1.2 -1.2 rail_positive rail_negative 1 -1}
 
 # Samples of the periods before the first of those, from the first period on,
 # so that the wake-up holds carry signal. The input sits at a rail through
 # power-down and the CMFB-reset hold, whose CMFB is pinned to VBCM, and the
 # first hold with the CMFB free takes the opposite over-range step.
 set wake_samples {rail_positive rail_positive rail_positive rail_positive rail_positive
-    -1.2 rail_negative 1.2 -1 1 -1 1}
+    -1.2 rail_negative 1.2:2 -1.2:2 rail_positive:2 rail_negative:2 1:2}
+
+proc sample_value {sample} {
+    return [lindex [split $sample :] 0]
+}
+
+proc sample_gain {sample} {
+    set parts [split $sample :]
+    set gain [expr {[llength $parts] > 1 ? [lindex $parts 1] : 1}]
+    if {$gain ni {1 2 4} || [llength $parts] > 2} {
+        error "sample [list $sample] has no gain of 1, 2 or 4"
+    }
+    return $gain
+}
 
 proc in_range {sample} {
-    return [expr {[string is double -strict $sample] && abs($sample) <= 1}]
+    set value [sample_value $sample]
+    return [expr {[string is double -strict $value] && abs($value) <= 1}]
+}
+
+proc over_range {sample} {
+    set value [sample_value $sample]
+    return [expr {[string is double -strict $value] && abs($value) > 1}]
 }
 
 # side voltages of one sample, as ngspice expressions in vdd
 proc sides {sample} {
-    switch -- $sample {
+    set gain [sample_gain $sample]
+    switch -- [sample_value $sample] {
         rail_positive {
             return [list "{vdd}" 0]
         }
@@ -42,8 +65,21 @@ proc sides {sample} {
             return [list 0 "{vdd}"]
         }
     }
-    set swing [expr {0.25 * $sample}]
+    set value [sample_value $sample]
+    if {![string is double -strict $value]} {
+        error "sample [list $sample] is neither a number nor a rail"
+    }
+    set swing [expr {0.25 * $value / $gain}]
     return [list "{vdd/2+($swing)}" "{vdd/2-($swing)}"]
+}
+
+# GAIN1 and GAIN0 of a sample's gain, as ngspice expressions in vdd
+proc gain_pins {sample} {
+    switch -- [sample_gain $sample] {
+        1 { return [list 0 0] }
+        2 { return [list 0 "{vdd}"] }
+        4 { return [list "{vdd}" 0] }
+    }
 }
 
 proc first_sample_edge {} {
@@ -69,26 +105,31 @@ proc sample_index {rising} {
     return [expr {round(($rising - $clock_delay) / $period) - 1}]
 }
 
+# Each sample's input follows the rising edge of its period, and its gain
+# code is set a quarter period before that edge, in the hold before.
 proc input_sources {} {
     global period clock_delay input_lag edge
-    set positive {}
-    set negative {}
+    set sources [dict create]
     set index 0
     foreach sample [all_samples] {
         lassign [sides $sample] high low
-        if {$index == 0} {
-            lappend positive 0 $high
-            lappend negative 0 $low
-        } else {
-            set time [expr {$clock_delay + $index * $period + $input_lag}]
-            lappend positive [format %.6e $time] $last_positive [format %.6e [expr {$time + $edge}]] $high
-            lappend negative [format %.6e $time] $last_negative [format %.6e [expr {$time + $edge}]] $low
+        lassign [gain_pins $sample] one zero
+        set values [dict create positive $high negative $low gain1 $one gain0 $zero]
+        set moves [dict create positive $input_lag negative $input_lag \
+            gain1 [expr {-$period / 4}] gain0 [expr {-$period / 4}]]
+        dict for {name value} $values {
+            if {$index == 0} {
+                dict set sources $name [list 0 $value]
+            } else {
+                set time [expr {$clock_delay + $index * $period + [dict get $moves $name]}]
+                dict lappend sources $name [format %.6e $time] [dict get $last $name] \
+                    [format %.6e [expr {$time + $edge}]] $value
+            }
         }
-        set last_positive $high
-        set last_negative $low
+        set last $values
         incr index
     }
-    return [list [join $positive] [join $negative]]
+    return [dict map {name points} $sources {join $points}]
 }
 
 proc clamp_current {clamp} {
@@ -102,7 +143,7 @@ proc probe {net} {
 
 proc write_deck {path devices clamps stdcells stop} {
     global root upper_levels ports period clock_delay release edge
-    lassign [input_sources] positive negative
+    set sources [input_sources]
     set high_time [expr {$period / 2 - $edge}]
 
     set deck "* dtmos junction stress of the sampler at $::env(SIGNOFF_CORNER)\n"
@@ -130,16 +171,16 @@ xclock source CLK holden holdenb VDDCLK VSS clock_driver
 vpd pdsource 0 pwl(0 {vdd} $release {vdd} [expr {$release + $edge}] 0)
 rpd pdsource PD 500
 
-* gain 1, a fixed code
-vgain1 gain1source 0 0
+* gain code
+vgain1 gain1source 0 pwl([dict get $sources gain1])
 rgain1 gain1source GAIN1 500
-vgain0 gain0source 0 0
+vgain0 gain0source 0 pwl([dict get $sources gain0])
 rgain0 gain0source GAIN0 500
 
 * inputs
-vinp inpsource 0 pwl($positive)
+vinp inpsource 0 pwl([dict get $sources positive])
 rinp inpsource INP 500
-vinn innsource 0 pwl($negative)
+vinn innsource 0 pwl([dict get $sources negative])
 rinn innsource INN 500
 
 * references
@@ -330,7 +371,7 @@ proc evaluate {devices clamps directory stop report notes} {
         if {[in_range $sample]} {
             lappend ends [expr {$rising - $hold_lead}]
             lappend names "hold ending [format %.1f [expr {$rising * 1e9}]] ns, sample $sample"
-        } elseif {[string is double -strict $sample]} {
+        } elseif {[over_range $sample]} {
             lappend over [list $opened $rising]
         }
     }
@@ -343,7 +384,7 @@ proc evaluate {devices clamps directory stop report notes} {
     if {[llength $resets] == 0} {
         error "no hold ran with the CMFB in reset"
     }
-    set railed [lsearch -all -inline -glob [lmap hold $resets {lindex $hold 2}] rail_*]
+    set railed [lsearch -all -inline -glob [lmap hold $resets {sample_value [lindex $hold 2]}] rail_*]
     if {[llength $railed] == 0} {
         error "no CMFB-reset hold held a rail sample, only [join [lmap hold $resets {lindex $hold 2}] {, }]"
     }

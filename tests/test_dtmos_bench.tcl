@@ -65,7 +65,44 @@ test all_samples_wrong_wake_length {
 }
 
 test input_sources_start_at_a_rail {
-    lassign [input_sources] positive negative
-    same [lrange $positive 0 1] [list 0 vdd]
-    same [lrange $negative 0 1] [list 0 0]
+    set sources [input_sources]
+    same [lrange [dict get $sources positive] 0 1] [list 0 vdd]
+    same [lrange [dict get $sources negative] 0 1] [list 0 0]
+    same [lrange [dict get $sources gain1] 0 1] [list 0 0]
+    same [lrange [dict get $sources gain0] 0 1] [list 0 0]
+}
+
+# sample 4 of the second period is held at gain 4 and sampled 1 ns after the
+# rising edge at 0.25 us; its gain code is set 50 ns before that edge
+test input_sources_gain_and_level {
+    set saved_wake $wake_samples
+    set saved_samples $samples
+    set wake_samples [concat [list 1 -1.2:4] [lrange $wake_samples 2 end]]
+    set sources [input_sources]
+    set wake_samples $saved_wake
+    same [lrange [dict get $sources gain1] 2 5] [list 2.000000e-07 0 2.001000e-07 vdd]
+    same [lrange [dict get $sources gain0] 2 5] [list 2.000000e-07 0 2.001000e-07 0]
+    same [lrange [dict get $sources positive] 2 5] [list 2.510000e-07 vdd/2+(0.25) 2.511000e-07 vdd/2+(-0.075)]
+    same [lrange [dict get $sources negative] 2 5] [list 2.510000e-07 vdd/2-(0.25) 2.511000e-07 vdd/2-(-0.075)]
+}
+
+test sides_scale_with_gain {
+    same [sides 1] [list "{vdd/2+(0.25)}" "{vdd/2-(0.25)}"]
+    same [sides 1:2] [list "{vdd/2+(0.125)}" "{vdd/2-(0.125)}"]
+    same [sides -1.2:4] [list "{vdd/2+(-0.075)}" "{vdd/2-(-0.075)}"]
+    same [sides rail_negative:4] [list 0 "{vdd}"]
+}
+
+test sample_gain_garbled {
+    fails {sample_gain 1:3} "*no gain of 1, 2 or 4*"
+    fails {sample_gain 1:2:4} "*no gain of 1, 2 or 4*"
+    fails {sides rail_sideways} "*neither a number nor a rail*"
+}
+
+test over_and_in_range {
+    same [in_range -1:4] 1
+    same [in_range 1.2:2] 0
+    same [over_range 1.2:2] 1
+    same [over_range rail_positive:4] 0
+    same [over_range 0.5] 0
 }
