@@ -23,7 +23,7 @@ proc sampled {start} {
     return [measure::interpolate $time $level [expr {$start + 0.05e-6}]]
 }
 
-foreach read [list 2.595e-6 7.795e-6] {
+foreach read [list 1.795e-6 6.795e-6] {
     if {[measure::interpolate $time $ready $read] < $vdd / 2} {
         error "READY is low at [format %.4g $read] s"
     }
@@ -34,7 +34,7 @@ set errors {}
 set inls {}
 set powers {}
 set fits {}
-foreach gain {2 4} first {2.4e-6 4.0e-6} {
+foreach gain {2 4} first {1.6e-6 3.2e-6} {
     set inputs {}
     set outputs {}
     for {set k 0} {$k < 8} {incr k} {
@@ -60,29 +60,29 @@ measure::figure gain_error_pct [measure::worst $errors max]
 measure::figure gain_inl_lsb [measure::worst $inls max]
 measure::figure gain_power_uw [measure::worst $powers max]
 
-# step in hold at gain 4, from the ph2 edge near 5.9 us to the end of the
-# stretched hold at 6.4 us
+# step in hold at gain 4, from the ph2 edge near 5.1 us to the end of the
+# stretched hold at 5.4 us
 set starts {}
 foreach edge [measure::crossings $time $ph2 [expr {$vdd / 2}] rise] {
-    if {$edge > 5.85e-6 && $edge < 5.95e-6} {
+    if {$edge > 5.05e-6 && $edge < 5.15e-6} {
         lappend starts $edge
     }
 }
 if {[llength $starts] != 1} {
-    error "expected one ph2 edge near 5.9 us, found [llength $starts]"
+    error "expected one ph2 edge near 5.1 us, found [llength $starts]"
 }
-set final [measure::interpolate $time $diff 6.39e-6]
-set last [lsearch -sorted -real -bisect $time 6.39e-6]
+set final [measure::interpolate $time $diff 5.39e-6]
+set last [lsearch -sorted -real -bisect $time 5.39e-6]
 set settle [measure::settle_time [lrange $time 0 $last] [lrange $diff 0 $last] $final \
     [expr {0.0005 * abs($final)}] [lindex $starts 0]]
-measure::figure gain_step_previous_v [held 5.6e-6]
+measure::figure gain_step_previous_v [held 4.8e-6]
 measure::figure gain_step_final_v $final
 measure::figure gain_settle_ns [expr {$settle * 1e9}]
 
 # First hold after each change of gain against the third, with the same
 # input; the change itself falls in the hold before.
 set changes {}
-foreach first {6.6e-6 7.2e-6} {
+foreach first {5.6e-6 6.2e-6} {
     set after [held $first]
     set final [held [expr {$first + 2 * $period}]]
     if {abs($final) < 0.1} {
@@ -94,11 +94,11 @@ measure::figure gain_change_to_1_pct [lindex $changes 0]
 measure::figure gain_change_to_2_pct [lindex $changes 1]
 measure::figure gain_change_error_pct [measure::worst $changes max]
 
-# The gain pins change in the middle of the hold of the sample at 6.4 us,
+# The gain pins change in the middle of the hold of the sample at 5.4 us,
 # which must still be held at gain 4.
 lassign [dict get $fits 4] slope intercept
-set expected [expr {$slope * [sampled 6.4e-6] + $intercept}]
-measure::figure gain_change_hold_lsb [expr {([held 6.4e-6] - $expected) / $lsb}]
+set expected [expr {$slope * [sampled 5.4e-6] + $intercept}]
+measure::figure gain_change_hold_lsb [expr {([held 5.4e-6] - $expected) / $lsb}]
 
 # FB1 and FB23 must change while ph2 is low: the margin is the time since
 # ph2 fell, or less the time until it falls where ph2 is still high. The

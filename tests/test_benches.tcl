@@ -99,20 +99,20 @@ test settle_garbled_data_fails {
     fails {post_case settle.tcl settle_garbled settle.dat {time diff ph2 ready} {{0 1 x 1} {1e-9 1 1 1}}}
 }
 
-# The gain bench's schedule: the start of each sample phase from 2.4 us, its
-# differential input and its gain; the sample at 5.8 us is held until 6.4 us.
+# The gain bench's schedule: the start of each sample phase from 1.6 us, its
+# differential input and its gain; the sample at 5 us is held until 5.4 us.
 proc gain_schedule {} {
     set order {0 4 2 6 1 5 3 7}
     set schedule {}
-    foreach gain {2 4} first {2.4e-6 4.0e-6} {
+    foreach gain {2 4} first {1.6e-6 3.2e-6} {
         for {set k 0} {$k < 8} {incr k} {
             set output [expr {-0.5 + [lindex $order $k] / 7.0}]
             lappend schedule [list [expr {$first + $k * 0.2e-6}] [expr {$output / $gain}] $gain]
         }
     }
-    lappend schedule {5.6e-6 -0.125 4} {5.8e-6 0.125 4} {6.4e-6 -0.1 4}
-    foreach start {6.6e-6 6.8e-6 7.0e-6} { lappend schedule [list $start 0.4 1] }
-    foreach start {7.2e-6 7.4e-6 7.6e-6} { lappend schedule [list $start -0.2 2] }
+    lappend schedule {4.8e-6 -0.125 4} {5.0e-6 0.125 4} {5.4e-6 -0.1 4}
+    foreach start {5.6e-6 5.8e-6 6.0e-6} { lappend schedule [list $start 0.4 1] }
+    foreach start {6.2e-6 6.4e-6 6.6e-6} { lappend schedule [list $start -0.2 2] }
     return $schedule
 }
 
@@ -121,7 +121,7 @@ proc gain_schedule {} {
 proc gain_rows {errors bow tau kick lag} {
     set schedule [gain_schedule]
     set rows {}
-    for {set step 0} {$step <= 7800} {incr step} {
+    for {set step 0} {$step <= 6800} {incr step} {
         set t [expr {$step * 1e-9}]
         set diff 0.0
         set input -0.25
@@ -132,23 +132,23 @@ proc gain_rows {errors bow tau kick lag} {
         }
         foreach entry $schedule {
             lassign $entry start value gain
-            set end [expr {$start == 5.8e-6 ? 6.4e-6 : $start + 0.2e-6}]
+            set end [expr {$start == 5.0e-6 ? 5.4e-6 : $start + 0.2e-6}]
             if {$t >= $start + 0.1e-6 - 1e-12 && $t < $end - 1e-12} {
                 set ph2 1.2
                 set error [expr {[dict exists $errors $gain] ? [dict get $errors $gain] : 0.0}]
                 set curve [expr {[dict exists $bow $gain] ? [dict get $bow $gain] : 0.0}]
                 set target [expr {$gain * (1 + $error) * $value}]
                 set target [expr {$target + $curve * $target * $target}]
-                if {$start == 6.6e-6} { set target [expr {$target * (1 + $kick)}] }
+                if {$start == 5.6e-6} { set target [expr {$target * (1 + $kick)}] }
                 set diff $target
-                if {$start == 5.8e-6} {
+                if {$start == 5.0e-6} {
                     set from [expr {-$target}]
-                    set diff [expr {$target + ($from - $target) * exp(-($t - 5.9e-6) / $tau)}]
+                    set diff [expr {$target + ($from - $target) * exp(-($t - 5.1e-6) / $tau)}]
                 }
             }
         }
-        set fb1 [expr {($t < 4.0e-6 + $lag) || ($t >= 6.6e-6 + $lag) ? 1.2 : 0.0}]
-        set fb23 [expr {($t < 0.65e-6) || ($t >= 6.6e-6 + $lag && $t < 7.2e-6 + $lag) ? 1.2 : 0.0}]
+        set fb1 [expr {($t < 3.2e-6 + $lag) || ($t >= 5.6e-6 + $lag) ? 1.2 : 0.0}]
+        set fb23 [expr {($t < 0.65e-6) || ($t >= 5.6e-6 + $lag && $t < 6.2e-6 + $lag) ? 1.2 : 0.0}]
         set ready [expr {$t > 1.35e-6 ? 1.2 : 0.0}]
         lappend rows [list $t $diff $input $ready $ph2 $fb1 $fb23 250e-6]
     }
