@@ -24,7 +24,7 @@ C {iopin.sym} -700 280 0 0 {name=p17 lab=VDD}
 C {iopin.sym} -700 310 0 0 {name=p18 lab=VSS}
 
 T {S2 input switches, one per unit: each is a quarter of the 160u/320u switch that sampled the whole 1 pF, so every unit tracks with the time constant of the single capacitor} -80 -160 0 0 0.2 0.2 {}
-T {(Ron of one peaks near 760 Ohm just above mid-rail at ss, -40 C, 1.14 V); driven by the sample buffer so that they close slowly} -80 -135 0 0 0.2 0.2 {}
+T {(Ron of one peaks near 790 Ohm just above mid-rail at ss, -40 C, 1.14 V); driven by the sample buffer so that they close slowly} -80 -135 0 0 0.2 0.2 {}
 C {tgate/tgate.sym} 0 0 0 0 {name=xs2p0 wn=40u wp=80u l=0.13u}
 C {lab_pin.sym} -60 -20 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} 60 -20 0 1 {name=l2 lab=BOTP0}
