@@ -69,7 +69,7 @@ C {lab_pin.sym} 1820 -600 0 1 {name=l28 lab=VBPC}
 T {matches MCASCHP} 1840 -660 0 0 0.2 0.2 {}
 
 T {over-range clamp: a plain PMOS senses the output against VBPC and turns on an NMOS shunt, so the threshold is sharp} 2400 -720 0 0 0.2 0.2 {}
-T {at full scale the clamps draw up to 48 nA at ff, 85 C, 1.26 V and 140 nA at 1.14 V (dtmos bench); with the output at the rail MCASCHP stays below 0.40 V at ss, -40 C} 2400 -695 0 0 0.2 0.2 {}
+T {at full scale the clamps draw up to 53 nA at ff, 85 C, 1.26 V (dtmos bench); with the output at the rail MCASCHP stays below 0.40 V at ss, -40 C} 2400 -695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=MSENSEP l=0.25u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -570 0 1 {name=l29 lab=sense_p}
 C {lab_pin.sym} 2380 -600 0 0 {name=l30 lab=VBPC}

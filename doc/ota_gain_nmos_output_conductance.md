@@ -5,3 +5,5 @@ The first cut of the OTA gave a differential DC gain of 51.8 dB at tt, 1.2 V, 27
 The low-side output resistance set the gain. The sg13_lv_nmos output conductance barely falls with channel length: at 10 uA and 0.3 V drain-source voltage its intrinsic gain gm/gds is 12 at l=0.13u, 20 at l=0.5u and 29 at l=2u, against 40 to 60 for the PMOS at l=0.25u to 1u. The fold sink sits at about 0.16 V, close to its saturation voltage, where its conductance is highest. Estimated from the device conductances, the PMOS side, with its DTMOS cascode, had about five times the output resistance of the NMOS side.
 
 The fold sinks were lengthened to l=2u (w=40u) and the NMOS cascodes to l=1u (w=40u). The ota_ac bench now gives 58.6 dB at tt_1v20_27c, 59.5 dB at ss_1v14_m40c and 58.2 dB at ff_1v26_85c, and 56.5, 58.2 and 54.1 dB with the outputs at VCMO +/- 0.25 V. In a scratch run with 3 um sinks, cascodes of l=1.5u gave 59.3 dB at tt but moved the pole at the low fold node towards the hold crossover, and the hold phase margin at ss, -40 C fell to 63 deg. The 3 um sinks themselves gave 0.6 dB more than the present ones but loaded VCMFB too heavily (see the note on the fold-sink gate capacitance). The 60 dB aim is not reached at any corner, and 58.6 dB at tt is the best figure of this cut.
+
+The OTA now runs at 240 uA at tt with every device twice as wide, so the current densities and the gain are unchanged. On the extracted core the ota_ac bench gives 58.6 dB at tt_1v20_27c, 59.5 dB at ss_1v14_m40c and 58.0 dB at ff_1v26_85c, and 57.3, 58.3 and 55.9 dB with the outputs at VCMO +/- 0.25 V. The aim of 66 dB, which would halve the static error at a hold gain of 4, is not reached at any corner. In scratch runs on the schematic, NMOS cascodes at the same W/L but longer gave 59.8 dB at tt and 61.0 dB at ss with l=1.5u (120u), and 60.4 and 61.7 dB with l=2u (160u). Their larger gate capacitance on the lower fold nodes cut the hold phase margin at ss_1v14_m40c in the stability deck on the flattened schematic from 69.8 deg to 64.7 deg and 59.5 deg, so the cascodes stay at l=1u. Both the fold sinks and the fold sources sit within 10 to 30 mV of their saturation voltage at ss and ff, and the output swing leaves no room to raise them, so the cascodes alone cannot give the 7 dB that are missing.

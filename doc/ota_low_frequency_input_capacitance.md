@@ -7,3 +7,5 @@ Runs of the ota_ac deck at tt with the input current read through the 500 Ohm so
 In the hold loop the stability deck now reads the OTA's own gain in the loop beside the loop gain. Their ratio, the feedback factor, is 0.35 at 10 kHz and 0.59 at the crossover of 57.5 MHz at tt. Settling and noise see the figure at crossover, and the static error the figure at DC.
 
 No fix is made. The static error is a gain error of -0.29 to -0.45 % over the corners, which no row of the specification bounds and which moves the held-value INL very little (0.094 LSB at tt). The model takes the static error from the loop gain at DC and its slew from the feedback factor at crossover.
+
+With the OTA at 240 uA and its inputs twice as wide, the stability bench on the extracted core gives a feedback factor of 0.22 at 10 kHz and 0.45 at the crossover of 74 MHz at tt_1v20_27c, and the settle bench gives a static gain error of -0.45 % at ss_1v14_m40c and -0.72 % at ff_1v26_85c.

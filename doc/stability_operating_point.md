@@ -5,3 +5,5 @@ At the crossing ss_1v14_m40c_bcs the stability bench printed pm_deg = 104.6 deg 
 The bench now sets the outputs to VCMO, the summing nodes to VCMI and VCMFB near VBCM as a nodeset, which lets Newton find the servoed point at that corner (pm_deg = 75.2 deg, cm_pm_deg = 110.6 deg), and it checks after the operating point that each servo's output equals the node it drives and that the summing nodes sit at VCMI. If the sum of these errors exceeds 1 mV it prints no figure, so the rows fail as not measured. The ota_ac bench, which has the same kind of servos, makes the same check after each of its two operating points. In a CI run at ss_1v14_m40c that check refused its second point, with the outputs at VCMO +/- 0.25 V, so that bench now sets its outputs and inputs as a nodeset too.
 
 The same failure came back at ss_1v14_m40c when the common-mode loop moved onto a copy of the extracted core; the VCMFB nodes were then added to the nodeset.
+
+The same failure came back at ss_1v14_m40c once the OTA ran at 240 uA: `signoff sim signoff/sampler.toml stability --corner ss_1v14_m40c` on the extracted core stopped with an operating-point error of 9.96 V, after gmin and source stepping had failed, and gave no figure. It failed in the same way with the rail-hold clamps taken out of the netlist, so the clamps are not the cause. A nodeset on the bias lines (VBP, VBN, VBPC, VBNC and VBCM of both loops, near their tt values) lets Newton find the servoed point, and the bench gives pm_deg = 68.4 deg and cm_pm_deg = 113.1 deg there. Nodesets on the core's tail and fold nodes gave the same point, but the bias lines are nets of the bench and hold for the schematic and the extracted core alike.
