@@ -172,9 +172,8 @@ proc gate_groups {x y w l groups} {
     }
 }
 
-# Via2 from each drain strip (2, 4, ...) to the track of its net, taken from
-# a pattern that repeats along the row, and the centroid of each net's
-# fingers in um, so that the log shows how well the pairs match
+# Via2 from the drain strips 2, 4, ... to the track of each strip's net, in
+# the order of the pattern; returns each net's mean strip x and strip count
 proc drains {x y l pattern tracks} {
     set nets [lsort -unique $pattern]
     foreach net $nets {
@@ -196,6 +195,7 @@ proc drains {x y l pattern tracks} {
     return $result
 }
 
+# centroid of a device from {x y strips} parts, printed into the log
 proc centroid {name parts} {
     set sx 0.0
     set sy 0.0
