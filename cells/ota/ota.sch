@@ -59,7 +59,7 @@ C {lab_pin.sym} 1220 -570 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 1180 -600 0 0 {name=l22 lab=VBPC}
 C {lab_pin.sym} 1220 -630 0 1 {name=l23 lab=fold_high_p}
 C {lab_pin.sym} 1220 -600 0 1 {name=l24 lab=VBPC}
-T {DTMOS cascode; Vsg 0.37 V at 24 uA at ss, -40 C} 1240 -660 0 0 0.2 0.2 {}
+T {DTMOS cascode; Vsg 0.37 V at 24 uA at ss, -40 C; 10 um fingers} 1240 -660 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MCASCHN l=0.25u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -570 0 1 {name=l25 lab=OUTN}
