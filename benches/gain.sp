@@ -52,10 +52,10 @@ binn inn_level 0 v = {vdd/2} - v(level)/2
 xbench clock inp_level inn_level inp inn vcmi vcmo clk outp outn vddclk 0 environment
 xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 save v(outp) v(outn) v(level) v(ready) v(xdut.ph2) v(xdut.fb1) v(xdut.fb23) i(vdd)
-tran 1n 6.8u 0 1n
+tran 1n 6.8u 0 2n
 let diff = v(outp) - v(outn)
 let level = v(level)
 let ready = v(ready)
