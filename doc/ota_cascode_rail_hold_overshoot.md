@@ -17,4 +17,4 @@ Sizes tried on the schematic at ss_1v14_m40c, each a scratch run of the same dec
 | sensor 40u/0.5u | 0.445 V | |
 | sensor 40u/0.5u and shunt 4u/0.13u | 0.444 V | |
 
-None gives margin, and a wider sensor draws more from the output in range at ff, where it lowers the gain at full scale. The sizes stay as they were. A trip that sits lower at ss without moving at ff needs a reference other than VBPC, whose offset to the plain PMOS threshold runs the wrong way over the corners. This stays open for the rail holds at gains 2 and 4.
+None gives margin, and a wider sensor draws more from the output in range at ff, where it lowers the gain at full scale. The sizes stay as they were. A trip that sits lower at ss without moving at ff needs a reference other than VBPC, whose offset to the plain PMOS threshold runs the wrong way over the corners. This stays open for the rail holds at gains 2 and 4. The dtmos bench with rail and over-range holds at gains 2 and 4, run on the integration of this core with the four-unit sampling network (commit 56c6dab with the bias-line nodeset of the stability bench), gave vsg_max_v = 0.427 V at ss_1v14_m40c and 0.317 V at ff_1v26_85c, so the real network drives the cascodes less hard than the scratch deck; its largest figure at ss is a cascode during a full-scale step at gain 1.
