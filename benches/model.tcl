@@ -7,19 +7,81 @@ source [file join $root scripts model.tcl]
 
 set upper_levels {spice/sampler.spice build/rtl/sequencer.spice benches/harness.spice}
 
-# ramp of the transistor deck: samples taken at 1.9 us and every period after
+# The decks' clock source falls at 100 ns and every period after. Each held
+# value is read 95 ns into its hold, and the ramp's samples are taken at the
+# fall at 1.9 us and every period after.
 set period 200e-9
 set first_sample 1.9e-6
 set ramp_samples 21
 set read_delay 95e-9
 
-# coherent tone near Nyquist
+# The model's coherent tone near Nyquist, and a short record of the same
+# tone on the transistors from the first hold after READY.
 set tone_samples 4096
 set tone_cycles 1993
+set nyquist_first 1.5e-6
+set nyquist_holds 32
 set seed 1
+
+# summing-node capacitance besides Cs, at a frequency where the sampled noise lies
+set summing_frequency 100e6
 
 # A deck from its template in benches/, with the given words replaced first.
 proc run_deck {name {includes {}} {words {}}} {
+    set path [prepare_deck $name $includes $words]
+    simulate $path [file join [file dirname $path] $name.log]
+    return [slurp [file join [file dirname $path] $name.log]]
+}
+
+# The ramp and the tone are the bench's two long runs, so they run side by
+# side: start_deck starts one in the background, and finish_deck waits for it
+# and checks its log as simulate does.
+proc start_deck {name {includes {}} {words {}}} {
+    set path [prepare_deck $name $includes $words]
+    set log [file join [file dirname $path] $name.log]
+    set here [pwd]
+    cd [file dirname $path]
+    set channel [open |[list ngspice -b $path >& $log] w]
+    cd $here
+    return [list $channel $log]
+}
+
+proc finish_deck {handle} {
+    lassign $handle channel log
+    if {[catch {close $channel} message]} {
+        error "ngspice failed ($message), see $log"
+    }
+    set text [slurp $log]
+    foreach pattern {{(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)simulation interrupted} {(?im)^\s*error}} {
+        if {[regexp -- $pattern $text line]} {
+            error "ngspice reports [list [string trim $line]], see $log"
+        }
+    }
+    return $text
+}
+
+# waits for every run, and fails with the first failure
+proc finish_decks {handles} {
+    set failures {}
+    foreach handle $handles {
+        if {[catch {finish_deck $handle} message]} {
+            lappend failures $message
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [lindex $failures 0]
+    }
+}
+
+proc stop_deck {handle} {
+    lassign $handle channel log
+    foreach process [pid $channel] {
+        catch {exec kill $process}
+    }
+    catch {close $channel}
+}
+
+proc prepare_deck {name includes words} {
     global root directory
     set template [file join $root benches $name.sp]
     if {[llength $words] > 0} {
@@ -34,8 +96,7 @@ proc run_deck {name {includes {}} {words {}}} {
     }
     set path [file join $directory $name.sp]
     write_deck $template $path $includes
-    simulate $path [file join $directory $name.log]
-    return [slurp [file join $directory $name.log]]
+    return $path
 }
 
 # switch on-resistance against level and the sampling capacitor, at the sizes
@@ -57,9 +118,44 @@ proc sampling_network {netlist vdd} {
 
     set table [measure::read_table [file join $directory model_switch.dat]]
     set levels [measure::column $table level]
-    set fit [model::switch_fit $levels [measure::column $table input_ohms] [expr {$vdd / 2.0}] 0.25]
-    set top [measure::interpolate $levels [measure::column $table top_ohms] 0.56]
-    return [list {*}$fit $top $capacitor]
+    set ohms [measure::column $table input_ohms]
+    return [dict create capacitor $capacitor levels $levels ohms $ohms \
+        conductance [model::switch_fit $levels $ohms [expr {$vdd / 2.0}] 0.25] \
+        top [measure::interpolate $levels [measure::column $table top_ohms] 0.56]]
+}
+
+# The sampling network and the core in ph1 with the summing nodes' loads of
+# the top level: the summing node's capacitance besides Cs, the noise of the
+# held charge, and the delay of the held charge and the input capacitance at
+# levels about VCMO.
+proc tracking {capacitor vdd frequency} {
+    global root summing_frequency
+    set summing {}
+    set summing_open {}
+    foreach load [model::net_loads [slurp [file join $root spice sampler.spice]] sampler {SUMP SUMN} VSS] {
+        lassign $load name net value
+        append summing "$name $net 0 cparasitic c=$value\n"
+        append summing_open "${name}_open ${net}open 0 cparasitic c=$value\n"
+    }
+    set levels {}
+    for {set k -10} {$k <= 10} {incr k} {
+        lappend levels [format %.4f [expr {$vdd / 2.0 + 0.025 * $k}]]
+    }
+    set log [run_deck model_track {} [list \
+        @SUMMING@ $summing @SUMMING_OPEN@ $summing_open @CAPACITOR@ [format %.6e $capacitor] \
+        @FREQUENCY@ [format %.6e $summing_frequency] @LEVELS@ $levels @TONE@ [format %.6e $frequency]]]
+    set result [measure::printed $log {resistor_ohms summing_farads track_noise_v resistor_density transistor_density}]
+    if {[dict get $result summing_farads] <= 0} {
+        error "the summing node's capacitance besides Cs is [dict get $result summing_farads] F"
+    }
+    set rows [model::echoed_rows $log delay_rows 3]
+    if {[llength $rows] != [llength $levels]} {
+        error "the track deck gave [llength $rows] delay rows for [llength $levels] levels"
+    }
+    foreach name {levels delays farads} column {0 1 2} {
+        dict set result $name [lmap row $rows {lindex $row $column}]
+    }
+    return $result
 }
 
 # loop gain and crossover in hold, from the stability bench's own deck
@@ -77,22 +173,39 @@ proc loop {} {
     return [measure::printed $output {dm_loop_db dm_ugf_hz dm_beta_cross}]
 }
 
-proc main {} {
-    global root directory upper_levels period first_sample ramp_samples read_delay
-    global tone_samples tone_cycles seed
-    set directory [need SIGNOFF_DIR]
-    set vdd [need SIGNOFF_VDD]
-    set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
-    set netlist [slurp [need SIGNOFF_NETLIST]]
+# The model's parameters from the block runs, as a list of names and values,
+# and the noise estimates.
+proc block_runs {netlist vdd kelvin frequency} {
+    global directory root
 
     # sampling network
-    lassign [sampling_network $netlist $vdd] gon_centre gon_slope gon_curve top_ohms capacitor
+    set network [sampling_network $netlist $vdd]
+    set capacitor [dict get $network capacitor]
+    set conductance [dict get $network conductance]
+    set top_ohms [dict get $network top]
     measure::figure sampling_capacitor_pf [expr {$capacitor * 1e12}]
-    measure::figure input_switch_ohm [expr {1.0 / $gon_centre}]
-    measure::figure gon_centre_ms [expr {$gon_centre * 1e3}]
-    measure::figure gon_slope_ms_per_v [expr {$gon_slope * 1e3}]
-    measure::figure gon_curve_ms_per_v2 [expr {$gon_curve * 1e3}]
+    measure::figure input_switch_ohm [expr {1.0 / [lindex $conductance 0]}]
     measure::figure top_switch_ohm $top_ohms
+
+    # Tracking. The input capacitance is fitted as a quartic about VCMO. The
+    # delay from an ideal source is S1's time constant plus the switch's
+    # resistance times the charge that passes it, so a line in the switch's
+    # resistance gives Cs and the rest of the bottom plate.
+    set track [tracking $capacitor $vdd $frequency]
+    set summing_farads [dict get $track summing_farads]
+    set track_levels [dict get $track levels]
+    set input [model::polynomial_fit [lmap level $track_levels {expr {$level - $vdd / 2.0}}] [dict get $track farads] 4]
+    set ohms [measure::interpolate [dict get $network levels] [dict get $network ohms] $track_levels]
+    lassign [measure::line_fit $ohms [dict get $track delays]] charged top_delay
+    if {$charged <= 0} {
+        error "the delay of the held charge does not rise with the input switch's resistance"
+    }
+    set bottom_farads [expr {$charged - $capacitor}]
+    measure::figure input_capacitance_pf [expr {[lindex $input 0] * 1e12}]
+    measure::figure bottom_capacitance_pf [expr {$bottom_farads * 1e12}]
+    measure::figure summing_capacitance_pf [expr {$summing_farads * 1e12}]
+    measure::figure top_delay_ns [expr {$top_ohms * ($capacitor + $summing_farads) * 1e9}]
+    measure::figure top_delay_fit_ns [expr {$top_delay * 1e9}]
 
     # gain at VCMO and at the edge of full scale
     set gains [measure::printed [run_deck ota_ac] {gain_db gain_edge_db}]
@@ -127,9 +240,7 @@ proc main {} {
     # noise
     set split [file join $directory core_split.spice]
     spill $split [split::gates $netlist ota_cmfb VCMFB ota_cmfb_split VCMFB_GATES]
-    set noise [measure::printed [run_deck model_noise [list $split]] {output_noise_v held_noise_v}]
-    set noise [dict merge $noise [measure::printed [run_deck model_track] \
-        {resistor_ohms track_noise_v resistor_density transistor_density}]]
+    set noise [dict merge [measure::printed [run_deck model_noise [list $split]] {output_noise_v held_noise_v}] $track]
     set thermal [expr {4.0 * 1.380649e-23 * $kelvin * [dict get $noise resistor_ohms]}]
     set ratio [expr {[dict get $noise resistor_density] ** 2 / $thermal}]
     measure::figure resistor_noise_ratio $ratio
@@ -155,53 +266,98 @@ proc main {} {
     measure::figure ktc_noise_estimate_uv [expr {$ktc_noise * 1e6}]
     measure::figure noise_estimate_uv [expr {hypot($ota_noise, $ktc_noise) * 1e6}]
 
-    # the transistors over the ramp
+    set parameters [list VDD $vdd SOURCE_OHMS 500.0 CS $capacitor]
+    foreach name {GON_CENTRE GON_SLOPE GON_CURVE GON_CUBIC GON_QUARTIC} value $conductance {
+        lappend parameters $name $value
+    }
+    foreach name {INPUT_CENTRE INPUT_SLOPE INPUT_CURVE INPUT_CUBIC INPUT_QUARTIC} value $input {
+        lappend parameters $name $value
+    }
+    lappend parameters BOTTOM_FARADS $bottom_farads S1_OHMS $top_ohms SUMMING_FARADS $summing_farads \
+        GAIN_CENTRE $gain_centre GAIN_EDGE $gain_edge BETA $beta TAU $tau SLEW $slew
+    return [dict create parameters $parameters ktc $ktc_noise ota $ota_noise]
+}
+
+proc main {} {
+    global root directory upper_levels period first_sample ramp_samples read_delay
+    global tone_samples tone_cycles nyquist_first nyquist_holds seed
+    set directory [need SIGNOFF_DIR]
+    set vdd [need SIGNOFF_VDD]
+    set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
+    set netlist [slurp [need SIGNOFF_NETLIST]]
+    set frequency [expr {$tone_cycles / ($tone_samples * $period)}]
+
+    # The transistors' ramp and tone are the bench's longest runs and need
+    # none of the block runs, so they start first and run beside them.
     set text $netlist
     foreach level $upper_levels {
         append text \n [slurp [file join $root $level]]
     }
     set stdcells [standard_cells $text $directory]
+    set includes [expr {$stdcells eq "" ? {} : [list $stdcells]}]
     set last_sample [expr {$first_sample + ($ramp_samples - 1) * $period}]
-    run_deck model_ramp [expr {$stdcells eq "" ? {} : [list $stdcells]}] [list \
+    set nyquist_last [expr {$nyquist_first + ($nyquist_holds - 1) * $period}]
+    set runs {}
+    lappend runs [start_deck model_ramp $includes [list \
         @FIRST@ [format %.6e $first_sample] @LAST@ [format %.6e $last_sample] \
-        @STOP@ [format %.6e [expr {$last_sample + $period}]]]
+        @STOP@ [format %.6e [expr {$last_sample + $period}]]]]
+    lappend runs [start_deck model_nyquist $includes [list \
+        @FREQUENCY@ [format %.12e $frequency] @STOP@ [format %.6e [expr {$nyquist_last + $period}]]]]
+    if {[catch {block_runs $netlist $vdd $kelvin $frequency} blocks options]} {
+        foreach run $runs {
+            stop_deck $run
+        }
+        return -options $options $blocks
+    }
+    finish_decks $runs
+    set parameters [dict get $blocks parameters]
+    set ktc_noise [dict get $blocks ktc]
+    set ota_noise [dict get $blocks ota]
+
+    # the transistors over the ramp, and the phase edges after READY
     set table [measure::read_table [file join $directory model_ramp.dat]]
     set time [measure::column $table time]
-    set reads {}
-    for {set k 0} {$k < $ramp_samples} {incr k} {
-        lappend reads [expr {$first_sample + $k * $period + $read_delay}]
-    }
-    foreach ready [measure::interpolate $time [measure::column $table ready] $reads] read $reads {
-        if {$ready < $vdd / 2} {
-            error "READY is low at [format %.4g $read] s in the transistor ramp"
-        }
-    }
+    set reads [hold_reads $first_sample $ramp_samples]
+    check_ready $time [measure::column $table ready] $reads $vdd ramp
     set transistors [measure::interpolate $time [measure::column $table diff] $reads]
     set levels [measure::interpolate $time [measure::column $table level] \
         [lmap read $reads {expr {$read - $read_delay}}]]
 
-    # the model over the same ramp, noiseless as the transient is, and over a tone
-    set parameters [list VDD $vdd SOURCE_OHMS 500.0 CS $capacitor \
-        GON_CENTRE $gon_centre GON_SLOPE $gon_slope GON_CURVE $gon_curve S1_OHMS $top_ohms \
-        GAIN_CENTRE $gain_centre GAIN_EDGE $gain_edge BETA $beta TAU $tau SLEW $slew \
-        FIRST_SAMPLE $first_sample]
-    set ramp [list {*}$parameters SAMPLES $ramp_samples RAMP_START $first_sample RAMP_END $last_sample]
-    set tone [list {*}$parameters SAMPLES $tone_samples TONE 1 TONE_CYCLES $tone_cycles \
+    set nominal [lmap read $reads {expr {$read - $read_delay}}]
+    set half [expr {$vdd / 2.0}]
+    set clock [measure::column $table clock]
+    set clock_delay [model::edge_delay $time $clock $half fall $nominal [expr {$period / 4}]]
+    set falls [lmap edge $nominal {expr {$edge + $clock_delay}}]
+    set sample_delay [model::edge_delay $time [measure::column $table ph1e] $half fall $falls [expr {$period / 4}]]
+    set hold_delay [model::edge_delay $time [measure::column $table ph2] $half rise $falls [expr {$period / 4}]]
+    measure::figure clock_delay_ns [expr {$clock_delay * 1e9}]
+    measure::figure sample_delay_ns [expr {$sample_delay * 1e9}]
+    measure::figure hold_delay_ns [expr {$hold_delay * 1e9}]
+
+    # the transistors over the tone
+    set table [measure::read_table [file join $directory model_nyquist.dat]]
+    set time [measure::column $table time]
+    set nyquist_reads [hold_reads $nyquist_first $nyquist_holds]
+    check_ready $time [measure::column $table ready] $nyquist_reads $vdd "tone near Nyquist"
+    set nyquist_transistors [measure::interpolate $time [measure::column $table diff] $nyquist_reads]
+
+    # The model over the same ramp and tone, noiseless as the transient is,
+    # and over the long tone with its noise.
+    lappend parameters CLOCK_DELAY $clock_delay SAMPLE_DELAY $sample_delay HOLD_DELAY $hold_delay
+    set ramp [list {*}$parameters FIRST_SAMPLE $first_sample SAMPLES $ramp_samples \
+        RAMP_START $first_sample RAMP_END $last_sample]
+    set nyquist [list {*}$parameters FIRST_SAMPLE $nyquist_first SAMPLES $nyquist_holds TONE 1 FREQUENCY $frequency]
+    set tone [list {*}$parameters FIRST_SAMPLE $first_sample SAMPLES $tone_samples TONE 1 FREQUENCY $frequency \
         KTC_NOISE $ktc_noise OTA_NOISE $ota_noise SEED $seed]
     set file [open [file join $directory model_parameters.txt] w]
     foreach {key value} $parameters {
         puts $file "$key $value"
     }
-    puts $file "KTC_NOISE $ktc_noise\nOTA_NOISE $ota_noise"
+    puts $file "FIRST_SAMPLE $first_sample\nKTC_NOISE $ktc_noise\nOTA_NOISE $ota_noise"
     close $file
-    set model [dict get [model::icarus $root $directory ramp $ramp] held]
-    if {[llength $model] != $ramp_samples} {
-        error "the model gave [llength $model] held values for $ramp_samples samples"
-    }
-    set record [dict get [model::icarus $root $directory tone $tone] held]
-    if {[llength $record] != $tone_samples} {
-        error "the model gave [llength $record] held values for $tone_samples samples"
-    }
+    set model [model_held icarus_ramp $ramp $ramp_samples]
+    set nyquist_model [model_held icarus_nyquist $nyquist $nyquist_holds]
+    set record [model_held tone $tone $tone_samples]
 
     set report [open [file join $directory model_ramp.txt] w]
     puts $report "read level transistors model"
@@ -209,8 +365,49 @@ proc main {} {
         puts $report [format "%.6e %.9e %.9e %.9e" $read $level $a $b]
     }
     close $report
+    set report [open [file join $directory model_nyquist.txt] w]
+    puts $report "read transistors model"
+    foreach read $nyquist_reads a $nyquist_transistors b $nyquist_model {
+        puts $report [format "%.6e %.9e %.9e" $read $a $b]
+    }
+    close $report
+
     measure::figure agree_mv [expr {[model::largest_difference $transistors $model] * 1e3}]
+    set transistor_sndr [model::fit_sndr $nyquist_reads $nyquist_transistors $frequency]
+    set model_sndr [model::fit_sndr $nyquist_reads $nyquist_model $frequency]
+    measure::figure agree_tone_mv [expr {[model::largest_difference $nyquist_transistors $nyquist_model] * 1e3}]
+    measure::figure tone_sndr_transistors_db $transistor_sndr
+    measure::figure tone_sndr_model_db $model_sndr
+    measure::figure tone_sndr_difference_db [expr {abs($transistor_sndr - $model_sndr)}]
     measure::figure sndr_db [model::sndr $record $tone_cycles]
+}
+
+# read times of a run of holds, from the clock fall that starts the first
+proc hold_reads {first count} {
+    global period read_delay
+    set reads {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend reads [expr {$first + $k * $period + $read_delay}]
+    }
+    return $reads
+}
+
+proc check_ready {time ready reads vdd what} {
+    foreach level [measure::interpolate $time $ready $reads] read $reads {
+        if {$level < $vdd / 2} {
+            error "READY is low at [format %.4g $read] s in the transistor $what"
+        }
+    }
+}
+
+# the model's held values of one Icarus run, one for each read
+proc model_held {name parameters count} {
+    global root directory
+    set held [dict get [model::icarus $root $directory $name $parameters] held]
+    if {[llength $held] != $count} {
+        error "the model gave [llength $held] held values for $count samples in its $name run"
+    }
+    return $held
 }
 
 if {[catch main message]} {

@@ -9,9 +9,12 @@ module model_bench #(
     parameter real RAMP_START = 2.4e-6,
     parameter real RAMP_END = 8.8e-6,
 
-    // coherent tone, TONE_CYCLES periods in SAMPLES samples
-    parameter int TONE_CYCLES = 1993,
+    // tone from time zero, 1993 cycles in 4096 periods by default
+    parameter real FREQUENCY = 2.432861328125e6,
     parameter real AMPLITUDE = 0.5,
+
+    // lag of the macro's CLK behind the bench's clock source
+    parameter real CLOCK_DELAY = 0.0,
 
     // the sample taken at the clock's fall at FIRST_SAMPLE, and each one
     // after it, is read 95 ns into its hold
@@ -38,26 +41,28 @@ module model_bench #(
 
     function automatic real level(input real time_now);
         if (TONE != 0)
-            return AMPLITUDE * $sin(2.0 * PI * TONE_CYCLES * time_now / (SAMPLES * PERIOD));
+            return AMPLITUDE * $sin(2.0 * PI * FREQUENCY * time_now);
         if (time_now <= RAMP_START) return -0.5;
         if (time_now >= RAMP_END) return 0.5;
         return -0.5 + (time_now - RAMP_START) / (RAMP_END - RAMP_START);
     endfunction
 
-    // inputs move half a step off the model's grid, so that no update races it
+    // Inputs move half a step off the model's grid, so that no update races
+    // it, and take the level of the next grid point, which the model then
+    // reads without lag.
     initial begin
         inp = vcmo + level(0.0) / 2.0;
         inn = vcmo - level(0.0) / 2.0;
         #(STEP * 0.5e9);
         forever begin
-            inp = vcmo + level($realtime * 1.0e-9) / 2.0;
-            inn = vcmo - level($realtime * 1.0e-9) / 2.0;
+            inp = vcmo + level($realtime * 1.0e-9 + STEP * 0.5) / 2.0;
+            inn = vcmo - level($realtime * 1.0e-9 + STEP * 0.5) / 2.0;
             #(STEP * 1.0e9);
         end
     end
 
     initial begin
-        #(PERIOD * 0.5e9);
+        #((PERIOD * 0.5 + CLOCK_DELAY) * 1.0e9);
         forever begin
             clk = 1'b0;
             #(PERIOD * 0.5e9);

@@ -18,14 +18,16 @@ xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready sampler
 
 .option method=gear reltol=1e-4
 .control
-save v(outp) v(outn) v(level) v(ready) v(xdut.ph1e)
+save v(outp) v(outn) v(level) v(ready) v(clk) v(xdut.ph1e) v(xdut.ph2)
 tran 1n @STOP@ 0 1n
 let diff = v(outp) - v(outn)
 let level = v(level)
 let ready = v(ready)
+let clock = v(clk)
 let ph1e = v(xdut.ph1e)
+let ph2 = v(xdut.ph2)
 set wr_singlescale
 set wr_vecnames
-wrdata model_ramp.dat diff level ready ph1e
+wrdata model_ramp.dat diff level ready clock ph1e ph2
 .endc
 .end

@@ -7,12 +7,21 @@ module sampler #(
     // sampling network
     parameter real CS = 1.006e-12,
     parameter real SOURCE_OHMS = 0.0,
-    parameter real GON_CENTRE = 40.4e-3,
-    parameter real GON_SLOPE = -73.2e-3,
-    parameter real GON_CURVE = 0.962,
+    parameter real GON_CENTRE = 38.93e-3,
+    parameter real GON_SLOPE = -69.09e-3,
+    parameter real GON_CURVE = 1.192,
+    parameter real GON_CUBIC = -0.108,
+    parameter real GON_QUARTIC = -4.22,
+    parameter real INPUT_CENTRE = 1.883e-12,
+    parameter real INPUT_SLOPE = 0.333e-12,
+    parameter real INPUT_CURVE = -3.55e-12,
+    parameter real INPUT_CUBIC = -1.80e-12,
+    parameter real INPUT_QUARTIC = 39.3e-12,
+    parameter real BOTTOM_FARADS = 0.515e-12,
     parameter real S1_OHMS = 183.4,
-    parameter real SAMPLE_DELAY = 0.5e-9,
-    parameter real HOLD_DELAY = 2.0e-9,
+    parameter real SUMMING_FARADS = 0.471e-12,
+    parameter real SAMPLE_DELAY = 0.366e-9,
+    parameter real HOLD_DELAY = 2.156e-9,
 
     // amplifier in hold
     parameter real GAIN_CENTRE = 851.0,
@@ -62,7 +71,7 @@ module sampler #(
         .ready(ready)
     );
 
-    // bottom plates, differential output and its target
+    // each side's held charge over Cs, the differential output and its target
     real bottom_p;
     real bottom_n;
     real held;
@@ -80,7 +89,22 @@ module sampler #(
     function automatic real switch_ohms(input real level);
         real x;
         x = level - vcmo;
-        return 1.0 / (GON_CENTRE + GON_SLOPE * x + GON_CURVE * x * x);
+        return 1.0 / (GON_CENTRE + x * (GON_SLOPE + x * (GON_CURVE + x * (GON_CUBIC + x * GON_QUARTIC))));
+    endfunction
+
+    // all that the source charges at one input pin, Cs included
+    function automatic real input_farads(input real level);
+        real x;
+        x = level - vcmo;
+        return INPUT_CENTRE + x * (INPUT_SLOPE + x * (INPUT_CURVE + x * (INPUT_CUBIC + x * INPUT_QUARTIC)));
+    endfunction
+
+    // The held charge lags the input by the time constants of the paths
+    // that charge it: the source charges the whole input, the input switch
+    // Cs and the rest of the bottom plate, and S1 Cs and the summing node.
+    function automatic real tracking_delay(input real level);
+        return SOURCE_OHMS * input_farads(level) + switch_ohms(level) * (CS + BOTTOM_FARADS)
+            + S1_OHMS * (CS + SUMMING_FARADS);
     endfunction
 
     function automatic real open_loop_gain(input real differential);
@@ -93,7 +117,7 @@ module sampler #(
     function automatic real track(input real plate, input real from, input real to, input real span);
         real tau;
         real slope;
-        tau = (SOURCE_OHMS + switch_ohms(plate) + S1_OHMS) * CS;
+        tau = tracking_delay(plate);
         slope = (to - from) / span;
         return to - tau * slope + (plate - from + tau * slope) * $exp(-span / tau);
     endfunction
@@ -106,11 +130,21 @@ module sampler #(
         return $dist_normal(seed, 0, 1000000) * 1.0e-6;
     endfunction
 
+    // The OTA's differential input that holds a given output is the integral
+    // of 1/A over the output, taken here by Simpson's rule on eight steps.
+    function automatic real amplifier_input(input real differential);
+        real sum;
+        sum = 1.0 / open_loop_gain(0.0) + 1.0 / open_loop_gain(differential);
+        for (int k = 1; k < 8; k++)
+            sum += ((k % 2 == 1) ? 4.0 : 2.0) / open_loop_gain(differential * k / 8.0);
+        return sum * differential / 24.0;
+    endfunction
+
     // held value with the static error of finite loop gain
     function automatic real static_value(input real charge);
         real value;
         value = charge;
-        repeat (4) value = charge / (1.0 + 1.0 / (open_loop_gain(value) * BETA));
+        repeat (4) value = charge - amplifier_input(value) / BETA;
         return value;
     endfunction
 
@@ -154,7 +188,7 @@ module sampler #(
             outn = vcmo + CM_ERROR - held / 2.0;
         end
 
-        // in hold the bottom plates sit on the outputs
+        // in hold each capacitor flips onto its output
         if (holding) begin
             bottom_p = outp;
             bottom_n = outn;

@@ -31,11 +31,145 @@ proc model::instance_parameters {text subckt instance} {
     error "no instance $instance in subcircuit $subckt"
 }
 
-# On-conductance G(x) = centre + slope x + curve x^2, with x the level less
-# the centre level, fitted by least squares over the points within span of
-# the centre. A switch's conductance is the sum of its two devices', which
-# is far smoother than its resistance near mid-rail. The fit must stay
-# positive over the span.
+# The estimated loads (cparasitic) from the given nets to the other given net
+# inside one subcircuit, as a list of {instance net capacitance}. Names come
+# back in lower case.
+proc model::net_loads {text subckt nets ground} {
+    set nets [string tolower $nets]
+    set ground [string tolower $ground]
+    set inside 0
+    set found 0
+    set loads {}
+    foreach line [dtmos::lines $text] {
+        set words [dtmos::tokens $line]
+        set keyword [lindex $words 0]
+        if {$keyword eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $subckt]}]
+            incr found $inside
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        set nodes [dtmos::nodes $words]
+        if {!$inside || [lindex $nodes end] ne "cparasitic"} {
+            continue
+        }
+        if {[llength $nodes] != 4} {
+            error "$keyword has [expr {[llength $nodes] - 2}] nodes, a cparasitic has 2"
+        }
+        lassign $nodes name first second
+        foreach {net other} [list $first $second $second $first] {
+            if {$net in $nets && $other eq $ground} {
+                set value ""
+                foreach word $words {
+                    regexp {^c=(.+)$} $word -> value
+                }
+                if {$value eq ""} {
+                    error "$name has no capacitance c="
+                }
+                lappend loads [list $name $net $value]
+            }
+        }
+    }
+    if {!$found} {
+        error "no subcircuit $subckt"
+    }
+    return $loads
+}
+
+# Coefficients, lowest power first, of the polynomial of the given degree in
+# x that fits y by least squares, each point weighted by its weight squared.
+# The powers are taken of x over its largest magnitude, so that the normal
+# equations stay well conditioned, and scaled back.
+proc model::polynomial_fit {xs ys degree {weights {}}} {
+    if {![string is integer -strict $degree] || $degree < 0} {
+        error "degree [list $degree] must be a whole number"
+    }
+    measure::pair $xs $ys [expr {$degree + 2}]
+    if {$weights eq ""} {
+        set weights [lrepeat [llength $xs] 1.0]
+    }
+    measure::pair $xs $weights [expr {$degree + 2}]
+    set scale [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
+    if {$scale == 0} {
+        error "every x is zero, so no polynomial fits"
+    }
+    set size [expr {$degree + 1}]
+    set matrix [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+    foreach x $xs y $ys weight $weights {
+        set u [expr {double($x) / $scale}]
+        set powers {}
+        for {set k 0} {$k < $size} {incr k} {
+            lappend powers [expr {$u ** $k}]
+        }
+        set w2 [expr {double($weight) * $weight}]
+        for {set row 0} {$row < $size} {incr row} {
+            for {set column 0} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + $w2 * [lindex $powers $row] * [lindex $powers $column]}]
+            }
+            lset matrix $row $size [expr {[lindex $matrix $row $size] + $w2 * [lindex $powers $row] * $y}]
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    set largest 0.0
+    foreach row $matrix {
+        foreach value [lrange $row 0 end-1] {
+            set largest [expr {max($largest, abs($value))}]
+        }
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-12 * $largest} {
+            error "the points do not spread enough for a polynomial of degree $degree"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k <= $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $matrix $row $size]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    set k 0
+    return [lmap coefficient $result {
+        set value [expr {$coefficient / $scale ** $k}]
+        incr k
+        set value
+    }]
+}
+
+proc model::polynomial {coefficients x} {
+    set value 0.0
+    foreach coefficient [lreverse $coefficients] {
+        set value [expr {$value * $x + $coefficient}]
+    }
+    return $value
+}
+
+# On-conductance G(x) of the input switch as a quartic in x, the level less
+# the centre level, fitted over the points within span of the centre. A
+# switch's conductance is the sum of its two devices' and is far smoother
+# than its resistance near mid-rail. Each point is weighted by its own
+# resistance, so that the fit holds the resistance to a relative error where
+# it peaks. The fit must stay positive over the span.
 proc model::switch_fit {levels resistances centre span} {
     measure::pair $levels $resistances 3
     if {![measure::finite $span] || $span <= 0} {
@@ -44,13 +178,9 @@ proc model::switch_fit {levels resistances centre span} {
     if {![measure::finite $centre]} {
         error "centre [list $centre] is not a finite number"
     }
-    for {set k 0} {$k <= 4} {incr k} {
-        set power($k) 0.0
-    }
-    for {set k 0} {$k <= 2} {incr k} {
-        set moment($k) 0.0
-    }
-    set count 0
+    set xs {}
+    set conductances {}
+    set weights {}
     foreach level $levels ohms $resistances {
         set x [expr {$level - $centre}]
         if {abs($x) > $span * (1 + 1e-9)} {
@@ -59,41 +189,49 @@ proc model::switch_fit {levels resistances centre span} {
         if {$ohms <= 0} {
             error "on-resistance $ohms at [format %.4g $level] V is not positive"
         }
-        set g [expr {1.0 / $ohms}]
-        for {set k 0} {$k <= 4} {incr k} {
-            set power($k) [expr {$power($k) + $x ** $k}]
-        }
-        for {set k 0} {$k <= 2} {incr k} {
-            set moment($k) [expr {$moment($k) + $g * $x ** $k}]
-        }
-        incr count
+        lappend xs $x
+        lappend conductances [expr {1.0 / $ohms}]
+        lappend weights [expr {double($ohms)}]
     }
-    if {$count < 5} {
-        error "only $count points lie within $span V of $centre V"
+    if {[llength $xs] < 7} {
+        error "only [llength $xs] points lie within $span V of $centre V"
     }
-
-    # normal equations, by Cramer's rule
-    set a [list [list $power(0) $power(1) $power(2)] [list $power(1) $power(2) $power(3)] [list $power(2) $power(3) $power(4)]]
-    set b [list $moment(0) $moment(1) $moment(2)]
-    set determinant [determinant $a]
-    if {abs($determinant) < 1e-30} {
-        error "the levels do not spread enough for a fit"
-    }
-    set result {}
-    for {set column 0} {$column < 3} {incr column} {
-        set replaced $a
-        for {set row 0} {$row < 3} {incr row} {
-            lset replaced $row $column [lindex $b $row]
-        }
-        lappend result [expr {[determinant $replaced] / $determinant}]
-    }
-    lassign $result g0 g1 g2
-    foreach x [list [expr {-$span}] 0.0 $span [expr {-$g1 / (2.0 * $g2 + 1e-300)}]] {
-        if {abs($x) <= $span && $g0 + $g1 * $x + $g2 * $x * $x <= 0} {
+    set result [polynomial_fit $xs $conductances 4 $weights]
+    for {set k -50} {$k <= 50} {incr k} {
+        if {[polynomial $result [expr {$span * $k / 50.0}]] <= 0} {
             error "the fitted conductance falls to zero within the span"
         }
     }
     return $result
+}
+
+# Rows of the given width from the one line that a deck echoes as
+# "TAG value value ...", as a list of lists, in order.
+proc model::echoed_rows {log tag width} {
+    set found {}
+    foreach line [split $log \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $tag} {
+            lappend found [lrange $words 1 end]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the log holds [llength $found] $tag lines, not one"
+    }
+    set values [lindex $found 0]
+    if {[llength $values] == 0 || [llength $values] % $width != 0} {
+        error "the $tag line holds [llength $values] values, not rows of $width"
+    }
+    set rows {}
+    foreach value $values {
+        if {![measure::finite $value]} {
+            error "the $tag line holds [list $value], which is not a finite number"
+        }
+    }
+    for {set k 0} {$k < [llength $values]} {incr k $width} {
+        lappend rows [lrange $values $k [expr {$k + $width - 1}]]
+    }
+    return $rows
 }
 
 # The rms noise left when one part of a noise spectrum is taken off: the
@@ -210,12 +348,109 @@ proc model::sndr {samples cycles} {
     return [expr {10.0 * log10($signal / $residual)}]
 }
 
+# Offset, cosine and sine terms of a sine of known frequency, fitted by least
+# squares to samples at the given times, as {offset cosine sine}.
+proc model::sine_fit {times samples frequency} {
+    measure::pair $times $samples 4
+    if {![measure::finite $frequency] || $frequency <= 0} {
+        error "frequency [list $frequency] must be a positive number"
+    }
+    set pi [expr {acos(-1)}]
+    set gram [lrepeat 3 [lrepeat 3 0.0]]
+    set moment [lrepeat 3 0.0]
+    foreach time $times value $samples {
+        set phase [expr {2.0 * $pi * $frequency * $time}]
+        set basis [list 1.0 [expr {cos($phase)}] [expr {sin($phase)}]]
+        for {set row 0} {$row < 3} {incr row} {
+            set a [lindex $basis $row]
+            lset moment $row [expr {[lindex $moment $row] + $a * $value}]
+            for {set column 0} {$column < 3} {incr column} {
+                lset gram $row $column [expr {[lindex $gram $row $column] + $a * [lindex $basis $column]}]
+            }
+        }
+    }
+
+    # Every entry of the normal matrix is at most the count, so a determinant
+    # this small against the count cubed means that the instants cannot tell
+    # the sine from the offset or from the cosine.
+    set count [llength $times]
+    set determinant [determinant $gram]
+    if {abs($determinant) < 1e-9 * $count ** 3} {
+        error "the sampling instants do not resolve a sine at $frequency Hz"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced $gram
+        for {set row 0} {$row < 3} {incr row} {
+            lset replaced $row $column [lindex $moment $row]
+        }
+        lappend result [expr {[determinant $replaced] / $determinant}]
+    }
+    return $result
+}
+
+# Power of the fitted sine over the mean square of what the fit leaves, in dB.
+# With a noiseless record this is the distortion alone.
+proc model::fit_sndr {times samples frequency} {
+    lassign [sine_fit $times $samples $frequency] offset cosine sine
+    set pi [expr {acos(-1)}]
+    set residual 0.0
+    set total 0.0
+    foreach time $times value $samples {
+        set phase [expr {2.0 * $pi * $frequency * $time}]
+        set error [expr {$value - $offset - $cosine * cos($phase) - $sine * sin($phase)}]
+        set residual [expr {$residual + $error * $error}]
+        set total [expr {$total + $value * $value}]
+    }
+    set residual [expr {$residual / [llength $samples]}]
+    set total [expr {$total / [llength $samples]}]
+    set signal [expr {($cosine * $cosine + $sine * $sine) / 2.0}]
+    if {$signal <= 1e-24 * $total} {
+        error "the record holds no sine at $frequency Hz"
+    }
+    # below 240 dB the residual is rounding, not distortion
+    if {$residual <= 1e-24 * $signal} {
+        error "the record holds no distortion, so its SNDR is undefined"
+    }
+    return [expr {10.0 * log10($signal / $residual)}]
+}
+
+# Mean delay from each reference time to the first crossing of a level by a
+# signal in the given sense (rise or fall) at or after it. Each crossing must
+# come within the limit, so that a wrong edge or a missing one fails.
+proc model::edge_delay {times signal level edge references limit} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not [list $edge]"
+    }
+    if {![measure::finite $limit] || $limit <= 0} {
+        error "limit [list $limit] must be a positive number"
+    }
+    measure::numbers $references "reference list" 1
+    set crossings [measure::crossings $times $signal $level $edge]
+    set total 0.0
+    foreach reference $references {
+        measure::inside $times $reference "reference time"
+        set found {}
+        foreach crossing $crossings {
+            if {$crossing >= $reference} {
+                set found $crossing
+                break
+            }
+        }
+        if {$found eq "" || $found - $reference > $limit} {
+            error "no $edge edge through $level within [format %.4g $limit] s of [format %.6g $reference] s"
+        }
+        set total [expr {$total + $found - $reference}]
+    }
+    return [expr {$total / [llength $references]}]
+}
+
 # One run of the model in Icarus: the stimulus parameters of
 # benches/model_bench.sv go to its top, and the rest to the model inside it
 # through a module of defparams. Returns the table of held values that the
 # bench writes, as a dict of columns. Every read must find READY high.
 proc model::icarus {root directory name parameters} {
-    set stimulus {VDD PERIOD RELEASE RAMP_START RAMP_END TONE_CYCLES AMPLITUDE FIRST_SAMPLE SAMPLES TONE}
+    set stimulus {VDD PERIOD RELEASE RAMP_START RAMP_END FREQUENCY AMPLITUDE CLOCK_DELAY FIRST_SAMPLE SAMPLES TONE}
     set binary [file join $directory model_$name.vvp]
     set overrides [file join $directory model_${name}_parameters.sv]
     set command [list iverilog -g2012 -s model_bench -s model_parameters -o $binary]

@@ -50,15 +50,107 @@ test switch_fit_parabola {
             lappend ohms 1e6
         }
     }
-    lassign [model::switch_fit $levels $ohms 0.6 0.25] centre slope curve
+    lassign [model::switch_fit $levels $ohms 0.6 0.25] centre slope curve cubic quartic
     near $centre 10e-3 1e-12
     near $slope 4e-3 1e-12
     near $curve 80e-3 1e-11
+    near $cubic 0 1e-10
+    near $quartic 0 1e-9
 
     # the slope's sign follows the side of the lower resistance
     set mirrored [lreverse $ohms]
     lassign [model::switch_fit $levels $mirrored 0.6 0.25] centre slope curve
     near $slope -4e-3 1e-12
+}
+
+test switch_fit_quartic {
+    # a V-shaped conductance about 0.57 V, G = 5 mS + 0.3 S/V x^2 + 30 S/V4 x^4 - 0.1 S/V3 x^3
+    set levels {}
+    set ohms {}
+    for {set i 0} {$i <= 50} {incr i} {
+        set x [expr {-0.25 + 0.01 * $i}]
+        lappend levels [expr {0.57 + $x}]
+        lappend ohms [expr {1.0 / (5e-3 + 0.3 * $x ** 2 - 0.1 * $x ** 3 + 30 * $x ** 4)}]
+    }
+    lassign [model::switch_fit $levels $ohms 0.57 0.25] centre slope curve cubic quartic
+    near $centre 5e-3 1e-12
+    near $slope 0 1e-10
+    near $curve 0.3 1e-9
+    near $cubic -0.1 1e-8
+    near $quartic 30 1e-7
+}
+
+test switch_fit_relative {
+    # Points off a parabola by the same 10 % of their resistance: the fit
+    # follows the high resistance at the dip, where an unweighted one would not.
+    set levels {}
+    set ohms {}
+    set index 0
+    for {set i 0} {$i <= 50} {incr i} {
+        set x [expr {-0.25 + 0.01 * $i}]
+        set g [expr {5e-3 + 1.5 * $x ** 2}]
+        lappend levels [expr {0.57 + $x}]
+        lappend ohms [expr {(1.0 + ($i % 2 ? 0.1 : -0.1)) / $g}]
+    }
+    set fit [model::switch_fit $levels $ohms 0.57 0.25]
+    set dip [expr {1.0 / [model::polynomial $fit 0.0]}]
+    near $dip 200.0 4.0
+}
+
+test polynomial_fit_known {
+    # y = 2 - 3 x + 0.5 x^3 over x from -2 to 3
+    set xs {}
+    set ys {}
+    for {set i 0} {$i <= 25} {incr i} {
+        set x [expr {-2 + 0.2 * $i}]
+        lappend xs $x
+        lappend ys [expr {2 - 3 * $x + 0.5 * $x ** 3}]
+    }
+    set fit [model::polynomial_fit $xs $ys 3]
+    near [lindex $fit 0] 2 1e-10
+    near [lindex $fit 1] -3 1e-10
+    near [lindex $fit 2] 0 1e-10
+    near [lindex $fit 3] 0.5 1e-10
+    near [model::polynomial $fit 2.0] 0 1e-10
+    near [model::polynomial $fit -1.0] 4.5 1e-10
+
+    # a line through points that scatter about it, in either order
+    lassign [model::polynomial_fit {0 1 2 3} {1 2.5 5 6.5} 1] intercept slope
+    near $slope 1.9 1e-12
+    near $intercept 0.9 1e-12
+    lassign [model::polynomial_fit {3 2 1 0} {6.5 5 2.5 1} 1] intercept slope
+    near $slope 1.9 1e-12
+
+    # a weight of zero leaves its point out
+    lassign [model::polynomial_fit {0 1 2 3} {1 2 3 40} 1 {1 1 1 0}] intercept slope
+    near $slope 1 1e-12
+    near $intercept 1 1e-12
+}
+
+test polynomial_fit_bad {
+    fails {model::polynomial_fit {0 1 2} {0 1 4} 2} "*at least 4*"
+    fails {model::polynomial_fit {0 1 2 3} {0 1 4} 1} "*differ in length*"
+    fails {model::polynomial_fit {0 1 2 3} {0 1 x 9} 1} "*"
+    fails {model::polynomial_fit {0 1 2 3} {0 1 4 9} 1.5} "*whole number*"
+    fails {model::polynomial_fit {0 1 2 3} {0 1 4 9} 1 {1 1 1}} "*differ in length*"
+    fails {model::polynomial_fit {0 0 0 0} {0 1 4 9} 1} "*every x is zero*"
+    fails {model::polynomial_fit {1 1 1 1} {0 1 4 9} 1} "*do not spread*"
+}
+
+test echoed_rows {
+    set log "Doing analysis\ndelay_rows 0.35 1.2e-09 1.75e-12 0.6 1.25e-09 1.89e-12\nother 1 2\n"
+    set rows [model::echoed_rows $log delay_rows 3]
+    same [llength $rows] 2
+    near [lindex $rows 0 2] 1.75e-12 1e-24
+    near [lindex $rows 1 0] 0.6 1e-12
+    near [lindex $rows 1 1] 1.25e-09 1e-21
+    same [llength [model::echoed_rows $log delay_rows 2]] 3
+    fails {model::echoed_rows $log delay_rows 4} "*not rows of 4*"
+    fails {model::echoed_rows $log missing_rows 3} "*0 missing_rows lines*"
+    fails {model::echoed_rows "$log$log" delay_rows 3} "*2 delay_rows lines*"
+    fails {model::echoed_rows "delay_rows\n" delay_rows 3} "*holds 0 values*"
+    fails {model::echoed_rows "delay_rows 0.35 nan 1e-12\n" delay_rows 3} "*not a finite number*"
+    fails {model::echoed_rows "delay_rows 0.35 1.2e-09x 1e-12\n" delay_rows 3} "*not a finite number*"
 }
 
 test switch_fit_bad {
@@ -174,4 +266,141 @@ test remaining_noise_bad {
     fails {model::remaining_noise $frequencies {1 nan 1} {0 0 0} 1e-4} "*"
     fails {model::remaining_noise $frequencies {1 1 1} {0 0 0} 0} "*positive*"
     fails {model::remaining_noise $frequencies {1 1 1} {0 0 0} nan} "*positive*"
+}
+
+# a tone near Nyquist read at 5 MHz, off any coherent bin
+proc reads {count frequency offset cosine sine {harmonic 0}} {
+    global pi
+    set times {}
+    set values {}
+    for {set n 0} {$n < $count} {incr n} {
+        set time [expr {1.995e-6 + $n * 200e-9}]
+        set phase [expr {2 * $pi * $frequency * $time}]
+        lappend times $time
+        lappend values [expr {$offset + $cosine * cos($phase) + $sine * sin($phase) + $harmonic * cos(3 * $phase)}]
+    }
+    return [list $times $values]
+}
+
+test sine_fit_known {
+    set frequency [expr {1993 / (4096 * 200e-9)}]
+    lassign [reads 32 $frequency 0.002 0.3 -0.4] times values
+    lassign [model::sine_fit $times $values $frequency] offset cosine sine
+    near $offset 0.002 1e-12
+    near $cosine 0.3 1e-12
+    near $sine -0.4 1e-12
+
+    # the sine's sign and the cosine's are kept apart
+    lassign [reads 32 $frequency 0 0 0.5] times values
+    lassign [model::sine_fit $times $values $frequency] offset cosine sine
+    near $cosine 0 1e-12
+    near $sine 0.5 1e-12
+
+    # samples in any order give the same fit
+    lassign [model::sine_fit [lreverse $times] [lreverse $values] $frequency] offset cosine sine
+    near $sine 0.5 1e-12
+}
+
+test fit_sndr_known {
+    # coherent: 5 cycles in 64 samples, a third harmonic 60 dB and 40 dB down
+    set frequency [expr {5 / (64 * 200e-9)}]
+    lassign [reads 64 $frequency 0.1 0.3 0.4 5e-4] times values
+    near [model::fit_sndr $times $values $frequency] 60.0 1e-6
+    lassign [reads 64 $frequency 0.1 0.3 0.4 5e-3] times values
+    near [model::fit_sndr $times $values $frequency] 40.0 1e-6
+
+    # a fit at the wrong frequency leaves most of the tone
+    if {[model::fit_sndr $times $values [expr {$frequency * 1.5}]] > 3} {
+        error "a fit at the wrong frequency gave a high SNDR"
+    }
+}
+
+test fit_sndr_bad {
+    set frequency [expr {1993 / (4096 * 200e-9)}]
+    lassign [reads 32 $frequency 0 0.3 0.4 1e-3] times values
+    fails {model::fit_sndr $times [lreplace $values 0 0 nan] $frequency} "*"
+    fails {model::fit_sndr $times [lreplace $values 0 0 0.1x] $frequency} "*"
+    fails {model::fit_sndr [lrange $times 1 end] $values $frequency} "*differ in length*"
+    fails {model::fit_sndr {0 1 2} {0 1 0} $frequency} "*at least 4*"
+    fails {model::fit_sndr $times $values 0} "*positive*"
+    fails {model::fit_sndr $times $values -1e6} "*positive*"
+
+    # sampled at the tone's own frequency every sample has one phase
+    fails {model::fit_sndr $times $values 5e6} "*do not resolve*"
+
+    lassign [reads 32 $frequency 0 0.3 0.4] times values
+    fails {model::fit_sndr $times $values $frequency} "*no distortion*"
+    fails {model::fit_sndr $times [lrepeat 32 0.2] $frequency} "*no sine*"
+}
+
+# CLK falls at 100 ns and every 200 ns; ph1e falls 0.6 ns and ph2 rises
+# 2.3 ns after each fall, all with 100 ps edges between 0 and 1.2 V
+proc phases {} {
+    set times {}
+    set clock {}
+    set early {}
+    set hold {}
+    for {set k 0} {$k < 6} {incr k} {
+        set fall [expr {100e-9 + $k * 200e-9}]
+        foreach offset {-2e-9 0 0.1e-9 0.6e-9 0.7e-9 2.3e-9 2.4e-9 99.4e-9 99.5e-9 100e-9 100.1e-9} {
+            set time [expr {$fall + $offset}]
+            lappend times $time
+            lappend clock [expr {$offset <= 0 || $offset >= 100.1e-9 ? 1.2 : ($offset >= 0.1e-9 && $offset <= 100e-9 ? 0.0 : 1.2)}]
+            lappend early [expr {$offset <= 0.6e-9 || $offset >= 99.5e-9 ? 1.2 : 0.0}]
+            lappend hold [expr {$offset >= 2.4e-9 && $offset <= 99.4e-9 ? 1.2 : 0.0}]
+        }
+    }
+    return [list $times $clock $early $hold]
+}
+
+test edge_delay_known {
+    lassign [phases] times clock early hold
+    set falls [measure::crossings $times $clock 0.6 fall]
+    same [llength $falls] 6
+    near [lindex $falls 0] 100.05e-9 1e-15
+    near [model::edge_delay $times $early 0.6 fall $falls 50e-9] 0.6e-9 1e-15
+    near [model::edge_delay $times $hold 0.6 rise $falls 50e-9] 2.3e-9 1e-15
+
+    # from nominal edges, the clock's own lag
+    set nominal {100e-9 300e-9 500e-9}
+    near [model::edge_delay $times $clock 0.6 fall $nominal 1e-9] 0.05e-9 1e-15
+}
+
+test edge_delay_wrong_edge {
+    lassign [phases] times clock early hold
+    set falls [measure::crossings $times $clock 0.6 fall]
+
+    # the other sense of either phase lies a half period away
+    fails {model::edge_delay $times $early 0.6 rise $falls 50e-9} "*no rise edge*"
+    fails {model::edge_delay $times $hold 0.6 fall $falls 50e-9} "*no fall edge*"
+
+    # the phases swapped give other delays, and ph1e's rise is no hold edge
+    near [model::edge_delay $times $hold 0.6 rise $falls 50e-9] 2.3e-9 1e-15
+    fails {model::edge_delay $times $early 0.6 rise [lrange $falls 0 0] 10e-9} "*no rise edge*"
+}
+
+test edge_delay_bad {
+    lassign [phases] times clock early hold
+    set falls [measure::crossings $times $clock 0.6 fall]
+    fails {model::edge_delay $times $early 0.6 fall {} 50e-9} "*at least 1*"
+    fails {model::edge_delay $times $early 0.6 either $falls 50e-9} "*rise or fall*"
+    fails {model::edge_delay $times $early 0.6 fall $falls 0} "*positive*"
+    fails {model::edge_delay $times $early 0.6 fall {2e-6} 50e-9} "*outside*"
+    fails {model::edge_delay $times [lrange $early 1 end] 0.6 fall $falls 50e-9} "*differ in length*"
+    fails {model::edge_delay $times [lreplace $early 3 3 x] 0.6 fall $falls 50e-9} "*"
+
+    # no edge after the last clock fall before the data ends
+    fails {model::edge_delay [lrange $times 0 end-8] [lrange $early 0 end-8] 0.6 fall [lrange $falls end end] 50e-9} "*"
+}
+
+test net_loads {
+    set text ".subckt sampler VDD VSS SUMP SUMN\nxwell_sump SUMP VSS cparasitic c=118f\nxwire_sumn VSS SUMN cparasitic\n+ c=10f\nxwire_outp OUTP VSS cparasitic c=40f\nxcap SUMP VSS cap_cmim w=1u l=1u\n.ends\n.subckt other SUMP VSS\nxwell SUMP VSS cparasitic c=5f\n.ends\n"
+    set loads [model::net_loads $text sampler {SUMP SUMN} VSS]
+    same $loads {{xwell_sump sump 118f} {xwire_sumn sumn 10f}}
+    same [model::net_loads $text sampler OUTP VSS] {{xwire_outp outp 40f}}
+    same [model::net_loads $text sampler VBP VSS] {}
+    same [model::net_loads $text other SUMP VSS] {{xwell sump 5f}}
+    fails {model::net_loads $text nothing SUMP VSS} "*no subcircuit nothing*"
+    fails {model::net_loads ".subckt s A VSS\nxc A VSS cparasitic\n.ends\n" s A VSS} "*no capacitance*"
+    fails {model::net_loads ".subckt s A VSS\nxc A VSS B cparasitic c=1f\n.ends\n" s A VSS} "*has 3 nodes*"
 }
