@@ -33,8 +33,7 @@ proc run_deck {name {includes {}} {words {}}} {
     return [slurp [file join [file dirname $path] $name.log]]
 }
 
-# The ramp and the tone are the bench's two long runs, so they run side by
-# side: start_deck starts one in the background, and finish_deck waits for it
+# start_deck starts a deck in the background, and finish_deck waits for it
 # and checks its log as simulate does.
 proc start_deck {name {includes {}} {words {}}} {
     set path [prepare_deck $name $includes $words]
@@ -58,19 +57,6 @@ proc finish_deck {handle} {
         }
     }
     return $text
-}
-
-# waits for every run, and fails with the first failure
-proc finish_decks {handles} {
-    set failures {}
-    foreach handle $handles {
-        if {[catch {finish_deck $handle} message]} {
-            lappend failures $message
-        }
-    }
-    if {[llength $failures] > 0} {
-        error [lindex $failures 0]
-    }
 }
 
 proc stop_deck {handle} {
@@ -287,8 +273,8 @@ proc main {} {
     set netlist [slurp [need SIGNOFF_NETLIST]]
     set frequency [expr {$tone_cycles / ($tone_samples * $period)}]
 
-    # The transistors' ramp and tone are the bench's longest runs and need
-    # none of the block runs, so they start first and run beside them.
+    # The transistors' tone is the bench's longest run and needs none of the
+    # others, so it starts first and runs beside the block runs and the ramp.
     set text $netlist
     foreach level $upper_levels {
         append text \n [slurp [file join $root $level]]
@@ -297,19 +283,18 @@ proc main {} {
     set includes [expr {$stdcells eq "" ? {} : [list $stdcells]}]
     set last_sample [expr {$first_sample + ($ramp_samples - 1) * $period}]
     set nyquist_last [expr {$nyquist_first + ($nyquist_holds - 1) * $period}]
-    set runs {}
-    lappend runs [start_deck model_ramp $includes [list \
-        @FIRST@ [format %.6e $first_sample] @LAST@ [format %.6e $last_sample] \
-        @STOP@ [format %.6e [expr {$last_sample + $period}]]]]
-    lappend runs [start_deck model_nyquist $includes [list \
+    set nyquist_run [start_deck model_nyquist $includes [list \
         @FREQUENCY@ [format %.12e $frequency] @STOP@ [format %.6e [expr {$nyquist_last + $period}]]]]
-    if {[catch {block_runs $netlist $vdd $kelvin $frequency} blocks options]} {
-        foreach run $runs {
-            stop_deck $run
-        }
-        return -options $options $blocks
+    if {[catch {
+        set blocks [block_runs $netlist $vdd $kelvin $frequency]
+        run_deck model_ramp $includes [list \
+            @FIRST@ [format %.6e $first_sample] @LAST@ [format %.6e $last_sample] \
+            @STOP@ [format %.6e [expr {$last_sample + $period}]]]
+    } message options]} {
+        stop_deck $nyquist_run
+        return -options $options $message
     }
-    finish_decks $runs
+    finish_deck $nyquist_run
     set parameters [dict get $blocks parameters]
     set ktc_noise [dict get $blocks ktc]
     set ota_noise [dict get $blocks ota]
