@@ -193,12 +193,20 @@ proc block_runs {netlist vdd kelvin frequency} {
     measure::figure top_delay_ns [expr {$top_ohms * ($capacitor + $summing_farads) * 1e9}]
     measure::figure top_delay_fit_ns [expr {$top_delay * 1e9}]
 
-    # gain at VCMO and at the edge of full scale
-    set gains [measure::printed [run_deck ota_ac] {gain_db gain_edge_db}]
-    set gain_centre [expr {pow(10, [dict get $gains gain_db] / 20.0)}]
-    set gain_edge [expr {pow(10, [dict get $gains gain_edge_db] / 20.0)}]
-    measure::figure gain_centre_db [dict get $gains gain_db]
-    measure::figure gain_edge_db [dict get $gains gain_edge_db]
+    # OTA gain against output level, fitted as an even quartic
+    set outputs {}
+    for {set k 0} {$k <= 8} {incr k} {
+        lappend outputs [format %.4f [expr {0.0625 * $k}]]
+    }
+    set rows [model::echoed_rows [run_deck model_gain {} [list @LEVELS@ $outputs]] gain_rows 2]
+    if {[llength $rows] != [llength $outputs]} {
+        error "the gain deck gave [llength $rows] levels for [llength $outputs]"
+    }
+    set gains [lmap row $rows {lindex $row 1}]
+    lassign [model::polynomial_fit [lmap row $rows {expr {[lindex $row 0] ** 2}}] $gains 2] \
+        gain_centre gain_curve gain_quartic
+    measure::figure gain_centre_db [expr {20.0 * log10([lindex $gains 0])}]
+    measure::figure gain_edge_db [expr {20.0 * log10([lindex $gains end])}]
 
     # Feedback factor and time constant in hold. The OTA's input capacitance
     # falls from about 1.1 pF per side at 10 kHz to 0.4 pF above 1 MHz (tt), so
@@ -260,7 +268,7 @@ proc block_runs {netlist vdd kelvin frequency} {
         lappend parameters $name $value
     }
     lappend parameters BOTTOM_FARADS $bottom_farads S1_OHMS $top_ohms SUMMING_FARADS $summing_farads \
-        GAIN_CENTRE $gain_centre GAIN_EDGE $gain_edge BETA $beta TAU $tau SLEW $slew
+        GAIN_CENTRE $gain_centre GAIN_CURVE $gain_curve GAIN_QUARTIC $gain_quartic BETA $beta TAU $tau SLEW $slew
     return [dict create parameters $parameters ktc $ktc_noise ota $ota_noise]
 }
 

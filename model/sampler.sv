@@ -25,7 +25,8 @@ module sampler #(
 
     // amplifier in hold
     parameter real GAIN_CENTRE = 851.0,
-    parameter real GAIN_EDGE = 729.0,
+    parameter real GAIN_CURVE = -244.0,
+    parameter real GAIN_QUARTIC = -1975.0,
     parameter real BETA = 0.347,
     parameter real TAU = 3.05e-9,
     parameter real SLEW = 40.7e6,
@@ -53,7 +54,6 @@ module sampler #(
     output logic ready
 );
 
-    localparam real FULL_SCALE = 0.5;
 
     logic bias_en;
     logic clk_en;
@@ -107,10 +107,11 @@ module sampler #(
             + S1_OHMS * (CS + SUMMING_FARADS);
     endfunction
 
+    // OTA gain against its differential output, even in the output
     function automatic real open_loop_gain(input real differential);
-        real x;
-        x = differential / FULL_SCALE;
-        return GAIN_CENTRE + (GAIN_EDGE - GAIN_CENTRE) * x * x;
+        real square;
+        square = differential * differential;
+        return GAIN_CENTRE + square * (GAIN_CURVE + square * GAIN_QUARTIC);
     endfunction
 
     // a first-order hold of the input, exact for an input that ramps over the step
