@@ -24,9 +24,9 @@ module sampler #(
     parameter real HOLD_DELAY = 2.156e-9,
 
     // amplifier in hold
-    parameter real GAIN_CENTRE = 851.0,
-    parameter real GAIN_CURVE = -244.0,
-    parameter real GAIN_QUARTIC = -1975.0,
+    parameter real GAIN_CENTRE = 850.2,
+    parameter real GAIN_CURVE = -301.9,
+    parameter real GAIN_QUARTIC = -715.0,
     parameter real BETA = 0.347,
     parameter real TAU = 3.05e-9,
     parameter real SLEW = 40.7e6,
