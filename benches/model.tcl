@@ -311,12 +311,14 @@ proc main {} {
     set table [measure::read_table [file join $directory model_ramp.dat]]
     set time [measure::column $table time]
     set reads [hold_reads $first_sample $ramp_samples]
+    set nominal [lmap read $reads {expr {$read - $read_delay}}]
     check_ready $time [measure::column $table ready] $reads $vdd ramp
     set transistors [measure::interpolate $time [measure::column $table diff] $reads]
-    set levels [measure::interpolate $time [measure::column $table level] \
-        [lmap read $reads {expr {$read - $read_delay}}]]
+    set levels [measure::interpolate $time [measure::column $table level] $nominal]
 
-    set nominal [lmap read $reads {expr {$read - $read_delay}}]
+    # The clock source's falls are the model testbench's clock edges, so the
+    # pin's lag behind them delays the model's clock, and the phases count
+    # from the pin.
     set half [expr {$vdd / 2.0}]
     set clock [measure::column $table clock]
     set clock_delay [model::edge_delay $time $clock $half fall $nominal [expr {$period / 4}]]
