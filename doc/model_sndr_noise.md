@@ -20,7 +20,7 @@ A slow ramp cannot test the model's tracking, since it moves at 0.25 V/us agains
 | ss_1v14_m40c | 59.31 dB | 59.26 dB | 0.05 dB | 0.91 | 0.06 |
 | ff_1v26_85c | 73.63 dB | 73.44 dB | 0.20 dB | 0.32 | 0.20 |
 
-The project's row model_tone_agreement holds the difference to at most 1 dB at every corner. It was added to signoff/sampler.toml after these runs showed the difference at 0.05 to 0.20 dB. agree_tone_mv is the largest difference between the two records' held values and agree_mv the one over the ramp.
+The project's row model_tone_agreement holds the difference to at most 1 dB at every corner. It was added to signoff/sampler.toml after these runs showed the difference at 0.05 to 0.20 dB. The planted fault of the swapped sampling phases, run at tt on a patched copy of commit 2fd6f4b, gives 61.2 mV over the ramp and a difference of 12.9 dB (56.8 dB on the transistors), so it fails this row as well as model_agreement. agree_tone_mv is the largest difference between the two records' held values and agree_mv the one over the ramp.
 
 The transistors' tone, 7.9 us of the whole circuit, runs in the background beside the block runs and the ramp, so the bench runs two simulations at once for most of its time. The bench took 14.5 min at tt, 13.6 min at ss and 11.6 min at ff, against 9.0, 10.7 and 9.2 min before the tone was added, each alone on this machine's 8 cores while other work ran beside it.
 
