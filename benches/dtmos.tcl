@@ -208,7 +208,7 @@ xloadn OUTN holden holdenb VDDCLK VSS adc_load
     foreach clamp $clamps {
         lappend saved [clamp_current $clamp]
     }
-    append deck "\n.option method=gear reltol=1e-4\n"
+    append deck "\n.option method=gear reltol=1e-3\n"
     append deck ".save [join $saved "\n+ "]\n"
     append deck ".tran 1n [format %.6e $stop] 0 0.5n\n"
 

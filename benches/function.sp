@@ -37,10 +37,10 @@ rgain1 gain1_level gain1 500
 rgain0 gain0_level gain0 500
 xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 save v(outp) v(outn) v(level) i(vdd)
-tran 1n 5.6u 0 1n
+tran 1n 5.6u 0 2n
 let diff = v(outp) - v(outn)
 let level = v(level)
 let supply = -i(vdd)

@@ -21,10 +21,10 @@ xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 * The offset is read at the end of the hold that ends at 2 us, a few holds
 * after READY. Four mismatch samples at tt_1v20_27c held the same
 * differential output there as four holds later within 10 uV.
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 save v(outp) v(outn) v(ready)
-tran 1n 2.0u 0 1n
+tran 1n 2.0u 0 2n
 meas tran held_p find v(outp) at=1.995u
 meas tran held_n find v(outn) at=1.995u
 meas tran ready_v find v(ready) at=1.995u

@@ -23,13 +23,13 @@ rgain1 gain1_level gain1 500
 rgain0 gain0_level gain0 500
 xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 save v(outp) v(outn) v(ready) v(pd) v(xdut.ph2) v(xdut.sump) v(xdut.sumn) v(vcmi) v(vcmo) i(vdd)
 set wr_singlescale
 set wr_vecnames
 
-tran 1n 5.2u 0 1n
+tran 1n 5.2u 0 2n
 let diff = v(outp) - v(outn)
 let supply = -i(vdd)
 let sump_offset = v(xdut.sump) - v(vcmi)
@@ -42,13 +42,13 @@ alterparam release=450n
 alterparam second_pd=10u
 alterparam second_release=11u
 reset
-tran 1n 2.4u 0 1n
+tran 1n 2.4u 0 2n
 let diff = v(outp) - v(outn)
 wrdata wakeup_mid_ph1.dat diff v(ready) v(pd) v(xdut.ph2)
 
 alterparam release=505n
 reset
-tran 1n 2.5u 0 1n
+tran 1n 2.5u 0 2n
 let diff = v(outp) - v(outn)
 wrdata wakeup_after_fall.dat diff v(ready) v(pd) v(xdut.ph2)
 .endc

@@ -1,0 +1,15 @@
+# Run time of the whole-circuit benches
+
+The programmable hold gain roughly doubled the cost of every whole-circuit transient. The flattened sampler now holds 952 MOS devices: 345 in the extracted OTA core (one per drawn finger, where 213 were before), 334 in the sequencer's gate netlist, 108 in the clock generator, 100 in the four-unit sampling network, 36 in the gain latches and 23 in the bias. A 1.6 us cut of the settle deck took 2 min 21 s at tt_1v20_27c, and the gain bench's 7.8 us took 14 min 52 s, so the benches of the gain-1 plan would no longer fit CI's 30 minutes on 8 cores.
+
+ngspice spends that time in device evaluation at each time point, and the 1 ns (or 0.5 ns) largest step of the decks sets most of the time points in the quiet parts of each phase. KLU in place of the default Sparse 1.3 saved 7 % on the settle cut. A 2 ns largest step saved 34 % (4 ns gave no more), and reltol 1e-3 in place of 1e-4 with the 2 ns step saved 60 %. The held values at the end of each hold of that cut moved by at most 5 uV.
+
+The long decks therefore run at reltol 1e-3 with a 2 ns largest step, which is the simulator's default tolerance. Each was compared with a run at reltol 1e-4 and a 1 ns step on the same circuit and corner:
+
+| Bench | Corner | reltol 1e-4, 1 ns | reltol 1e-3, 2 ns | Time |
+|---|---|---|---|---|
+| gain | tt_1v20_27c | gain_error_pct 2.2346, gain_inl_lsb 0.338, gain_settle_ns 59.1, gain_change_error_pct 0.0743 | 2.2354, 0.340, 57.6, 0.0761 | 14 min 52 s against 6 min 18 s |
+| function | tt_1v20_27c | inl_lsb 0.0995, power_uw 340.46 | 0.0980, 340.37 | 11 min 30 s against 5 min 29 s |
+| wakeup | ff_1v26_85c | wake_ns 1376.9, pd_ua 1.6855 | 1377.0, 1.6961 | 14 min 36 s against 7 min 15 s |
+
+The offset deck follows at the same settings, and also stops at 2 us, since its differential output settles within 10 uV a few holds after READY. The settle deck, whose locked row bounds the settling time itself, keeps reltol 1e-4 and its 0.5 ns step. The dtmos bench runs at reltol 1e-3 and keeps its 0.5 ns step: at ss_1v14_m40c with a 1 ns step it gave a largest source-gate voltage 1.6 mV below that of reltol 1e-4 (0.4647 V against 0.4663 V) in half the time, and the step is kept to hold the peak.
