@@ -12,4 +12,4 @@ The long decks therefore run at reltol 1e-3 with a 2 ns largest step, which is t
 | function | tt_1v20_27c | inl_lsb 0.0995, power_uw 340.46 | 0.0980, 340.37 | 11 min 30 s against 5 min 29 s |
 | wakeup | ff_1v26_85c | wake_ns 1376.9, pd_ua 1.6855 | 1377.0, 1.6961 | 14 min 36 s against 7 min 15 s |
 
-The offset deck follows at the same settings, and also stops at 2 us, since its differential output settles within 10 uV a few holds after READY. The settle deck, whose locked row bounds the settling time itself, keeps reltol 1e-4 and its 0.5 ns step. The dtmos bench runs at reltol 1e-3 and keeps its 0.5 ns step: at ss_1v14_m40c with a 1 ns step it gave a largest source-gate voltage 1.6 mV below that of reltol 1e-4 (0.4647 V against 0.4663 V) in half the time, and the step is kept to hold the peak.
+The offset deck follows at the same settings, and also stops at 2 us, since its differential output settles within 10 uV a few holds after READY. The settle deck, whose locked row bounds the settling time itself, keeps reltol 1e-4 and its 0.5 ns step. The dtmos bench runs at reltol 1e-3 and keeps its 0.5 ns step. At ss_1v14_m40c, reltol 1e-3 with a 1 ns step gave a largest source-gate voltage 1.6 mV below the run at reltol 1e-4 and 0.5 ns (0.4647 V against 0.4663 V) in half the time, so the step is kept to hold the peak; that setting has not been timed on its own.
