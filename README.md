@@ -1,28 +1,33 @@
 # foyle-sampler
 
-A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a 1 V peak-to-peak differential full scale. It samples on a pair of 1 pF MIM capacitors and holds by flipping them around an inverter-based, single-stage, fully differential folded-cascode OTA whose PMOS inputs and PMOS cascodes are DTMOS (body tied to gate, each in its own n-well). A switched-capacitor CMFB sets the output common mode, a constant-gm generator biases the macro, and a small sequencer wakes it from power-down and raises READY once the held output is valid.
+A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a 1 V peak-to-peak differential output full scale. It samples on four 0.25 pF MIM units per side and holds by flipping one, two or all four of them around an inverter-based, single-stage, fully differential folded-cascode OTA whose PMOS inputs and PMOS cascodes are DTMOS (body tied to gate, each in its own n-well), which gives a hold gain of 4, 2 or 1. A switched-capacitor CMFB sets the output common mode, a constant-gm generator biases the macro, and a small sequencer wakes it from power-down, registers the gain and raises READY once the held output is valid.
 
 ```
-          INP/INN -->[S2, ph1]--+--Cs 1p--+--[S1, ph1e]-- VCMI
-                                |         |
-                                +-[S3, ph2]-+  SUMP/SUMN
-                                            |   |
-                                        +---v---v---+
-                  VBP VBN VBPC VBNC --->|    ota    |-----> OUTP/OUTN --> ADC
-           +---------+                  | DTMOS FC  |
-  PD, CLK->|sequencer|-- bias_en --> bias     ^ VCMFB
-           |         |-- clk_en  --> clockgen |
-           |         |-- cmfb_rst ---------> cmfb <-- VCMO
+                                 unit Uk, k = 0..3, per side
+          INP/INN --[S2k, ph1]--+--Cu 0.25p--+--[S1, ph1e]-- VCMI
+                                |            |
+                                +-[S3k, ph2 and flip k]-+   SUMP/SUMN
+                                |                       |     |   |
+                                +-[S5k, ph2 and park k]-- VCMO  |   |
+                                                            +---v---v---+
+                             VBP VBN VBPC VBNC ------------>|    ota    |---> OUTP/OUTN --> ADC
+           +---------+                                      | DTMOS FC  |
+  PD, CLK->|sequencer|-- bias_en --> bias                   +-----^-----+
+GAIN1/0 -->|         |-- clk_en  --> clockgen (ph1 ph1e ph2)      | VCMFB
+           |         |-- cmfb_rst ---------------------------> cmfb <-- VCMO
+           |         |-- FB1, FB23 --> latches (open in ph1) --> S3k, S5k gates
            +---------+-- READY
 ```
+
+U0 always flips; U1 flips at gains 1 and 2 (FB1), U2 and U3 at gain 1 only (FB23). A unit that does not flip has its bottom plate connected to VCMO by its S5 in hold, so it hands its charge to the flipped units.
 
 ## Ports
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V | one supply for the analog blocks and the sequencer |
-| INP, INN | in | VCMO +/- 0.25 V each | differential input, 1 V peak-to-peak differential full scale |
-| OUTP, OUTN | out | VCMO +/- 0.25 V each | held output, valid while CLK is low and READY is high |
+| INP, INN | in | VCMO +/- 0.25 V / G each | differential input, 1 V / G peak-to-peak differential full scale at hold gain G |
+| OUTP, OUTN | out | VCMO +/- 0.25 V each | held output, G times the sampled input, valid while CLK is low and READY is high |
 | VCMI | in | 0.56 V | OTA input common mode |
 | VCMO | in | VDD/2 | output common mode |
 | CLK | in | CMOS, 5 MHz, 50% duty | sample while high, hold while low |
