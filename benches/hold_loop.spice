@@ -44,7 +44,7 @@ xwellsumndm otainndm 0 cparasitic c=215f
 xwellvbpcdm vbpcdm 0 cparasitic c=73f
 xwelloutpdm outpdm 0 cparasitic c=11f
 xwelloutndm outndm 0 cparasitic c=11f
-xwellvbndm vbndm 0 cparasitic c=34f
+xwellvbndm vbndm 0 cparasitic c=40f
 xwireoutpdm outpdm 0 cparasitic c=40f
 xwireoutndm outndm 0 cparasitic c=40f
 xwiresumpdm sumpdm 0 cparasitic c=10f
@@ -64,7 +64,7 @@ xwellsumncm sumncm 0 cparasitic c=215f
 xwellvbpccm vbpccm 0 cparasitic c=73f
 xwelloutpcm outpcm 0 cparasitic c=11f
 xwelloutncm outncm 0 cparasitic c=11f
-xwellvbncm vbncm 0 cparasitic c=34f
+xwellvbncm vbncm 0 cparasitic c=40f
 xwireoutpcm outpcm 0 cparasitic c=40f
 xwireoutncm outncm 0 cparasitic c=40f
 xwiresumpcm sumpcm 0 cparasitic c=10f

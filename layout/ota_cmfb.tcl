@@ -215,13 +215,13 @@ proc centroid {name parts} {
 set y_sink_a 0.8
 set y_sink_b 8.6
 set y_tail 16.4
-set y_cascode_n 24.2
-set y_clamp 31.3
-set y_input_a 38.8
-set y_input_b 52.0
-set y_cascode_p 66.0
-set y_source_a 80.0
-set y_source_b 86.8
+set y_cascode_n 29.2
+set y_clamp 41.3
+set y_input_a 53.8
+set y_input_b 67.0
+set y_cascode_p 81.0
+set y_source_a 95.0
+set y_source_b 106.8
 set vdd_x 33.5
 set vss_x 34.5
 
@@ -301,48 +301,51 @@ cut via4 $column(pd) $pd_y
 tie ps -29.0 29.0 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
 
 # N tail in two halves about the NMOS inputs, which form one common-centroid
-# row, and the power-down switch on the P tail
+# row of 10 um fingers, and the power-down switch on the P tail; the tail
+# keeps the 5 um fingers of its VBN diode
 set y $y_tail
 set top [expr {$y + 5}]
-foreach {name x} {MTAILNL -18.17 MTAILNR 9.07} {
-    device $name nmos $x $y 5 0.5 10
-    dummies $x $y 5 0.5 10
-    bar $x $y 5 0.5 1 8
-    foreach k {2 7} {
+foreach {name x} {MTAILNL -18.17 MTAILNR 5.55} {
+    device $name nmos $x $y 5 0.5 14
+    dummies $x $y 5 0.5 14
+    bar $x $y 5 0.5 1 12
+    foreach k {3 10} {
         gate_via [finger $x 0.5 $k] $top 0
     }
-    jumpers $x $y 0.5 [concat 0 [odd 1 9] 10]
-    strip_vias $x 0.5 {2 4 6 8} [expr {$y + 1.5}]
+    jumpers $x $y 0.5 [concat 0 [odd 1 13] 14]
+    strip_vias $x 0.5 {2 4 6 8 10 12} [expr {$y + 1.5}]
     set sign [expr {$x < 0 ? -1 : 1}]
     set center [gate_level $top 0]
     if {$sign < 0} {
-        track m3 $center [expr {-$column(vbn) - 0.3}] [expr {[finger $x 0.5 8] + 0.3}]
+        track m3 $center [expr {-$column(vbn) - 0.3}] [expr {[finger $x 0.5 12] + 0.3}]
     } else {
         track m3 $center [expr {[finger $x 0.5 1] - 0.3}] [expr {$column(vbn) + 0.3}]
     }
     cut via3 [expr {$sign * $column(vbn)}] $center
 }
-set x -8.07
-device MINPUTN nmos $x $y 5 0.5 18
-dummies $x $y 5 0.5 18
-gate_groups $x $y 5 0.5 {1 2 0 3 6 1 7 10 0 11 14 1 15 16 0}
-strip_vias $x 0.5 [concat 0 [odd 1 17] 18] [expr {$y + 1.5}]
-track m3 [expr {$y + 1.5}] [expr {[strip -18.17 0.5 2] - 0.3}] [expr {[strip 9.07 0.5 8] + 0.3}]
-set found [drains $x $y 0.5 {a b b a a b b a} [list a [expr {$y + 2.75}] b [expr {$y + 4.0}]]]
-centroid M1N [list [lindex [dict get $found a] 0] [expr {$y + 2.5}] [lindex [dict get $found a] 1]]
-centroid M2N [list [lindex [dict get $found b] 0] [expr {$y + 2.5}] [lindex [dict get $found b] 1]]
+set x -4.55
+set top [expr {$y + 10}]
+device MINPUTN nmos $x $y 10 0.5 10
+dummies $x $y 10 0.5 10
+gate_groups $x $y 10 0.5 {1 2 0 3 6 1 7 8 0}
+strip_vias $x 0.5 [concat 0 [odd 1 9] 10] [expr {$y + 1.5}]
+track m3 [expr {$y + 1.5}] [expr {[strip -18.17 0.5 2] - 0.3}] [expr {[strip 5.55 0.5 12] + 0.3}]
+set found [drains $x $y 0.5 {a b b a} [list a [expr {$y + 2.75}] b [expr {$y + 4.0}]]]
+centroid M1N [list [lindex [dict get $found a] 0] [expr {$y + 5}] [lindex [dict get $found a] 1]]
+centroid M2N [list [lindex [dict get $found b] 0] [expr {$y + 5}] [lindex [dict get $found b] 1]]
 track m3 [expr {$y + 2.75}] [expr {[strip $x 0.5 2] - 0.3}] [expr {$column(fold_high) + 0.3}]
 cut via3 $column(fold_high) [expr {$y + 2.75}]
-track m3 [expr {$y + 4.0}] [expr {-$column(fold_high) - 0.3}] [expr {[strip $x 0.5 14] + 0.3}]
+track m3 [expr {$y + 4.0}] [expr {-$column(fold_high) - 0.3}] [expr {[strip $x 0.5 6] + 0.3}]
 cut via3 -$column(fold_high) [expr {$y + 4.0}]
 set center [gate_level $top 0]
-track m3 $center [expr {[finger $x 0.5 1] - 0.3}] [expr {[finger $x 0.5 16] + 0.3}]
+track m3 $center [expr {[finger $x 0.5 1] - 0.3}] [expr {[finger $x 0.5 8] + 0.3}]
 cut via3 -$column(input) $center
 set input_n(0) $center
 set center [gate_level $top 1]
-track m3 $center [expr {[finger $x 0.5 4] - 0.3}] [expr {[finger $x 0.5 12] + 0.3}]
+track m3 $center [expr {[finger $x 0.5 3] - 0.3}] [expr {$column(input) + 0.3}]
 cut via3 $column(input) $center
 set input_n(1) $center
+set top [expr {$y + 5}]
 
 set x -19.4
 device MPOWERDOWN nmos $x $y 1 0.13 1
@@ -357,50 +360,51 @@ cut via3 $column(pd) $center
 set pd_top $center
 tie ps -19.4 18.17 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
 
-# NMOS cascodes, mirrored about the centre
+# NMOS cascodes in 10 um fingers, mirrored about the centre
 set y $y_cascode_n
-set top [expr {$y + 5}]
+set top [expr {$y + 10}]
 foreach {side sign} {p -1 n 1} {
-    set x [expr {$sign < 0 ? -25.79 : 0.65}]
-    device MCASCL[string toupper $side] nmos $x $y 5 1 18
-    dummies $x $y 5 1 18
-    bar $x $y 5 1 1 16
-    foreach k {4 13} {
+    set x [expr {$sign < 0 ? -14.75 : 0.65}]
+    device MCASCL[string toupper $side] nmos $x $y 10 1 10
+    dummies $x $y 10 1 10
+    bar $x $y 10 1 1 8
+    foreach k {2 7} {
         gate_via [finger $x 1 $k] $top 0
     }
-    strip_vias $x 1 [concat 0 [odd 1 17] 18] [expr {$y + 1.0}]
-    strip_vias $x 1 {2 4 6 8 10 12 14 16} [expr {$y + 2.5}]
-    track m3 [expr {$y + 1.0}] [expr {[strip $x 1 0] - 0.3}] [expr {[strip $x 1 18] + 0.3}]
+    strip_vias $x 1 [concat 0 [odd 1 9] 10] [expr {$y + 1.0}]
+    strip_vias $x 1 {2 4 6 8} [expr {$y + 2.5}]
+    track m3 [expr {$y + 1.0}] [expr {[strip $x 1 0] - 0.3}] [expr {[strip $x 1 10] + 0.3}]
     cut via3 [expr {$sign * $column(fold_low)}] [expr {$y + 1.0}]
-    track m3 [expr {$y + 2.5}] [expr {[strip $x 1 2] - 0.3}] [expr {[strip $x 1 16] + 0.3}]
-    cut via3 [expr {$sign * $column(out)}] [expr {$y + 2.5}]
+    set out [expr {$sign * $column(out)}]
+    track m3 [expr {$y + 2.5}] [expr {min([strip $x 1 2], $out) - 0.3}] [expr {max([strip $x 1 8], $out) + 0.3}]
+    cut via3 $out [expr {$y + 2.5}]
 }
 set vbnc_y [gate_level $top 0]
-track m3 $vbnc_y [expr {[finger -25.79 1 1] - 0.3}] [expr {[finger 0.65 1 16] + 0.3}]
+track m3 $vbnc_y [expr {[finger -14.75 1 1] - 0.3}] [expr {[finger 0.65 1 8] + 0.3}]
 cut via3 $column(vbnc) $vbnc_y
-tie ps -25.79 25.79 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
+tie ps -14.75 14.75 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
 
 # rail-hold clamps in one n-well on VBN: source on a lower fold node, gate on
 # the other, drain on VSS
 set y $y_clamp
-set top [expr {$y + 5}]
+set top [expr {$y + 10}]
 foreach {side sign level} {p -1 0 n 1 1} {
-    set x [expr {$sign < 0 ? -9.7 : 5.16}]
-    device MFOLDCLAMP[string toupper $side] pmos $x $y 5 0.15 8
-    bar $x $y 5 0.15 0 7
-    foreach k {1 6} {
+    set x [expr {$sign < 0 ? -8.11 : 5.16}]
+    device MFOLDCLAMP[string toupper $side] pmos $x $y 10 0.15 5
+    bar $x $y 10 0.15 0 4
+    foreach k {1 3} {
         gate_via [finger $x 0.15 $k] $top $level
     }
-    strip_vias $x 0.15 {0 2 4 6 8} [expr {$y + 1.0}]
-    strip_vias $x 0.15 {1 3 5 7} [expr {$y + 2.5}]
-    track m3 [expr {$y + 1.0}] [expr {[strip $x 0.15 0] - 0.3}] [expr {[strip $x 0.15 8] + 0.3}]
+    strip_vias $x 0.15 {0 2 4} [expr {$y + 1.0}]
+    strip_vias $x 0.15 {1 3 5} [expr {$y + 2.5}]
+    track m3 [expr {$y + 1.0}] [expr {[strip $x 0.15 0] - 0.3}] [expr {[strip $x 0.15 5] + 0.3}]
     cut via3 [expr {$sign * $column(fold_low)}] [expr {$y + 1.0}]
     set center [gate_level $top $level]
     if {$sign < 0} {
         track m3 $center [expr {[finger $x 0.15 1] - 0.3}] [expr {$column(fold_low) + 0.3}]
         cut via3 $column(fold_low) $center
     } else {
-        track m3 $center [expr {-$column(fold_low) - 0.3}] [expr {[finger $x 0.15 6] + 0.3}]
+        track m3 $center [expr {-$column(fold_low) - 0.3}] [expr {[finger $x 0.15 3] + 0.3}]
         cut via3 -$column(fold_low) $center
     }
 }
@@ -409,8 +413,8 @@ foreach sign {-1 1} {
     cut via3 [expr {$sign * $vss_x}] [expr {$y + 2.5}]
 }
 set clamp_vss_y [expr {$y + 2.5}]
-tie ns -9.7 9.7 $y
-rect nwell -10.01 [expr {$y - 1.04}] 10.01 [expr {$top + 0.31}]
+tie ns -8.11 8.11 $y
+rect nwell -8.42 [expr {$y - 1.04}] 8.42 [expr {$top + 0.31}]
 stack 0 [expr {$y - 0.6}] 1 3
 track m3 [expr {$y - 0.6}] [expr {-$column(vbn) - 0.3}] [expr {$column(vbn) + 0.3}]
 foreach sign {-1 1} {
@@ -503,38 +507,39 @@ set vbpc_y [gate_level $top 0]
 track m3 $vbpc_y -20.6 20.6
 cut via3 $column(vbpc) $vbpc_y
 
-# fold sources and P tail: two rows of one interleaved device each in one
-# VDD well, every group of six drains holding the pair of fold sources and
-# the tail about its own centre
-set x_source -22.15
-foreach {name y pattern} [list MSOURCEA $y_source_a {p n t t n p} MSOURCEB $y_source_b {n p t t p n}] {
-    set top [expr {$y + 5}]
-    device $name pmos $x_source $y 5 0.5 50
-    dummies $x_source $y 5 0.5 50
-    bar $x_source $y 5 0.5 1 48
-    foreach k {6 18 30 42} {
+# fold sources and P tail in 10 um fingers: two rows of one interleaved
+# device each in one VDD well, the upper row the lower one reversed, so that
+# each device's drains pair up point-symmetrically about the centre
+set x_source -14.23
+set pattern {p n t t n p p n t t n p p n t}
+foreach {name y order} [list MSOURCEA $y_source_a $pattern MSOURCEB $y_source_b [lreverse $pattern]] {
+    set top [expr {$y + 10}]
+    device $name pmos $x_source $y 10 0.5 32
+    dummies $x_source $y 10 0.5 32
+    bar $x_source $y 10 0.5 1 30
+    foreach k {4 15 26} {
         gate_via [finger $x_source 0.5 $k] $top 0
     }
-    jumpers $x_source $y 0.5 [concat 0 [odd 1 49] 50]
+    jumpers $x_source $y 0.5 [concat 0 [odd 1 31] 32]
     set tracks [list p [expr {$y + 1.0}] t [expr {$y + 2.5}] n [expr {$y + 4.0}]]
-    set found [drains $x_source $y 0.5 [concat $pattern $pattern $pattern $pattern] $tracks]
+    set found [drains $x_source $y 0.5 $order $tracks]
     foreach net {p n t} {
-        lappend source_parts($net) [lindex [dict get $found $net] 0] [expr {$y + 2.5}] [lindex [dict get $found $net] 1]
-        track m3 [dict get $tracks $net] [expr {[strip $x_source 0.5 2] - 0.3}] [expr {[strip $x_source 0.5 48] + 0.3}]
+        lappend source_parts($net) [lindex [dict get $found $net] 0] [expr {$y + 5}] [lindex [dict get $found $net] 1]
+        track m3 [dict get $tracks $net] [expr {[strip $x_source 0.5 2] - 0.3}] [expr {[strip $x_source 0.5 30] + 0.3}]
     }
     cut via3 -$column(fold_high) [dict get $tracks p]
     cut via3 $column(fold_high) [dict get $tracks n]
     cut via3 $column(tail_p) [dict get $tracks t]
     tie ns $x_source [expr {-$x_source}] $y [list [expr {-$vdd_x - 0.3}] [expr {$vdd_x + 0.3}]]
     set center [gate_level $top 0]
-    track m3 $center [expr {[finger $x_source 0.5 1] - 0.3}] [expr {[finger $x_source 0.5 48] + 0.3}]
+    track m3 $center [expr {[finger $x_source 0.5 1] - 0.3}] [expr {[finger $x_source 0.5 30] + 0.3}]
     cut via3 $column(vbp) $center
     set vbp_y($name) $center
 }
 centroid MSOURCEP $source_parts(p)
 centroid MSOURCEN $source_parts(n)
 centroid MTAILP $source_parts(t)
-rect nwell [expr {$x_source - 0.31}] [expr {$y_source_a - 1.04}] [expr {-$x_source + 0.31}] [expr {$y_source_b + 5.31}]
+rect nwell [expr {$x_source - 0.31}] [expr {$y_source_a - 1.04}] [expr {-$x_source + 0.31}] [expr {$y_source_b + 10.31}]
 
 # CMFB switches: one column per transmission gate, NMOS on top with its gate
 # above, PMOS below with its gate below, and a Metal3 bus between them
@@ -645,7 +650,7 @@ vline m4 $column(vcmfb) [expr {$vcmfb_y(MSINKA) - 0.25}] 28.4
 vline m4 -$vdd_x [expr {$y_input_a + 10.0}] [expr {$y_source_b - 0.1}] 0.6
 vline m4 $vdd_x [expr {$y_pmos - 3.3}] [expr {$y_source_b - 0.1}] 0.6
 vline m4 -$vss_x [expr {$y_sink_a - 1.1}] [expr {$clamp_vss_y + 0.3}] 0.6
-vline m4 $vss_x [expr {$y_sink_a - 1.1}] [expr {$y_nmos + 3.3}] 0.6
+vline m4 $vss_x [expr {$y_sink_a - 1.1}] [expr {max($y_nmos + 3.3, $clamp_vss_y + 0.3)}] 0.6
 stack $vdd_x [expr {$y_pmos - 2.8}]
 stack $vss_x [expr {$y_nmos + 2.8}]
 foreach sign {-1 1} {

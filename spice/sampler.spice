@@ -30,13 +30,13 @@ xcore VDD VSS SUMN SUMP OUTP OUTN VBP VBN VBPC VBNC VCMO VBCM VCMFB
 * drawn core are added here, from the kit's figures of 0.07 fF/um2 and
 * 0.47 fF/um on the drawn wells: sixteen 1.55 um x 11.4 um wells per DTMOS
 * input, a 14.8 um x 11.4 um well per cascode, a 3.4 um x 6.4 um well per
-* output sensor and one 20 um x 6.4 um well for both rail-hold clamps.
+* output sensor and one 16.8 um x 11.4 um well for both rail-hold clamps.
 xwell_sump SUMP VSS cparasitic c=215f
 xwell_sumn SUMN VSS cparasitic c=215f
 xwell_vbpc VBPC VSS cparasitic c=73f
 xwell_outp OUTP VSS cparasitic c=11f
 xwell_outn OUTN VSS cparasitic c=11f
-xwell_vbn VBN VSS cparasitic c=34f
+xwell_vbn VBN VSS cparasitic c=40f
 
 * wiring between blocks
 xwire_outp OUTP VSS cparasitic c=40f

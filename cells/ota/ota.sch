@@ -19,21 +19,21 @@ C {ipin.sym} -1200 -540 0 0 {name=p10 lab=VBNC}
 C {ipin.sym} -1200 -500 0 0 {name=p11 lab=VCMFB}
 C {ipin.sym} -1200 -460 0 0 {name=p12 lab=PD}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MTAILP l=0.5u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MTAILP l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -770 0 1 {name=l1 lab=tail_p}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -830 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=VDD}
-T {80 uA, same unit as the fold sources} 40 -860 0 0 0.2 0.2 {}
+T {100 uA at tt for the PMOS inputs' gm; 10 um fingers, like the fold sources} 40 -860 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MSOURCEP l=0.5u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MSOURCEP l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -770 0 1 {name=l5 lab=fold_high_p}
 C {lab_pin.sym} 580 -800 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 620 -830 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 620 -800 0 1 {name=l8 lab=VDD}
-T {80 uA; 80 um2 for offset, Vdsat 0.1 V at ss} 640 -860 0 0 0.2 0.2 {}
+T {96 uA at tt: the NMOS input's 67 uA and a 28 uA output branch; Vdsat 0.1 V at ss} 640 -860 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MSOURCEN l=0.5u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MSOURCEN l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -770 0 1 {name=l9 lab=fold_high_n}
 C {lab_pin.sym} 1180 -800 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} 1220 -830 0 1 {name=l11 lab=VDD}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 -570 0 1 {name=l13 lab=fold_low_n}
 C {lab_pin.sym} -20 -600 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 20 -630 0 1 {name=l15 lab=tail_p}
 C {lab_pin.sym} 20 -600 0 1 {name=l16 lab=INP}
-T {DTMOS; Vsg 0.37 V at 25 uA at ss, -40 C; 10 um fingers} 40 -660 0 0 0.2 0.2 {}
+T {DTMOS; Vsg 0.38 V at 31 uA at ss, -40 C; 10 um fingers} 40 -660 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M2P l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -570 0 1 {name=l17 lab=fold_low_p}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1220 -570 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 1180 -600 0 0 {name=l22 lab=VBPC}
 C {lab_pin.sym} 1220 -630 0 1 {name=l23 lab=fold_high_p}
 C {lab_pin.sym} 1220 -600 0 1 {name=l24 lab=VBPC}
-T {DTMOS cascode; Vsg 0.37 V at 24 uA at ss, -40 C; 10 um fingers} 1240 -660 0 0 0.2 0.2 {}
+T {DTMOS cascode; Vsg 0.37 V at 22 uA at ss, -40 C; 10 um fingers} 1240 -660 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MCASCHN l=0.25u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -570 0 1 {name=l25 lab=OUTN}
@@ -120,40 +120,40 @@ C {lab_pin.sym} 3020 10 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 3020 -20 0 1 {name=l118 lab=VSS}
 T {matches MSENSEOFFP} 3040 -80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1N l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1N l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l37 lab=fold_high_n}
 C {lab_pin.sym} -20 -400 0 0 {name=l38 lab=INP}
 C {lab_pin.sym} 20 -370 0 1 {name=l39 lab=tail_n}
 C {lab_pin.sym} 20 -400 0 1 {name=l40 lab=VSS}
-T {weak inversion, 20 um2 for offset; kept small for input capacitance} 40 -460 0 0 0.2 0.2 {}
+T {weak inversion, 20 um2 for offset; kept small for input capacitance; 10 um fingers} 40 -460 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M2N l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M2N l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l41 lab=fold_high_p}
 C {lab_pin.sym} 580 -400 0 0 {name=l42 lab=INN}
 C {lab_pin.sym} 620 -370 0 1 {name=l43 lab=tail_n}
 C {lab_pin.sym} 620 -400 0 1 {name=l44 lab=VSS}
 T {matches M1N} 640 -460 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MCASCLP l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MCASCLP l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 1 {name=l45 lab=OUTP}
 C {lab_pin.sym} 1180 -400 0 0 {name=l46 lab=VBNC}
 C {lab_pin.sym} 1220 -370 0 1 {name=l47 lab=fold_low_p}
 C {lab_pin.sym} 1220 -400 0 1 {name=l48 lab=VSS}
 T {l=1u for gain; longer moves the fold pole into the hold crossover} 1240 -460 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MCASCLN l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MCASCLN l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 1 {name=l49 lab=OUTN}
 C {lab_pin.sym} 1780 -400 0 0 {name=l50 lab=VBNC}
 C {lab_pin.sym} 1820 -370 0 1 {name=l51 lab=fold_low_n}
 C {lab_pin.sym} 1820 -400 0 1 {name=l52 lab=VSS}
 T {matches MCASCLP} 1840 -460 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MTAILN l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MTAILN l=0.5u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l53 lab=tail_n}
 C {lab_pin.sym} -20 -200 0 0 {name=l54 lab=VBN}
 C {lab_pin.sym} 20 -170 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l56 lab=VSS}
-T {80u against the 9u VBN diode} 40 -260 0 0 0.2 0.2 {}
+T {135 uA at tt, the larger share of gm, since the NMOS inputs add little input capacitance; 5 um fingers like the 9u VBN diode} 40 -260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MSINKP l=2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l57 lab=fold_low_p}
@@ -178,14 +178,14 @@ T {holds tail_p at VSS in power-down so that no DTMOS junction conducts; only le
 
 T {rail-hold clamps: in a hold at the rails the whole P tail steers into one input, and its fold sink, held by the CMFB, cannot take it} 3600 -760 0 0 0.2 0.2 {}
 T {each is a plain PMOS from one lower fold node to VSS with its gate on the other, so it stays off while the fold nodes sit level and turns on once the far node falls} 3600 -735 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=MFOLDCLAMPP l=0.15u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -600 0 0 {name=MFOLDCLAMPP l=0.15u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -570 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 3580 -600 0 0 {name=l120 lab=fold_low_n}
 C {lab_pin.sym} 3620 -630 0 1 {name=l121 lab=fold_low_p}
 C {lab_pin.sym} 3620 -600 0 1 {name=l122 lab=VBN}
 T {holds fold_low_p near 0.33 V with 55 uA at ff, 85 C, so the steered input keeps its drain in saturation; l=0.15u leaks 50 nA in range at ff} 3640 -680 0 0 0.2 0.2 {}
 T {n-well on VBN, a port that sits at or above the fold nodes in range} 3640 -655 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -600 0 0 {name=MFOLDCLAMPN l=0.15u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -600 0 0 {name=MFOLDCLAMPN l=0.15u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 -570 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 4180 -600 0 0 {name=l124 lab=fold_low_p}
 C {lab_pin.sym} 4220 -630 0 1 {name=l125 lab=fold_low_n}
