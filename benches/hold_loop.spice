@@ -82,7 +82,9 @@ lservocm servocm vcmfbcmfb 1e8
 
 * Newton does not always find this operating point alone, and ngspice then
 * falls back to a transient one that leaves the 1e8 H paths open, so the
-* nodes the servos hold are set here and the result is checked below.
+* nodes the servos hold are set here and the result is checked below. The
+* VCMFB start sits at its tt value: from 0.37 V the gain-4 loop at
+* ff_1v26_85c settled on a second solution with VBCM below VSS.
 .nodeset v(outpdm)={vdd/2} v(outndm)={vdd/2} v(outpcm)={vdd/2} v(outncm)={vdd/2}
 + v(sumpdm)=0.56 v(sumndm)=0.56 v(sumpcm)=0.56 v(sumncm)=0.56
-+ v(vcmfbdm)=0.37 v(vcmfbcmfb)=0.37 v(vcmfbota)=0.37
++ v(vcmfbdm)=0.31 v(vcmfbcmfb)=0.31 v(vcmfbota)=0.31

@@ -48,9 +48,9 @@ lcommon common vcmfb 1e8
 * Without a Newton solution ngspice falls back to a transient operating
 * point, which leaves the servos open; such a point gives no figure. The
 * nodeset lets Newton find the edge point at ss, -40 C, and for the core at
-* 300 uA the bias lines need a start near their tt values as well.
+* 300 uA the bias lines and VCMFB need a start near their tt values as well.
 .nodeset v(outp)={vdd/2+vdiff/2} v(outn)={vdd/2-vdiff/2} v(inp)=0.56 v(inn)=0.56
-.nodeset v(vbp)={vdd-0.42} v(vbn)=0.3 v(vbpc)={vdd-0.45} v(vbnc)=0.43 v(vbcm)=0.31
+.nodeset v(vbp)={vdd-0.42} v(vbn)=0.3 v(vbpc)={vdd-0.45} v(vbnc)=0.43 v(vbcm)=0.31 v(vcmfb)=0.31
 
 .control
 op

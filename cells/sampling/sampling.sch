@@ -215,8 +215,9 @@ C {lab_pin.sym} 140 1520 0 0 {name=l153 lab=PH1E}
 C {lab_pin.sym} 260 1520 0 1 {name=l154 lab=PH1EB}
 C {lab_pin.sym} 200 1440 0 0 {name=l155 lab=VDD}
 C {lab_pin.sym} 200 1560 0 0 {name=l156 lab=VSS}
-T {S4 output short: the outputs sit near VCMO and only need to meet within ph1} 400 1390 0 0 0.2 0.2 {}
-C {tgate/tgate.sym} 600 1500 0 0 {name=xs4 wn=10u wp=20u l=0.13u}
+T {S4 output short, 40u/80u: the ADC's switch closes about 0.3 ns before S1 opens and pulls the outputs apart towards the previous sample;} 400 1390 0 0 0.2 0.2 {}
+T {the summing nodes would keep that kick as charge through the OTA, so S4 must hold the outputs together until S1 is open} 400 1415 0 0 0.2 0.2 {}
+C {tgate/tgate.sym} 600 1500 0 0 {name=xs4 wn=40u wp=80u l=0.13u}
 C {lab_pin.sym} 540 1480 0 0 {name=l157 lab=OUTP}
 C {lab_pin.sym} 660 1480 0 1 {name=l158 lab=OUTN}
 C {lab_pin.sym} 540 1520 0 0 {name=l159 lab=PH1}
