@@ -4,8 +4,10 @@ source [file join $root scripts dtmos.tcl]
 source [file join $root scripts split.tcl]
 source [file join $root scripts bench.tcl]
 source [file join $root scripts model.tcl]
+source [file join $root benches stability.tcl]
 
 set upper_levels {spice/sampler.spice build/rtl/sequencer.spice benches/harness.spice}
+set hold_gains {1 2 4}
 
 # The decks' clock source falls at 100 ns and every period after. Each held
 # value is read 95 ns into its hold, and the ramp's samples are taken at the
@@ -26,11 +28,13 @@ set seed 1
 # summing-node capacitance besides Cs, at a frequency where the sampled noise lies
 set summing_frequency 100e6
 
-# A deck from its template in benches/, with the given words replaced first.
-proc run_deck {name {includes {}} {words {}}} {
-    set path [prepare_deck $name $includes $words]
-    simulate $path [file join [file dirname $path] $name.log]
-    return [slurp [file join [file dirname $path] $name.log]]
+# A deck from its template in benches/, with the given words replaced first,
+# written and run under its own name or the one given.
+proc run_deck {name {includes {}} {words {}} {as ""}} {
+    set path [prepare_deck $name $includes $words $as]
+    set log [file rootname $path].log
+    simulate $path $log
+    return [slurp $log]
 }
 
 # start_deck starts a deck in the background, and finish_deck waits for it
@@ -67,8 +71,11 @@ proc stop_deck {handle} {
     catch {close $channel}
 }
 
-proc prepare_deck {name includes words} {
+proc prepare_deck {name includes words {as ""}} {
     global root directory
+    if {$as eq ""} {
+        set as $name
+    }
     set template [file join $root benches $name.sp]
     if {[llength $words] > 0} {
         set text [slurp $template]
@@ -77,26 +84,52 @@ proc prepare_deck {name includes words} {
                 error "$name.sp has no $key"
             }
         }
-        set template [file join $directory ${name}_template.sp]
+        set template [file join $directory ${as}_template.sp]
         spill $template [string map $words $text]
     }
-    set path [file join $directory $name.sp]
+    set path [file join $directory $as.sp]
     write_deck $template $path $includes
     return $path
 }
 
-# switch on-resistance against level and the sampling capacitor, at the sizes
-# of the simulated netlist
+proc instance_words {parameters} {
+    set words {}
+    dict for {name value} $parameters {
+        lappend words $name=$value
+    }
+    return [join $words]
+}
+
+# Switch on-resistance against level and the sampling capacitor, at the sizes
+# of the simulated netlist. Every unit samples the input, so the input switch
+# is the units' switches in parallel and Cs the units' capacitors. The model
+# holds at exactly the ratio of flipped units, which needs equal units.
 proc sampling_network {netlist vdd} {
     global directory
-    set words {}
-    foreach {key instance} {@INPUT@ xs2p @TOP@ xs1p @CAPACITOR@ xcsp} {
-        set parameters {}
-        dict for {name value} [model::instance_parameters $netlist sampling $instance] {
-            lappend parameters $name=$value
+    set lines {}
+    foreach {key prefix} {@INPUT@ xs2p @CAPACITOR@ xcsp} {
+        set units [model::unit_instances $netlist sampling $prefix]
+        if {[llength $units] != 4} {
+            error "the sampling cell has [llength $units] units of $prefix, the model holds with 4"
         }
-        lappend words $key [join $parameters]
+        foreach unit [lrange $units 1 end] {
+            if {$unit ne [lindex $units 0]} {
+                error "the units of $prefix differ in size, [list $unit] against [list [lindex $units 0]]"
+            }
+        }
+        dict set lines $key {}
+        set number 0
+        foreach unit $units {
+            if {$key eq "@INPUT@"} {
+                dict append lines $key "xinput$number level input_end en enb vdd 0 tgate [instance_words $unit]\n"
+            } else {
+                dict append lines $key "xplate$number plate 0 cap_cmim [instance_words $unit]\n"
+            }
+            incr number
+        }
     }
+    set words [list @INPUT@ [dict get $lines @INPUT@] @CAPACITOR@ [dict get $lines @CAPACITOR@] \
+        @TOP@ [instance_words [model::instance_parameters $netlist sampling xs1p]]]
     set capacitor [dict get [measure::printed [run_deck model_switch {} $words] sampling_farads] sampling_farads]
     if {$capacitor <= 0} {
         error "the sampling capacitor measures $capacitor F"
@@ -144,9 +177,10 @@ proc tracking {capacitor vdd frequency} {
     return $result
 }
 
-# loop gain and crossover in hold, from the stability bench's own deck
+# Loop gain, crossover and feedback factors in hold at each gain, from the
+# stability bench's own run, as a dict by gain.
 proc loop {} {
-    global root directory
+    global root directory hold_gains
     set folder [file join $directory loop]
     file mkdir $folder
     set saved $::env(SIGNOFF_DIR)
@@ -156,7 +190,15 @@ proc loop {} {
     if {$failed} {
         error "the loop run failed: $output"
     }
-    return [measure::printed $output {dm_loop_db dm_ugf_hz dm_beta_cross}]
+    set result [dict create]
+    foreach gain $hold_gains {
+        set names [lmap name {dm_loop_db dm_ugf_hz dm_beta_dc dm_beta_cross} {string cat $name _g$gain}]
+        set values [measure::printed $output $names]
+        foreach name {dm_loop_db dm_ugf_hz dm_beta_dc dm_beta_cross} {
+            dict set result $gain $name [dict get $values ${name}_g$gain]
+        }
+    }
+    return $result
 }
 
 # The model's parameters from the block runs, as a list of names and values,
@@ -202,64 +244,11 @@ proc block_runs {netlist vdd kelvin frequency} {
     if {[llength $rows] != [llength $outputs]} {
         error "the gain deck gave [llength $rows] levels for [llength $outputs]"
     }
-    set gains [lmap row $rows {lindex $row 1}]
-    lassign [model::polynomial_fit [lmap row $rows {expr {[lindex $row 0] ** 2}}] $gains 2] \
+    set amplifier [lmap row $rows {lindex $row 1}]
+    lassign [model::polynomial_fit [lmap row $rows {expr {[lindex $row 0] ** 2}}] $amplifier 2] \
         gain_centre gain_curve gain_quartic
-    measure::figure gain_centre_db [expr {20.0 * log10([lindex $gains 0])}]
-    measure::figure gain_edge_db [expr {20.0 * log10([lindex $gains end])}]
-
-    # Feedback factor and time constant in hold. The OTA's input capacitance
-    # falls from about 1.1 pF per side at 10 kHz to 0.4 pF above 1 MHz (tt), so
-    # the static error takes the feedback factor at DC, and the slew the one
-    # at crossover.
-    set hold [loop]
-    set loop_gain [expr {pow(10, [dict get $hold dm_loop_db] / 20.0)}]
-    set beta [expr {$loop_gain / $gain_centre}]
-    set beta_cross [dict get $hold dm_beta_cross]
-    set tau [expr {1.0 / (2.0 * acos(-1) * [dict get $hold dm_ugf_hz])}]
-    measure::figure loop_gain_db [dict get $hold dm_loop_db]
-    measure::figure beta $beta
-    measure::figure beta_crossover $beta_cross
-    measure::figure tau_ns [expr {$tau * 1e9}]
-
-    # slew from the largest output current
-    run_deck model_transfer
-    set table [measure::read_table [file join $directory model_transfer.dat]]
-    lassign [model::transfer [measure::column $table input] [measure::column $table output]] gm current
-    set slew [expr {$current / ($beta_cross * $gm * $tau)}]
-    measure::figure gm_us [expr {$gm * 1e6}]
-    measure::figure slew_current_ua [expr {$current * 1e6}]
-    measure::figure slew_v_per_us [expr {$slew * 1e-6}]
-
-    # noise
-    set split [file join $directory core_split.spice]
-    spill $split [split::gates $netlist ota_cmfb VCMFB ota_cmfb_split VCMFB_GATES]
-    set noise [dict merge [measure::printed [run_deck model_noise [list $split]] {output_noise_v held_noise_v}] $track]
-    set thermal [expr {4.0 * 1.380649e-23 * $kelvin * [dict get $noise resistor_ohms]}]
-    set ratio [expr {[dict get $noise resistor_density] ** 2 / $thermal}]
-    measure::figure resistor_noise_ratio $ratio
-    if {$ratio < 0.8 || $ratio > 1.25} {
-        error "the rppd makes [format %.3g $ratio] times its thermal noise 4kTR"
-    }
-    if {[dict get $noise transistor_density] <= 0} {
-        error "the NMOS makes no drain noise"
-    }
-    foreach name {output_noise_v held_noise_v track_noise_v} {
-        if {[dict get $noise $name] <= 0} {
-            error "$name is [dict get $noise $name]"
-        }
-    }
-    set table [measure::read_table [file join $directory model_noise.dat]]
-    set ota_noise [model::remaining_noise [measure::column $table frequency_hz] \
-        [measure::column $table onoise_spectrum] [measure::column $table adc_switch] \
-        [dict get $noise held_noise_v]]
-    set ktc_noise [dict get $noise track_noise_v]
-    puts "model: the noise figures are estimates from .noise, since devices are silent in a transient"
-    measure::figure output_noise_estimate_uv [expr {[dict get $noise output_noise_v] * 1e6}]
-    measure::figure ota_noise_estimate_uv [expr {$ota_noise * 1e6}]
-    measure::figure ktc_noise_estimate_uv [expr {$ktc_noise * 1e6}]
-    measure::figure noise_estimate_uv [expr {hypot($ota_noise, $ktc_noise) * 1e6}]
-
+    measure::figure gain_centre_db [expr {20.0 * log10([lindex $amplifier 0])}]
+    measure::figure gain_edge_db [expr {20.0 * log10([lindex $amplifier end])}]
     set parameters [list VDD $vdd SOURCE_OHMS 500.0 CS $capacitor]
     foreach name {GON_CENTRE GON_SLOPE GON_CURVE GON_CUBIC GON_QUARTIC} value $conductance {
         lappend parameters $name $value
@@ -268,13 +257,82 @@ proc block_runs {netlist vdd kelvin frequency} {
         lappend parameters $name $value
     }
     lappend parameters BOTTOM_FARADS $bottom_farads S1_OHMS $top_ohms SUMMING_FARADS $summing_farads \
-        GAIN_CENTRE $gain_centre GAIN_CURVE $gain_curve GAIN_QUARTIC $gain_quartic BETA $beta TAU $tau SLEW $slew
-    return [dict create parameters $parameters ktc $ktc_noise ota $ota_noise]
+        GAIN_CENTRE $gain_centre GAIN_CURVE $gain_curve GAIN_QUARTIC $gain_quartic
+
+    # Feedback factor and time constant in hold at each gain. The OTA's input
+    # capacitance falls from about 1.1 pF per side at 10 kHz to 0.4 pF above
+    # 1 MHz (tt), so the static error takes the feedback factor at DC, and the
+    # slew the one at crossover. The slew comes from the largest output current.
+    set hold [loop]
+    run_deck model_transfer
+    set table [measure::read_table [file join $directory model_transfer.dat]]
+    lassign [model::transfer [measure::column $table input] [measure::column $table output]] gm current
+    measure::figure gm_us [expr {$gm * 1e6}]
+    measure::figure slew_current_ua [expr {$current * 1e6}]
+    foreach gain $hold_gains {
+        set figures [dict get $hold $gain]
+        set loop_gain [expr {pow(10, [dict get $figures dm_loop_db] / 20.0)}]
+        set beta [expr {$loop_gain / $gain_centre}]
+        set beta_cross [dict get $figures dm_beta_cross]
+        set tau [expr {1.0 / (2.0 * acos(-1) * [dict get $figures dm_ugf_hz])}]
+        set slew [expr {$current / ($beta_cross * $gm * $tau)}]
+        measure::figure loop_gain_db_g$gain [dict get $figures dm_loop_db]
+        measure::figure beta_g$gain $beta
+        measure::figure beta_dc_g$gain [dict get $figures dm_beta_dc]
+        measure::figure beta_crossover_g$gain $beta_cross
+        measure::figure tau_ns_g$gain [expr {$tau * 1e9}]
+        measure::figure slew_v_per_us_g$gain [expr {$slew * 1e-6}]
+        lappend parameters BETA_G$gain $beta TAU_G$gain $tau SLEW_G$gain $slew
+    }
+
+    # noise of the resistor and the transistor alone, against theory
+    set thermal [expr {4.0 * 1.380649e-23 * $kelvin * [dict get $track resistor_ohms]}]
+    set ratio [expr {[dict get $track resistor_density] ** 2 / $thermal}]
+    measure::figure resistor_noise_ratio $ratio
+    if {$ratio < 0.8 || $ratio > 1.25} {
+        error "the rppd makes [format %.3g $ratio] times its thermal noise 4kTR"
+    }
+    if {[dict get $track transistor_density] <= 0} {
+        error "the NMOS makes no drain noise"
+    }
+
+    # The held charge is the same at every gain, so its noise at the output
+    # is the gain times its noise at gain 1. The OTA's noise is taken in hold
+    # at each gain.
+    set ktc_noise [dict get $track track_noise_v]
+    if {$ktc_noise <= 0} {
+        error "track_noise_v is $ktc_noise"
+    }
+    set split [file join $directory core_split.spice]
+    spill $split [split::gates $netlist ota_cmfb VCMFB ota_cmfb_split VCMFB_GATES]
+    puts "model: the noise figures are estimates from .noise, since devices are silent in a transient"
+    set ota_noises [dict create]
+    foreach gain $hold_gains {
+        set log [run_deck model_noise [list $split] [list @GAIN@ [dict get $stability::settings $gain] \
+            @NOISE_DATA@ model_noise_g$gain.dat] model_noise_g$gain]
+        set noise [measure::printed $log {output_noise_v held_noise_v}]
+        foreach name {output_noise_v held_noise_v} {
+            if {[dict get $noise $name] <= 0} {
+                error "$name is [dict get $noise $name] at gain $gain"
+            }
+        }
+        set table [measure::read_table [file join $directory model_noise_g$gain.dat]]
+        set ota_noise [model::remaining_noise [measure::column $table frequency_hz] \
+            [measure::column $table onoise_spectrum] [measure::column $table adc_switch] \
+            [dict get $noise held_noise_v]]
+        set held_ktc [expr {$gain * $ktc_noise}]
+        measure::figure output_noise_estimate_uv_g$gain [expr {[dict get $noise output_noise_v] * 1e6}]
+        measure::figure ota_noise_estimate_uv_g$gain [expr {$ota_noise * 1e6}]
+        measure::figure ktc_noise_estimate_uv_g$gain [expr {$held_ktc * 1e6}]
+        measure::figure noise_estimate_uv_g$gain [expr {hypot($ota_noise, $held_ktc) * 1e6}]
+        dict set ota_noises $gain $ota_noise
+    }
+    return [dict create parameters $parameters ktc $ktc_noise ota $ota_noises]
 }
 
 proc main {} {
     global root directory upper_levels period first_sample ramp_samples read_delay
-    global tone_samples tone_cycles nyquist_first nyquist_holds seed
+    global tone_samples tone_cycles nyquist_first nyquist_holds seed hold_gains
     set directory [need SIGNOFF_DIR]
     set vdd [need SIGNOFF_VDD]
     set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
@@ -336,23 +394,24 @@ proc main {} {
     check_ready $time [measure::column $table ready] $nyquist_reads $vdd "tone near Nyquist"
     set nyquist_transistors [measure::interpolate $time [measure::column $table diff] $nyquist_reads]
 
-    # The model over the same ramp and tone, noiseless as the transient is,
-    # and over the long tone with its noise.
+    # The model over the same ramp and tone at gain 1, noiseless as the
+    # transient is.
     lappend parameters CLOCK_DELAY $clock_delay SAMPLE_DELAY $sample_delay HOLD_DELAY $hold_delay
-    set ramp [list {*}$parameters FIRST_SAMPLE $first_sample SAMPLES $ramp_samples \
-        RAMP_START $first_sample RAMP_END $last_sample]
-    set nyquist [list {*}$parameters FIRST_SAMPLE $nyquist_first SAMPLES $nyquist_holds TONE 1 FREQUENCY $frequency]
-    set tone [list {*}$parameters FIRST_SAMPLE $first_sample SAMPLES $tone_samples TONE 1 FREQUENCY $frequency \
-        KTC_NOISE $ktc_noise OTA_NOISE $ota_noise SEED $seed]
     set file [open [file join $directory model_parameters.txt] w]
     foreach {key value} $parameters {
         puts $file "$key $value"
     }
-    puts $file "FIRST_SAMPLE $first_sample\nKTC_NOISE $ktc_noise\nOTA_NOISE $ota_noise"
+    puts $file "FIRST_SAMPLE $first_sample\nKTC_NOISE $ktc_noise"
+    foreach gain $hold_gains {
+        puts $file "OTA_NOISE_G$gain [dict get $ota_noise $gain]"
+    }
     close $file
-    set model [model_held icarus_ramp $ramp $ramp_samples]
-    set nyquist_model [model_held icarus_nyquist $nyquist $nyquist_holds]
-    set record [model_held tone $tone $tone_samples]
+    set ramp [list {*}$parameters FIRST_SAMPLE $first_sample SAMPLES $ramp_samples \
+        RAMP_START $first_sample RAMP_END $last_sample]
+    set nyquist [list {*}$parameters FIRST_SAMPLE $nyquist_first SAMPLES $nyquist_holds TONE 1 FREQUENCY $frequency]
+    set ramp_table [model_run icarus_ramp $ramp $ramp_samples]
+    set model [dict get $ramp_table held]
+    set nyquist_model [dict get [model_run icarus_nyquist $nyquist $nyquist_holds] held]
 
     set report [open [file join $directory model_ramp.txt] w]
     puts $report "read level transistors model"
@@ -374,7 +433,29 @@ proc main {} {
     measure::figure tone_sndr_transistors_db $transistor_sndr
     measure::figure tone_sndr_model_db $model_sndr
     measure::figure tone_sndr_difference_db [expr {abs($transistor_sndr - $model_sndr)}]
-    measure::figure sndr_db [model::sndr $record $tone_cycles]
+
+    # The model at each gain, over the ramp for its static gain error, and
+    # over the long tone with its noise. The input's full scale is 1 V over
+    # the gain, so that the output's is 1 V.
+    foreach gain $hold_gains {
+        set amplitude [expr {0.5 / $gain}]
+        if {$gain == 1} {
+            set table $ramp_table
+        } else {
+            set table [model_run icarus_ramp_g$gain [list {*}$ramp GAIN $gain AMPLITUDE $amplitude] $ramp_samples]
+        }
+        lassign [measure::line_fit [dict get $table level] [dict get $table held]] slope intercept
+        measure::figure static_error_pct_g$gain [expr {($slope / $gain - 1.0) * 100.0}]
+    }
+    foreach gain $hold_gains name {tone tone_g2 tone_g4} figure {sndr_db sndr_gain2_db sndr_gain4_db} {
+        set tone [list {*}$parameters FIRST_SAMPLE $first_sample SAMPLES $tone_samples TONE 1 \
+            FREQUENCY $frequency GAIN $gain AMPLITUDE [expr {0.5 / $gain}] \
+            KTC_NOISE $ktc_noise SEED $seed]
+        foreach other $hold_gains {
+            lappend tone OTA_NOISE_G$other [dict get $ota_noise $other]
+        }
+        measure::figure $figure [model::sndr [dict get [model_run $name $tone $tone_samples] held] $tone_cycles]
+    }
 }
 
 # read times of a run of holds, from the clock fall that starts the first
@@ -395,14 +476,15 @@ proc check_ready {time ready reads vdd what} {
     }
 }
 
-# the model's held values of one Icarus run, one for each read
-proc model_held {name parameters count} {
+# the table of one Icarus run of the model, with one held value for each read
+proc model_run {name parameters count} {
     global root directory
-    set held [dict get [model::icarus $root $directory $name $parameters] held]
+    set table [model::icarus $root $directory $name $parameters]
+    set held [dict get $table held]
     if {[llength $held] != $count} {
         error "the model gave [llength $held] held values for $count samples in its $name run"
     }
-    return $held
+    return $table
 }
 
 if {[catch main message]} {

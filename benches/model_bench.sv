@@ -5,13 +5,19 @@ module model_bench #(
     parameter real PERIOD = 200.0e-9,
     parameter real RELEASE = 210.1e-9,
 
-    // ramp from -FS to +FS between RAMP_START and RAMP_END
+    // hold gain 1, 2 or 4, set on GAIN1 and GAIN0 from the start
+    parameter int GAIN = 1,
+
+    // ramp from -AMPLITUDE to +AMPLITUDE between RAMP_START and RAMP_END
     parameter real RAMP_START = 2.4e-6,
     parameter real RAMP_END = 8.8e-6,
 
     // tone from time zero, 1993 cycles in 4096 periods by default
     parameter real FREQUENCY = 2.432861328125e6,
     parameter real AMPLITUDE = 0.5,
+
+    // the model's time step, which the inputs follow
+    parameter real STEP = 0.1e-9,
 
     // lag of the macro's CLK behind the bench's clock source
     parameter real CLOCK_DELAY = 0.0,
@@ -24,7 +30,6 @@ module model_bench #(
 );
 
     localparam real PI = 3.14159265358979323846;
-    localparam real STEP = 0.1e-9;
     localparam real READ_DELAY = 95.0e-9;
 
     real inp;
@@ -32,19 +37,28 @@ module model_bench #(
     real vcmo = VDD / 2.0;
     logic clk = 1'b1;
     logic pd = 1'b1;
+    logic gain1 = (GAIN == 4);
+    logic gain0 = (GAIN == 2);
     real outp;
     real outn;
     logic ready;
 
     // the model's parameters come from the bench that compiles this one
-    sampler dut (.*);
+    sampler #(.STEP(STEP)) dut (.*);
+
+    initial begin
+        if (GAIN != 1 && GAIN != 2 && GAIN != 4) begin
+            $display("model_bench: no hold gain %0d", GAIN);
+            $fatal(1);
+        end
+    end
 
     function automatic real level(input real time_now);
         if (TONE != 0)
             return AMPLITUDE * $sin(2.0 * PI * FREQUENCY * time_now);
-        if (time_now <= RAMP_START) return -0.5;
-        if (time_now >= RAMP_END) return 0.5;
-        return -0.5 + (time_now - RAMP_START) / (RAMP_END - RAMP_START);
+        if (time_now <= RAMP_START) return -AMPLITUDE;
+        if (time_now >= RAMP_END) return AMPLITUDE;
+        return AMPLITUDE * (2.0 * (time_now - RAMP_START) / (RAMP_END - RAMP_START) - 1.0);
     endfunction
 
     // Inputs move half a step off the model's grid, so that no update races

@@ -1,8 +1,9 @@
-model noise: output noise of the amplifier frozen in hold
+model noise: output noise of the amplifier frozen in hold at one gain
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/hold_loop.spice
 
 .control
+@GAIN@
 op
 let op_error_mv = 1e3*(abs(v(vcmfbdm) - v(servodm)) + abs(v(sumpdm) - v(cmi)) + abs(v(sumndm) - v(cmi)))
 if op_error_mv > 1
@@ -31,6 +32,6 @@ let adc_switch = sqrt(onoise_n.xadcp.xswitch.xmn.nsg13_lv_nmos^2 + onoise_n.xadc
 let frequency_hz = real(frequency)
 set wr_singlescale
 set wr_vecnames
-wrdata model_noise.dat frequency_hz onoise_spectrum adc_switch
+wrdata @NOISE_DATA@ frequency_hz onoise_spectrum adc_switch
 .endc
 .end

@@ -14,7 +14,12 @@ binp inp_level 0 v = {vdd/2} + v(level)/2
 binn inn_level 0 v = {vdd/2} - v(level)/2
 
 xbench clock inp_level inn_level inp inn vcmi vcmo clk outp outn vddclk 0 environment
-xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready sampler
+* gain 1, a fixed code
+vgain1 gain1_level 0 0
+vgain0 gain0_level 0 0
+rgain1 gain1_level gain1 500
+rgain0 gain0_level gain0 500
+xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 
 .option method=gear reltol=1e-4
 .control

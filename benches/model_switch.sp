@@ -4,18 +4,20 @@ ven en 0 {vdd}
 venb enb 0 0
 
 * Each switch has the swept level at one end and 1 mV less at the other.
-* Its gates are the sampling cell's, at the rails.
+* Its gates are the sampling cell's, at the rails. The input switch is the
+* units' switches in parallel, which benches/model.tcl fills in.
 vlevel level 0 0.6
-xinput level input_end en enb vdd 0 tgate @INPUT@
+@INPUT@
 einput input_follow 0 level 0 1
 vinput input_follow input_end 1m
 xtop level top_end en enb vdd 0 tgate @TOP@
 etop top_follow 0 level 0 1
 vtop top_follow top_end 1m
 
-* the sampling capacitor at its own size, for its value at the corner
+* the sampling capacitor, its units in parallel at their own size, for its
+* value at the corner
 vplate plate 0 dc 0 ac 1
-xplate plate 0 cap_cmim @CAPACITOR@
+@CAPACITOR@
 
 .control
 dc vlevel 0.2 1.0 0.005

@@ -22,6 +22,7 @@ vopenb openb 0 {vdd}
 * summing nodes' wells and wires, which benches/model.tcl fills in. The
 * outputs are shorted by S4 and open to the ADC. The CMFB holds VCMFB on its
 * capacitors in ph1, so a servo that opens above 1 kHz sets its DC level.
+* FB1 and FB23 are high, though no S3 or S5 conducts in ph1 at any gain.
 vcmi_level cmi_level 0 0.56
 xcmi cmi_level cmi 0 reference
 vcmo_level cmo_level 0 {vdd/2}
@@ -31,16 +32,19 @@ vtrackp_level trackp_level 0 {vdd/2} ac 0.5
 vtrackn_level trackn_level 0 {vdd/2} ac 0.5 180
 rtrackp trackp_level trackp 500
 rtrackn trackn_level trackn 500
-xtrack trackp trackn sump sumn outp outn cmi ph1 ph1b closed closedb ph2 ph2b vdd 0 sampling
+xtrack trackp trackn sump sumn outp outn cmi cmo ph1 ph1b closed closedb ph2 ph2b vdd vdd vdd 0 sampling
 xcore vdd 0 sumn sump outp outn vbp vbn vbpc vbnc cmo vbcm vcmfb ph1 ph1b ph2 ph2b rst rstb pd ota_cmfb
 @SUMMING@
 bservo servo 0 v={v(vbcm) + 10*((v(outp) + v(outn))/2 - v(cmo))}
 lservo servo vcmfb 1e8
 
 * Held charge over Cs, (Cs (v_top - v_bottom) + Cp v_top) / Cs, differential,
-* with RATIO = Cp/Cs from the .ac run of the copy below.
+* with RATIO = Cp/Cs from the .ac run of the copy below. The four units are
+* equal, so v_bottom is the mean of their bottom plates.
 .param ratio=0
-bheld held 0 v = v(sump) - v(xtrack.botp) - v(sumn) + v(xtrack.botn) + ratio * (v(sump) - v(sumn))
+bbottomp bottomp 0 v = (v(xtrack.botp0) + v(xtrack.botp1) + v(xtrack.botp2) + v(xtrack.botp3))/4
+bbottomn bottomn 0 v = (v(xtrack.botn0) + v(xtrack.botn1) + v(xtrack.botn2) + v(xtrack.botn3))/4
+bheld held 0 v = v(sump) - v(bottomp) - v(sumn) + v(bottomn) + ratio * (v(sump) - v(sumn))
 
 * A copy of its own with S1 open, as just after ph1e falls, for the summing
 * node's capacitance besides Cs. Its summing nodes keep VCMI at DC through
@@ -53,7 +57,8 @@ xbias_open vdd 0 en enb vbpopen vbnopen vbpcopen vbncopen vbcmopen bias
 vinput_open input_open 0 {vdd/2}
 rinput_openp input_open inpopen 500
 rinput_openn input_open innopen 500
-xopen inpopen innopen sumpopen sumnopen outpopen outnopen cmiopen ph1 ph1b open openb ph2 ph2b vdd 0 sampling
+xopen inpopen innopen sumpopen sumnopen outpopen outnopen cmiopen cmoopen ph1 ph1b open openb ph2 ph2b
++ vdd vdd vdd 0 sampling
 xcore_open vdd 0 sumnopen sumpopen outpopen outnopen vbpopen vbnopen vbpcopen vbncopen cmoopen vbcmopen vcmfbopen
 + ph1 ph1b ph2 ph2b rst rstb pd ota_cmfb
 @SUMMING_OPEN@
@@ -89,7 +94,8 @@ end
 ac lin 1 @FREQUENCY@ @FREQUENCY@
 let omega = 2*pi*real(frequency)
 let top = v(sumpopen) - v(sumnopen)
-let across = top - v(xopen.botp) + v(xopen.botn)
+let bottom = (v(xopen.botp0) + v(xopen.botp1) + v(xopen.botp2) + v(xopen.botp3) - v(xopen.botn0) - v(xopen.botn1) - v(xopen.botn2) - v(xopen.botn3))/4
+let across = top - bottom
 let admittance = (1 - j(omega)*@CAPACITOR@*across)/top
 let summing_farads = imag(admittance)/omega
 print summing_farads

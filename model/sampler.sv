@@ -23,19 +23,28 @@ module sampler #(
     parameter real SAMPLE_DELAY = 0.366e-9,
     parameter real HOLD_DELAY = 2.156e-9,
 
-    // amplifier in hold
+    // amplifier in hold, with the loop of each gain
     parameter real GAIN_CENTRE = 850.2,
     parameter real GAIN_CURVE = -301.9,
     parameter real GAIN_QUARTIC = -715.0,
-    parameter real BETA = 0.347,
-    parameter real TAU = 3.05e-9,
-    parameter real SLEW = 40.7e6,
+    parameter real BETA_G1 = 0.347,
+    parameter real BETA_G2 = 0.174,
+    parameter real BETA_G4 = 0.087,
+    parameter real TAU_G1 = 3.05e-9,
+    parameter real TAU_G2 = 6.1e-9,
+    parameter real TAU_G4 = 12.2e-9,
+    parameter real SLEW_G1 = 40.7e6,
+    parameter real SLEW_G2 = 40.7e6,
+    parameter real SLEW_G4 = 40.7e6,
     parameter real CM_ERROR = 0.0,
     parameter real OFFSET = 0.0,
 
-    // noise, in V rms differential
+    // Noise in V rms differential: KTC_NOISE on the sampled charge, which
+    // the hold multiplies by the gain, and the OTA's at the output.
     parameter real KTC_NOISE = 0.0,
-    parameter real OTA_NOISE = 0.0,
+    parameter real OTA_NOISE_G1 = 0.0,
+    parameter real OTA_NOISE_G2 = 0.0,
+    parameter real OTA_NOISE_G4 = 0.0,
     parameter int SEED = 1,
 
     // sequencer
@@ -88,9 +97,24 @@ module sampler #(
     logic tracking = 1'b1;
     logic holding = 1'b0;
 
+    // the hold's gain and loop, set at the start of each hold
+    int flipped = 4;
+    real gain = 1.0;
+    real beta = BETA_G1;
+    real tau = TAU_G1;
+    real slew = SLEW_G1;
+    real ota_noise = OTA_NOISE_G1;
+
     real last_time = 0.0;
     real last_inp = 0.0;
     real last_inn = 0.0;
+
+    // the inputs at the last point of the model's time grid, and their slopes
+    real grid_time = 0.0;
+    real grid_inp = 0.0;
+    real grid_inn = 0.0;
+    real slope_p = 0.0;
+    real slope_n = 0.0;
     integer seed = SEED;
 
     // input switch, from its on-conductance about VCMO
@@ -150,10 +174,10 @@ module sampler #(
     endfunction
 
     // held value with the static error of finite loop gain
-    function automatic real static_value(input real charge);
+    function automatic real static_value(input real ideal);
         real value;
-        value = charge;
-        repeat (4) value = charge - amplifier_input(value) / BETA;
+        value = ideal;
+        repeat (4) value = ideal - amplifier_input(value) / beta;
         return value;
     endfunction
 
@@ -163,31 +187,48 @@ module sampler #(
         real linear;
         real run;
         error = target - value;
-        linear = SLEW * TAU;
+        linear = slew * tau;
         if (magnitude(error) > linear) begin
-            run = (magnitude(error) - linear) / SLEW;
-            if (run >= span) return value + ((error > 0.0) ? SLEW * span : -SLEW * span);
+            run = (magnitude(error) - linear) / slew;
+            if (run >= span) return value + ((error > 0.0) ? slew * span : -slew * span);
             error = (error > 0.0) ? linear : -linear;
             span = span - run;
         end
-        return target - error * $exp(-span / TAU);
+        return target - error * $exp(-span / tau);
     endfunction
 
-    task automatic advance();
+    // The inputs are read on the time grid alone. Between its points they
+    // are extrapolated along the slope of the last step, so that a sample
+    // taken off the grid sees the input at its own instant, within the
+    // input's curvature over one step.
+    task automatic advance(input bit on_grid);
         real now;
         real span;
+        real level_p;
+        real level_n;
         now = $realtime * 1.0e-9;
         span = now - last_time;
+        if (on_grid) begin
+            if (now > grid_time) begin
+                slope_p = (inp - grid_inp) / (now - grid_time);
+                slope_n = (inn - grid_inn) / (now - grid_time);
+            end
+            grid_time = now;
+            grid_inp = inp;
+            grid_inn = inn;
+        end
+        level_p = grid_inp + slope_p * (now - grid_time);
+        level_n = grid_inn + slope_n * (now - grid_time);
         if (span > 0.0) begin
             if (tracking) begin
-                bottom_p = track(bottom_p, last_inp, inp, span);
-                bottom_n = track(bottom_n, last_inn, inn, span);
+                bottom_p = track(bottom_p, last_inp, level_p, span);
+                bottom_n = track(bottom_n, last_inn, level_n, span);
             end
             if (holding) held = settle(held, span);
         end
         last_time = now;
-        last_inp = inp;
-        last_inn = inn;
+        last_inp = level_p;
+        last_inn = level_n;
 
         if (pd) begin
             outp = vcmo;
@@ -197,16 +238,36 @@ module sampler #(
             outn = vcmo + CM_ERROR - held / 2.0;
         end
 
-        // in hold each capacitor flips onto its output
+        // In hold the flipped units' bottom plates sit at the outputs and
+        // the others' at VCMO; the next sample starts from their mean.
         if (holding) begin
-            bottom_p = outp;
-            bottom_n = outn;
+            bottom_p = vcmo + (outp - vcmo) * flipped / 4.0;
+            bottom_n = vcmo + (outn - vcmo) * flipped / 4.0;
         end
+    endtask
+
+    // The sampling network flips U0 always, U1 while FB1 is high and U2 and
+    // U3 while FB23 is high, and the held output is the sampled charge over
+    // the flipped capacitance. The sequencer never sets FB23 without FB1.
+    task automatic select_gain();
+        if ((fb1 ^ fb23) === 1'bx) $fatal(1, "sampler: FB1 FB23 are %b%b at a hold", fb1, fb23);
+        flipped = 1 + fb1 + 2 * fb23;
+        case (flipped)
+            4: begin beta = BETA_G1; tau = TAU_G1; slew = SLEW_G1; ota_noise = OTA_NOISE_G1; end
+            2: begin beta = BETA_G2; tau = TAU_G2; slew = SLEW_G2; ota_noise = OTA_NOISE_G2; end
+            1: begin beta = BETA_G4; tau = TAU_G4; slew = SLEW_G4; ota_noise = OTA_NOISE_G4; end
+            default: $fatal(1, "sampler: FB1 low with FB23 high flips %0d units, which the model cannot hold", flipped);
+        endcase
+        gain = 4.0 / flipped;
     endtask
 
     initial begin
         bottom_p = inp;
         bottom_n = inn;
+        last_inp = inp;
+        last_inn = inn;
+        grid_inp = inp;
+        grid_inn = inn;
         held = 0.0;
         target = 0.0;
         sampled = 0.0;
@@ -214,31 +275,32 @@ module sampler #(
         outn = vcmo;
     end
 
-    always #(STEP * 1.0e9) advance();
+    always #(STEP * 1.0e9) advance(1'b1);
 
     // sample at ph1e, hold at ph2; a stopped clock generator rests in ph1
     always @(negedge clk) begin
         if (clk_en && !pd) begin
             #(SAMPLE_DELAY * 1.0e9);
-            advance();
+            advance(1'b0);
             sampled = bottom_p - bottom_n + KTC_NOISE * normal();
             tracking = 1'b0;
             #((HOLD_DELAY - SAMPLE_DELAY) * 1.0e9);
-            advance();
-            target = static_value(sampled + OFFSET) + OTA_NOISE * normal();
+            advance(1'b0);
+            select_gain();
+            target = static_value(gain * sampled + OFFSET) + ota_noise * normal();
             held = 0.0;
             holding = 1'b1;
-            advance();
+            advance(1'b0);
         end
     end
 
     // ph1 shorts the outputs and reconnects the inputs
     always @(posedge clk or posedge pd) begin
-        advance();
+        advance(1'b0);
         holding = 1'b0;
         tracking = 1'b1;
         held = 0.0;
-        advance();
+        advance(1'b0);
     end
 
 endmodule

@@ -22,7 +22,7 @@ proc main {runs} {
         set parameters {}
         foreach line [split [string trim [slurp [file join $folder model_parameters.txt]]] \n] {
             lassign $line key value
-            if {$key ni {KTC_NOISE OTA_NOISE}} {
+            if {$key ne "KTC_NOISE" && ![string match OTA_NOISE_G* $key]} {
                 lappend parameters $key $value
             }
         }

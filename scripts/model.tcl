@@ -31,6 +31,51 @@ proc model::instance_parameters {text subckt instance} {
     error "no instance $instance in subcircuit $subckt"
 }
 
+# The unit instances of one subcircuit, named the prefix and a unit number
+# from 0 up, as a list of parameter dicts in unit order. The numbers must run
+# from 0 without a gap.
+proc model::unit_instances {text subckt prefix} {
+    set prefix [string tolower $prefix]
+    set inside 0
+    set found 0
+    set units [dict create]
+    foreach line [dtmos::lines $text] {
+        set words [dtmos::tokens $line]
+        set keyword [lindex $words 0]
+        if {$keyword eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $subckt]}]
+            incr found $inside
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp "^[regsub -all {\W} $prefix {\\&}](\[0-9\]+)\$" $keyword -> number]} {
+            continue
+        }
+        set number [scan $number %d]
+        if {[dict exists $units $number]} {
+            error "unit $number of $prefix appears twice in $subckt"
+        }
+        dict set units $number [model::instance_parameters $text $subckt $keyword]
+    }
+    if {!$found} {
+        error "no subcircuit $subckt"
+    }
+    if {[dict size $units] == 0} {
+        error "no unit of $prefix in $subckt"
+    }
+    set result {}
+    for {set number 0} {$number < [dict size $units]} {incr number} {
+        if {![dict exists $units $number]} {
+            error "the units of $prefix in $subckt skip unit $number"
+        }
+        lappend result [dict get $units $number]
+    }
+    return $result
+}
+
 # The estimated loads (cparasitic) from the given nets to the other given net
 # inside one subcircuit, as a list of {instance net capacitance}. Names come
 # back in lower case.
@@ -450,7 +495,7 @@ proc model::edge_delay {times signal level edge references limit} {
 # through a module of defparams. Returns the table of held values that the
 # bench writes, as a dict of columns. Every read must find READY high.
 proc model::icarus {root directory name parameters} {
-    set stimulus {VDD PERIOD RELEASE RAMP_START RAMP_END FREQUENCY AMPLITUDE CLOCK_DELAY FIRST_SAMPLE SAMPLES TONE}
+    set stimulus {VDD PERIOD RELEASE GAIN RAMP_START RAMP_END FREQUENCY AMPLITUDE STEP CLOCK_DELAY FIRST_SAMPLE SAMPLES TONE}
     set binary [file join $directory model_$name.vvp]
     set overrides [file join $directory model_${name}_parameters.sv]
     set command [list iverilog -g2012 -s model_bench -s model_parameters -o $binary]
