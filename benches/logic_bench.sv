@@ -10,9 +10,15 @@ module logic_bench #(
     localparam real VCMO = 0.6;
     localparam int CASES = 35;
 
-    // the model's hold, as in its defaults
-    localparam real GAIN_EDGE = 730.0;
-    localparam real BETA = 0.72;
+    // The model's amplifier and loops. The time constants are shorter than
+    // the circuit's, so that every hold has settled far below the check's
+    // margin when it is read.
+    localparam real GAIN_CENTRE = 850.0;
+    localparam real GAIN_CURVE = -300.0;
+    localparam real GAIN_QUARTIC = -700.0;
+    localparam real BETA_G1 = 0.35;
+    localparam real BETA_G2 = 0.17;
+    localparam real BETA_G4 = 0.085;
     localparam real TAU = 2.0e-9;
     localparam real SLEW = 50.0e6;
 
@@ -38,10 +44,18 @@ module logic_bench #(
     logic ready;
 
     sampler #(
-        .GAIN_EDGE(GAIN_EDGE),
-        .BETA(BETA),
-        .TAU(TAU),
-        .SLEW(SLEW),
+        .GAIN_CENTRE(GAIN_CENTRE),
+        .GAIN_CURVE(GAIN_CURVE),
+        .GAIN_QUARTIC(GAIN_QUARTIC),
+        .BETA_G1(BETA_G1),
+        .BETA_G2(BETA_G2),
+        .BETA_G4(BETA_G4),
+        .TAU_G1(TAU),
+        .TAU_G2(TAU),
+        .TAU_G4(TAU),
+        .SLEW_G1(SLEW),
+        .SLEW_G2(SLEW),
+        .SLEW_G4(SLEW),
         .BIAS_CYCLES(BIAS_CYCLES),
         .SETTLE_CYCLES(SETTLE_CYCLES)
     ) dut (.*);
@@ -68,23 +82,6 @@ module logic_bench #(
         if (running) clk = ~clk;
     end
 
-    // Sixteen levels over full scale in bit-reversed order, so that each
-    // sample is far from the last. The input moves in the middle of each
-    // hold, half a model step off the model's grid.
-    int level_index = 0;
-    real levels[16] = '{-0.5, 0.0333, -0.2333, 0.3, -0.3667, 0.1667, -0.1, 0.4333,
-                        -0.4333, 0.1, -0.1667, 0.3667, -0.3, 0.2333, -0.0333, 0.5};
-    initial begin
-        inp = VCMO + levels[0] / 2.0;
-        inn = VCMO - levels[0] / 2.0;
-    end
-    always @(negedge clk) begin
-        #(HALF / 2.0 + 0.05);
-        level_index = (level_index + 1) % 16;
-        inp = VCMO + levels[level_index] / 2.0;
-        inn = VCMO - levels[level_index] / 2.0;
-    end
-
     // expected sequence: edges counts the rising CLK edges since release
     int edges = 0;
     logic expect_ready = 1'b0;
@@ -99,6 +96,34 @@ module logic_bench #(
     function automatic logic [1:0] decoded(input logic high, input logic low);
         return {~high, ~high & ~low};
     endfunction
+
+    // hold gain of FB1 FB23: 4 units flip at gain 1, 2 at gain 2, 1 at gain 4
+    function automatic int gain_of(input logic [1:0] feedback);
+        case (feedback)
+            2'b11: return 1;
+            2'b10: return 2;
+            2'b00: return 4;
+            default: return 0;
+        endcase
+    endfunction
+
+    // Sixteen levels over full scale in bit-reversed order, so that each
+    // sample is far from the last. The input's full scale is 1 V over the
+    // gain, so the input moves a quarter into each sample phase, once the
+    // gain of the next hold is loaded, and half a model step off its grid.
+    int level_index = 0;
+    real levels[16] = '{-0.5, 0.0333, -0.2333, 0.3, -0.3667, 0.1667, -0.1, 0.4333,
+                        -0.4333, 0.1, -0.1667, 0.3667, -0.3, 0.2333, -0.0333, 0.5};
+    initial begin
+        inp = VCMO + levels[0] / 2.0;
+        inn = VCMO - levels[0] / 2.0;
+    end
+    always @(posedge clk) begin
+        #(HALF / 2.0 + 0.05);
+        level_index = (level_index + 1) % 16;
+        inp = VCMO + levels[level_index] / (2.0 * gain_of(expect_feedback));
+        inn = VCMO - levels[level_index] / (2.0 * gain_of(expect_feedback));
+    end
 
     always @(posedge pd) begin
         edges = 0;
@@ -154,22 +179,35 @@ module logic_bench #(
             fail($sformatf("outputs at %0.6f and %0.6f V in power-down, not at VCMO", outp, outn));
     endtask
 
-    // The held value is the sample less the static error s/(1 + A beta). A
-    // falls from GAIN_CENTRE to GAIN_EDGE at full scale, so the error is at
-    // most |s|/(1 + GAIN_EDGE BETA), 0.95 mV at 0.5 V. The 10 uV is far above
-    // what is left 88 ns into the hold: 40 time constants after an 8 ns slew.
+    // The held value is G times the sample, less the static error. The gain A
+    // falls from GAIN_CENTRE with the output v, so the error is at most
+    // |v|/(1 + A(v) beta), 0.95 mV at 0.5 V and gain 1 and 6.3 mV at gain 4.
+    // The 10 uV is far above what is left 88 ns into the hold: 40 time
+    // constants after a 20 ns slew.
     real sample;
-    // The model holds at gain 1 alone, so a hold at another gain is not checked.
+    int sample_gain;
+    int held_at_gain[5];
     task automatic check_held(input string when);
+        real ideal;
+        real size;
+        real beta;
         real error;
         real limit;
-        if (expect_feedback != 2'b11) return;
-        error = (outp - outn) - sample;
-        limit = (sample < 0.0 ? -sample : sample) / (1.0 + GAIN_EDGE * BETA) + 10.0e-6;
+        if (sample_gain == 0) begin
+            fail($sformatf("FB1 FB23 %b at the sample, no gain", expect_feedback));
+            return;
+        end
+        beta = (sample_gain == 1) ? BETA_G1 : (sample_gain == 2) ? BETA_G2 : BETA_G4;
+        ideal = sample_gain * sample;
+        size = ideal < 0.0 ? -ideal : ideal;
+        error = (outp - outn) - ideal;
+        limit = size / (1.0 + (GAIN_CENTRE + size * size * (GAIN_CURVE + size * size * GAIN_QUARTIC)) * beta)
+            + 10.0e-6;
         held_checks++;
+        held_at_gain[sample_gain]++;
         if (error > limit || error < -limit)
-            fail($sformatf("held %0.6f V %s, sampled %0.6f V, limit %0.6f V",
-                           outp - outn, when, sample, limit));
+            fail($sformatf("held %0.6f V %s at gain %0d, sampled %0.6f V, limit %0.6f V",
+                           outp - outn, when, sample_gain, sample, limit));
     endtask
 
     // each change, checked once it has settled
@@ -208,6 +246,7 @@ module logic_bench #(
     always @(negedge clk) begin
         int downs;
         sample = inp - inn;
+        sample_gain = gain_of(expect_feedback);
         downs = power_downs;
         #(HALF - 10.0);
         if (clk === 1'b0 && pd === 1'b0 && power_downs == downs && expect_ready)
@@ -390,6 +429,7 @@ module logic_bench #(
     task automatic gain_codes_case(input string name);
         real expected;
         logic [1:0] codes[9] = '{2'b01, 2'b10, 2'b11, 2'b00, 2'b11, 2'b01, 2'b10, 2'b01, 2'b00};
+        foreach (held_at_gain[gain]) held_at_gain[gain] = 0;
         begin_case(name);
         {gain1, gain0} = 2'b00;
         release_after_rise(expected);
@@ -404,6 +444,10 @@ module logic_bench #(
             #(PERIOD);
         end
         #(4.0 * PERIOD);
+        foreach (held_at_gain[gain])
+            if ((gain == 1 || gain == 2 || gain == 4) && held_at_gain[gain] < 4)
+                fail($sformatf("%0d held values checked at gain %0d, expected at least 4",
+                               held_at_gain[gain], gain));
         end_case(8);
     endtask
 

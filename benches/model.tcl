@@ -204,7 +204,7 @@ proc loop {} {
 # The model's parameters from the block runs, as a list of names and values,
 # and the noise estimates.
 proc block_runs {netlist vdd kelvin frequency} {
-    global directory root
+    global directory root hold_gains
 
     # sampling network
     set network [sampling_network $netlist $vdd]
