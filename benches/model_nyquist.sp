@@ -21,7 +21,7 @@ rgain1 gain1_level gain1 500
 rgain0 gain0_level gain0 500
 xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 trtol=3
 .control
 save v(outp) v(outn) v(ready)
 tran 1n @STOP@ 0 2n
