@@ -9,20 +9,22 @@ source [file join $root benches stability.tcl]
 set upper_levels {spice/sampler.spice build/rtl/sequencer.spice benches/harness.spice}
 set hold_gains {1 2 4}
 
-# The decks' clock source falls at 100 ns and every period after. Each held
-# value is read 95 ns into its hold, and the ramp's samples are taken at the
-# fall at 1.9 us and every period after.
+# The decks' clock source falls at 100 ns and every period after, and each
+# held value is read 95 ns into its hold. The transistors hold 32 samples of
+# the tone near Nyquist from the first hold after READY, and then the 21
+# samples of the ramp.
 set period 200e-9
-set first_sample 1.9e-6
-set ramp_samples 21
 set read_delay 95e-9
-
-# The model's coherent tone near Nyquist, and a short record of the same
-# tone on the transistors from the first hold after READY.
-set tone_samples 4096
-set tone_cycles 1993
 set nyquist_first 1.5e-6
 set nyquist_holds 32
+set first_sample [expr {$nyquist_first + $nyquist_holds * $period}]
+set ramp_samples 21
+
+# The model's coherent tone near Nyquist, on a step of 1 ns, on which its
+# held values stay within 20 uV of those on its usual 0.1 ns.
+set tone_samples 4096
+set tone_cycles 1993
+set tone_step 1e-9
 set seed 1
 
 # summing-node capacitance besides Cs, at a frequency where the sampled noise lies
@@ -190,15 +192,7 @@ proc loop {} {
     if {$failed} {
         error "the loop run failed: $output"
     }
-    set result [dict create]
-    foreach gain $hold_gains {
-        set names [lmap name {dm_loop_db dm_ugf_hz dm_beta_dc dm_beta_cross} {string cat $name _g$gain}]
-        set values [measure::printed $output $names]
-        foreach name {dm_loop_db dm_ugf_hz dm_beta_dc dm_beta_cross} {
-            dict set result $gain $name [dict get $values ${name}_g$gain]
-        }
-    }
-    return $result
+    return [model::gain_figures $output {dm_loop_db dm_ugf_hz dm_beta_dc dm_beta_cross} $hold_gains]
 }
 
 # The model's parameters from the block runs, as a list of names and values,
@@ -332,15 +326,15 @@ proc block_runs {netlist vdd kelvin frequency} {
 
 proc main {} {
     global root directory upper_levels period first_sample ramp_samples read_delay
-    global tone_samples tone_cycles nyquist_first nyquist_holds seed hold_gains
+    global tone_samples tone_cycles tone_step nyquist_first nyquist_holds seed hold_gains
     set directory [need SIGNOFF_DIR]
     set vdd [need SIGNOFF_VDD]
     set kelvin [expr {[need SIGNOFF_TEMP] + 273.15}]
     set netlist [slurp [need SIGNOFF_NETLIST]]
     set frequency [expr {$tone_cycles / ($tone_samples * $period)}]
 
-    # The transistors' tone is the bench's longest run and needs none of the
-    # others, so it starts first and runs beside the block runs and the ramp.
+    # The transistors' run is the bench's longest and needs none of the
+    # others, so it starts first and runs beside the block runs.
     set text $netlist
     foreach level $upper_levels {
         append text \n [slurp [file join $root $level]]
@@ -348,25 +342,23 @@ proc main {} {
     set stdcells [standard_cells $text $directory]
     set includes [expr {$stdcells eq "" ? {} : [list $stdcells]}]
     set last_sample [expr {$first_sample + ($ramp_samples - 1) * $period}]
-    set nyquist_last [expr {$nyquist_first + ($nyquist_holds - 1) * $period}]
-    set nyquist_run [start_deck model_nyquist $includes [list \
-        @FREQUENCY@ [format %.12e $frequency] @STOP@ [format %.6e [expr {$nyquist_last + $period}]]]]
+    set switch [expr {$first_sample - 0.75 * $period}]
+    set circuit_run [start_deck model_circuit $includes [list @FREQUENCY@ [format %.12e $frequency] \
+        @SWITCH@ [format %.6e $switch] @FIRST@ [format %.6e $first_sample] @LAST@ [format %.6e $last_sample] \
+        @STOP@ [format %.6e [expr {$last_sample + $period}]]]]
     if {[catch {
         set blocks [block_runs $netlist $vdd $kelvin $frequency]
-        run_deck model_ramp $includes [list \
-            @FIRST@ [format %.6e $first_sample] @LAST@ [format %.6e $last_sample] \
-            @STOP@ [format %.6e [expr {$last_sample + $period}]]]
     } message options]} {
-        stop_deck $nyquist_run
+        stop_deck $circuit_run
         return -options $options $message
     }
-    finish_deck $nyquist_run
+    finish_deck $circuit_run
     set parameters [dict get $blocks parameters]
     set ktc_noise [dict get $blocks ktc]
     set ota_noise [dict get $blocks ota]
 
     # the transistors over the ramp, and the phase edges after READY
-    set table [measure::read_table [file join $directory model_ramp.dat]]
+    set table [measure::read_table [file join $directory model_circuit.dat]]
     set time [measure::column $table time]
     set reads [hold_reads $first_sample $ramp_samples]
     set nominal [lmap read $reads {expr {$read - $read_delay}}]
@@ -388,14 +380,10 @@ proc main {} {
     measure::figure hold_delay_ns [expr {$hold_delay * 1e9}]
 
     # the transistors over the tone
-    set table [measure::read_table [file join $directory model_nyquist.dat]]
-    set time [measure::column $table time]
     set nyquist_reads [hold_reads $nyquist_first $nyquist_holds]
     check_ready $time [measure::column $table ready] $nyquist_reads $vdd "tone near Nyquist"
     set nyquist_transistors [measure::interpolate $time [measure::column $table diff] $nyquist_reads]
 
-    # The model over the same ramp and tone at gain 1, noiseless as the
-    # transient is.
     lappend parameters CLOCK_DELAY $clock_delay SAMPLE_DELAY $sample_delay HOLD_DELAY $hold_delay
     set file [open [file join $directory model_parameters.txt] w]
     foreach {key value} $parameters {
@@ -406,12 +394,40 @@ proc main {} {
         puts $file "OTA_NOISE_G$gain [dict get $ota_noise $gain]"
     }
     close $file
-    set ramp [list {*}$parameters FIRST_SAMPLE $first_sample SAMPLES $ramp_samples \
-        RAMP_START $first_sample RAMP_END $last_sample]
-    set nyquist [list {*}$parameters FIRST_SAMPLE $nyquist_first SAMPLES $nyquist_holds TONE 1 FREQUENCY $frequency]
-    set ramp_table [model_run icarus_ramp $ramp $ramp_samples]
-    set model [dict get $ramp_table held]
-    set nyquist_model [dict get [model_run icarus_nyquist $nyquist $nyquist_holds] held]
+
+    # The model's long tone at each gain, with its noise, runs in the
+    # background beside the short runs below. The input's full scale is 1 V
+    # over the gain, so that the output's is 1 V.
+    set tones {}
+    foreach gain $hold_gains name {tone tone_g2 tone_g4} {
+        set tone [list {*}$parameters FIRST_SAMPLE $nyquist_first SAMPLES $tone_samples TONE 1 \
+            FREQUENCY $frequency GAIN $gain AMPLITUDE [expr {0.5 / $gain}] STEP $tone_step \
+            KTC_NOISE $ktc_noise SEED $seed]
+        foreach other $hold_gains {
+            lappend tone OTA_NOISE_G$other [dict get $ota_noise $other]
+        }
+        lappend tones [model::icarus_start $root $directory $name $tone]
+    }
+
+    # the model over the same ramp and tone at gain 1, noiseless as the transient is
+    if {[catch {
+        set ramp [list {*}$parameters FIRST_SAMPLE $first_sample SAMPLES $ramp_samples \
+            RAMP_START $first_sample RAMP_END $last_sample]
+        set nyquist [list {*}$parameters FIRST_SAMPLE $nyquist_first SAMPLES $nyquist_holds TONE 1 \
+            FREQUENCY $frequency]
+        set ramps [dict create 1 [model_run icarus_ramp $ramp $ramp_samples]]
+        set nyquist_model [dict get [model_run icarus_nyquist $nyquist $nyquist_holds] held]
+        foreach gain [lrange $hold_gains 1 end] {
+            dict set ramps $gain [model_run icarus_ramp_g$gain \
+                [list {*}$ramp GAIN $gain AMPLITUDE [expr {0.5 / $gain}]] $ramp_samples]
+        }
+    } message options]} {
+        foreach run $tones {
+            model::icarus_stop $run
+        }
+        return -options $options $message
+    }
+    set model [dict get $ramps 1 held]
 
     set report [open [file join $directory model_ramp.txt] w]
     puts $report "read level transistors model"
@@ -434,27 +450,13 @@ proc main {} {
     measure::figure tone_sndr_model_db $model_sndr
     measure::figure tone_sndr_difference_db [expr {abs($transistor_sndr - $model_sndr)}]
 
-    # The model at each gain, over the ramp for its static gain error, and
-    # over the long tone with its noise. The input's full scale is 1 V over
-    # the gain, so that the output's is 1 V.
+    # the static gain error over the ramp, and the SNDR of the long tone, at each gain
     foreach gain $hold_gains {
-        set amplitude [expr {0.5 / $gain}]
-        if {$gain == 1} {
-            set table $ramp_table
-        } else {
-            set table [model_run icarus_ramp_g$gain [list {*}$ramp GAIN $gain AMPLITUDE $amplitude] $ramp_samples]
-        }
-        lassign [measure::line_fit [dict get $table level] [dict get $table held]] slope intercept
-        measure::figure static_error_pct_g$gain [expr {($slope / $gain - 1.0) * 100.0}]
+        set table [dict get $ramps $gain]
+        measure::figure static_error_pct_g$gain [model::gain_error [dict get $table level] [dict get $table held] $gain]
     }
-    foreach gain $hold_gains name {tone tone_g2 tone_g4} figure {sndr_db sndr_gain2_db sndr_gain4_db} {
-        set tone [list {*}$parameters FIRST_SAMPLE $first_sample SAMPLES $tone_samples TONE 1 \
-            FREQUENCY $frequency GAIN $gain AMPLITUDE [expr {0.5 / $gain}] \
-            KTC_NOISE $ktc_noise SEED $seed]
-        foreach other $hold_gains {
-            lappend tone OTA_NOISE_G$other [dict get $ota_noise $other]
-        }
-        measure::figure $figure [model::sndr [dict get [model_run $name $tone $tone_samples] held] $tone_cycles]
+    foreach run $tones figure {sndr_db sndr_gain2_db sndr_gain4_db} {
+        measure::figure $figure [model::sndr [held_values [model::icarus_finish $run] $tone_samples] $tone_cycles]
     }
 }
 
@@ -480,11 +482,16 @@ proc check_ready {time ready reads vdd what} {
 proc model_run {name parameters count} {
     global root directory
     set table [model::icarus $root $directory $name $parameters]
+    held_values $table $count
+    return $table
+}
+
+proc held_values {table count} {
     set held [dict get $table held]
     if {[llength $held] != $count} {
-        error "the model gave [llength $held] held values for $count samples in its $name run"
+        error "the model gave [llength $held] held values for $count samples"
     }
-    return $table
+    return $held
 }
 
 if {[catch main message]} {

@@ -495,6 +495,12 @@ proc model::edge_delay {times signal level edge references limit} {
 # through a module of defparams. Returns the table of held values that the
 # bench writes, as a dict of columns. Every read must find READY high.
 proc model::icarus {root directory name parameters} {
+    return [icarus_finish [icarus_start $root $directory $name $parameters]]
+}
+
+# icarus_start compiles a run and starts it in the background, and
+# icarus_finish waits for it and reads its table.
+proc model::icarus_start {root directory name parameters} {
     set stimulus {VDD PERIOD RELEASE GAIN RAMP_START RAMP_END FREQUENCY AMPLITUDE STEP CLOCK_DELAY FIRST_SAMPLE SAMPLES TONE}
     set binary [file join $directory model_$name.vvp]
     set overrides [file join $directory model_${name}_parameters.sv]
@@ -521,7 +527,21 @@ proc model::icarus {root directory name parameters} {
     }
     set out [file join $directory model_$name.dat]
     file delete $out
-    if {[catch {exec vvp -n $binary +out=$out >> $log 2>@1} message]} {
+    set channel [open |[list vvp -n $binary +out=$out >>& $log] w]
+    return [list $channel $name $out $log]
+}
+
+proc model::icarus_stop {handle} {
+    lassign $handle channel
+    foreach process [pid $channel] {
+        catch {exec kill $process}
+    }
+    catch {close $channel}
+}
+
+proc model::icarus_finish {handle} {
+    lassign $handle channel name out log
+    if {[catch {close $channel} message]} {
         error "vvp failed ($message), see $log"
     }
     set table [measure::read_table $out]
@@ -531,4 +551,41 @@ proc model::icarus {root directory name parameters} {
         }
     }
     return $table
+}
+
+# The figures that a log prints for each gain as NAME_gGAIN = value, as a
+# dict of dicts by gain and name. Each must be printed once.
+proc model::gain_figures {log names gains} {
+    if {[llength $gains] == 0} {
+        error "no gains given"
+    }
+    set wanted {}
+    foreach gain $gains {
+        foreach name $names {
+            lappend wanted ${name}_g$gain
+        }
+    }
+    set values [measure::printed $log $wanted]
+    set result [dict create]
+    foreach gain $gains {
+        foreach name $names {
+            dict set result $gain $name [dict get $values ${name}_g$gain]
+        }
+    }
+    return $result
+}
+
+# Static gain error in percent at a hold gain: the slope of the straight line
+# through held against input levels, over the gain, less one.
+proc model::gain_error {levels held gain} {
+    measure::pair $levels $held 3
+    if {![measure::finite $gain] || $gain <= 0} {
+        error "gain [list $gain] must be a positive number"
+    }
+    set span [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
+    if {$span <= 1e-9 * [tcl::mathfunc::max {*}[lmap level $levels {expr {abs($level)}}]]} {
+        error "the input levels do not spread, so no gain fits"
+    }
+    lassign [measure::line_fit $levels $held] slope intercept
+    return [expr {($slope / $gain - 1.0) * 100.0}]
 }

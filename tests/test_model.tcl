@@ -404,3 +404,71 @@ test net_loads {
     fails {model::net_loads ".subckt s A VSS\nxc A VSS cparasitic\n.ends\n" s A VSS} "*no capacitance*"
     fails {model::net_loads ".subckt s A VSS\nxc A VSS B cparasitic c=1f\n.ends\n" s A VSS} "*has 3 nodes*"
 }
+
+test unit_instances {
+    # units out of order and split over continuation lines, beside other instances
+    set text ".subckt sampling INP BOTP0 BOTP1 BOTP2 VDD VSS\nXS2P2 INP BOTP2 S SB VDD VSS tgate wn=40u\n+ wp=80u l=0.13u\nxs2p0 INP BOTP0 S SB VDD VSS tgate wn=10u wp=20u l=0.13u\nxs2p1 INP BOTP1 S SB VDD VSS tgate wn=20u wp=40u l=0.13u\nxs2p INP X S SB VDD VSS tgate wn=1u\nxs2pa3 INP X S SB VDD VSS tgate wn=2u\nxs2n0 INN BOTN0 S SB VDD VSS tgate wn=3u\n.ends\n.subckt other A\nxs2p0 A B tgate wn=1u\n.ends\n"
+    set units [model::unit_instances $text sampling xs2p]
+    same [llength $units] 3
+    same [dict get [lindex $units 0] wn] 10u
+    same [dict get [lindex $units 1] wp] 40u
+    same [dict get [lindex $units 2] wn] 40u
+    same [dict get [lindex $units 2] wp] 80u
+    same [llength [model::unit_instances $text sampling xs2n]] 1
+    same [llength [model::unit_instances $text other xs2p]] 1
+}
+
+test unit_instances_bad {
+    set text ".subckt sampling A B\nxcsp0 A B cap_cmim w=12.86u l=12.86u\nxcsp2 A B cap_cmim w=12.86u l=12.86u\nxs1p A B tgate wn=20u\n.ends\n"
+    fails {model::unit_instances $text sampling xcsp} "*skip unit 1*"
+    fails {model::unit_instances $text sampling xs2p} "*no unit of xs2p*"
+    fails {model::unit_instances $text nothing xcsp} "*no subcircuit nothing*"
+    set twice ".subckt sampling A B\nxcsp0 A B cap_cmim w=1u\nxcsp00 A B cap_cmim w=2u\n.ends\n"
+    fails {model::unit_instances $twice sampling xcsp} "*unit 0 of xcsp appears twice*"
+    set bare ".subckt sampling A B\nxcsp0 A B cap_cmim\n.ends\n"
+    fails {model::unit_instances $bare sampling xcsp} "*has no parameters*"
+}
+
+test gain_figures {
+    set log "stability: gain 1\ndm_loop_db_g1 = 49.5\npm_deg_g1 = 80\ndm_loop_db_g2 = 43.2\ndm_ugf_hz_g1 = 5.2e7\ndm_ugf_hz_g2 = 2.9e+07\npm_deg = 80\n"
+    set figures [model::gain_figures $log {dm_loop_db dm_ugf_hz} {1 2}]
+    near [dict get $figures 1 dm_loop_db] 49.5 1e-12
+    near [dict get $figures 2 dm_loop_db] 43.2 1e-12
+    near [dict get $figures 1 dm_ugf_hz] 5.2e7 1e-3
+    near [dict get $figures 2 dm_ugf_hz] 2.9e7 1e-3
+
+    # the same figures in the other order of gains
+    set swapped [model::gain_figures $log {dm_ugf_hz dm_loop_db} {2 1}]
+    near [dict get $swapped 2 dm_loop_db] 43.2 1e-12
+    near [dict get $swapped 1 dm_ugf_hz] 5.2e7 1e-3
+}
+
+test gain_figures_bad {
+    set log "dm_loop_db_g1 = 49.5\ndm_loop_db_g2 = 43.2\n"
+    fails {model::gain_figures $log dm_loop_db {1 2 4}} "*no dm_loop_db_g4*"
+    fails {model::gain_figures "$log\ndm_loop_db_g2 = 43\n" dm_loop_db {1 2}} "*twice*"
+    fails {model::gain_figures "dm_loop_db_g1 = nan\n" dm_loop_db 1} "*not a finite number*"
+    fails {model::gain_figures "dm_loop_db = 49.5\n" dm_loop_db 1} "*no dm_loop_db_g1*"
+    fails {model::gain_figures $log dm_loop_db {}} "*no gains*"
+}
+
+test gain_error_known {
+    # held 3.9 times the input at gain 4 is -2.5 %, with an offset
+    set levels {-0.125 -0.0625 0 0.0625 0.125}
+    near [model::gain_error $levels [lmap x $levels {expr {3.9 * $x + 0.001}}] 4] -2.5 1e-9
+    near [model::gain_error $levels [lmap x $levels {expr {1.99 * $x}}] 2] -0.5 1e-9
+    near [model::gain_error $levels [lmap x $levels {expr {1.01 * $x}}] 1] 1.0 1e-9
+
+    # in either order of the points, and with the sign of the error kept
+    near [model::gain_error [lreverse $levels] [lmap x [lreverse $levels] {expr {4.1 * $x}}] 4] 2.5 1e-9
+}
+
+test gain_error_bad {
+    fails {model::gain_error {0 0.1} {0 0.2} 2} "*at least 3*"
+    fails {model::gain_error {0 0.1 0.2} {0 0.2} 2} "*differ in length*"
+    fails {model::gain_error {0 0.1 0.2} {0 0.2 x} 2} "*"
+    fails {model::gain_error {0.1 0.1 0.1} {0.2 0.2 0.2} 2} "*do not spread*"
+    fails {model::gain_error {0 0 0} {0.2 0.2 0.2} 2} "*"
+    fails {model::gain_error {0 0.1 0.2} {0 0.2 0.4} 0} "*positive*"
+    fails {model::gain_error {0 0.1 0.2} {0 0.2 0.4} -2} "*positive*"
+}
