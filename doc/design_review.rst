@@ -56,7 +56,7 @@ The plan was reviewed before design by working concrete cases through it at the 
      - The fold devices carry about as much gm as the inputs, so OTA noise is about 120 uV and not 70 uV, and their mismatch weighs as much as the inputs'.
      - minor
      - Noise comes from .noise with every device; fold sources and sinks are at least 20 um2 each.
-     - offset bench, figure offset_mv over 30 mismatch samples (row offset_sigma); model bench, ota_noise_estimate_uv from .noise of the amplifier in hold with every device, every corner.
+     - offset bench, figure offset_mv over 30 mismatch samples (row offset_sigma); model bench, ota_noise_estimate_uv_g1, _g2 and _g4 from .noise of the amplifier in hold at each gain with every device, every corner.
    * - 10
      - The over-range run 20% beyond full scale never drives an output into the rail at any corner, so a missing fold-node clamp still passes the DTMOS row.
      - serious

@@ -64,13 +64,13 @@ The figures come from the whole `.ci/run` on commit 669f08a in a clean clone wit
 
 Every binding row is met. The stretch SNDR near Nyquist is met at tt and missed at ss and ff, and gates nothing. At ss the input switch's on-resistance, which peaks near 190 Ohm just above mid-rail, bends the tracked signal, and at ff the estimated noise (109 uV rms of kT/C and 117 uV of amplifier noise at the ADC's capacitors, estimates from .noise) and the curvature of the OTA's gain share the error. The note on the model's SNDR in doc/ gives the noise estimate and three recorded attempts on the sampling network, and the miss stands on the pending list.
 
-The planted faults are caught in CI: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement (61.4 mV in a run of the model bench at tt on a patched copy of commit 7c6fd38), a bias device at the wrong length fails ota_dc_gain, and a sequencer whose unused state codes hold fails logic_bench.
+The planted faults are caught in CI: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement (61.4 mV in a run of the model bench at tt on a patched copy of commit 7c6fd38), a bias device with its width and length swapped fails ota_dc_gain, and a sequencer whose unused state codes hold fails logic_bench.
 
 Other design figures from the same run: OTA current 120 uA and bias current 28 uA at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 57.3 dB at tt and 55.6 dB at ff (model bench); static gain error -0.36 % at tt (settle); loop gain in hold 49.4 dB and crossover 52.2 MHz at tt (stability); the largest cascode source-gate voltage over the over-range and rail holds 0.392 V at ss (dtmos); the clamps' current at the end of an in-range hold at most 49 nA at ff (dtmos); in power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 6.7 mV of VCMO at every corner (wakeup). Outside CI, the model over 1024 codes gives an INL of 0.12 LSB at tt, 0.10 LSB at ss and 0.32 LSB at ff (`make linearity` on commit 669f08a). 200 mismatch samples of the offset bench gave a sigma of 1.43 mV and a worst sample of 5.0 mV (`make mismatch` on commit 326c877, with the earlier 40u/80u input switch). That run was not repeated for the wider switch, which opens after the top-plate switch and so does not enter the sampled charge, and the 30 samples of CI give 1.53 mV as before.
 
 ## Layout
 
-The OTA core `ota_cmfb` (the OTA with its switched-capacitor CMFB) is drawn by layout/ota_cmfb.tcl, a Magic Tcl script that places the kit's device generators and straight wires by coordinates; `make layout` writes build/layout/ota_cmfb.gds. The core measures 107.5 um by 92.7 um (9963 um2). The PMOS inputs are 32 one-finger devices, each in its own n-well, in two rows of ABBA and BAAB order with a dummy well at each end of each row. The NMOS inputs form one common-centroid row between the two halves of the N tail. The fold sources share two interleaved rows with the P tail and the fold sinks fill two interleaved rows, so that the centroids of the two fold sources, and of the two fold sinks, coincide; the script prints the centroids into build/layout/ota_cmfb.log. The cascodes are mirrored about the centre line with dummy fingers at the row ends, the rail-hold clamps share one n-well on VBN, and the four CMFB capacitors sit to the right. Every port is labelled on metal in the top cell.
+The OTA core `ota_cmfb` (the OTA with its switched-capacitor CMFB) is drawn by layout/ota_cmfb.tcl, a Magic Tcl script that places the kit's device generators and straight wires by coordinates; `make layout` writes build/layout/ota_cmfb.gds. The core measures 107.5 um by 117.7 um (12650 um2). The PMOS inputs are 32 one-finger devices, each in its own n-well, in two rows of ABBA and BAAB order with a dummy well at each end of each row. The NMOS inputs form one common-centroid row of 10 um fingers between the two halves of the N tail. The fold sources share two interleaved rows of 10 um fingers with the P tail, the upper row the lower one reversed, and the fold sinks fill two interleaved rows, so that the centroids of the two fold sources, of the P tail, and of the two fold sinks coincide; the script prints the centroids into build/layout/ota_cmfb.log. Magic extracts 287 MOS devices, one per finger. The cascodes are mirrored about the centre line with dummy fingers at the row ends, the rail-hold clamps share one n-well on VBN, and the four CMFB capacitors sit to the right. Every port is labelled on metal in the top cell.
 
 ![layout of ota_cmfb](doc/ota_cmfb_layout.png)
 
