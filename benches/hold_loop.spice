@@ -88,3 +88,9 @@ lservocm servocm vcmfbcmfb 1e8
 .nodeset v(outpdm)={vdd/2} v(outndm)={vdd/2} v(outpcm)={vdd/2} v(outncm)={vdd/2}
 + v(sumpdm)=0.56 v(sumndm)=0.56 v(sumpcm)=0.56 v(sumncm)=0.56
 + v(vcmfbdm)=0.31 v(vcmfbcmfb)=0.31 v(vcmfbota)=0.31
+
+* With the OTA at 240 uA, Newton finds no operating point at ss_1v14_m40c
+* from the output nodesets alone, so the bias lines get a start near their
+* tt values as well.
+.nodeset v(vbpdm)={vdd-0.42} v(vbndm)=0.3 v(vbpcdm)={vdd-0.45} v(vbncdm)=0.43 v(vbcmdm)=0.31
+.nodeset v(vbpcm)={vdd-0.42} v(vbncm)=0.3 v(vbpccm)={vdd-0.45} v(vbnccm)=0.43 v(vbcmcm)=0.31

@@ -10,14 +10,14 @@ set upper_levels {spice/sampler.spice build/rtl/sequencer.spice benches/harness.
 set hold_gains {1 2 4}
 
 # The decks' clock source falls at 100 ns and every period after, and each
-# held value is read 95 ns into its hold. The transistors hold 32 samples of
-# the tone near Nyquist from the first hold after READY, and then the 21
-# samples of the ramp.
+# held value is read 95 ns into its hold. From the first hold after READY,
+# one run of the transistors holds 32 samples of the tone near Nyquist and
+# another, beside it, the 21 samples of the ramp.
 set period 200e-9
 set read_delay 95e-9
 set nyquist_first 1.5e-6
 set nyquist_holds 32
-set first_sample [expr {$nyquist_first + $nyquist_holds * $period}]
+set first_sample 1.5e-6
 set ramp_samples 21
 
 # The model's coherent tone near Nyquist, on a step of 1 ns, on which its
@@ -41,9 +41,9 @@ proc run_deck {name {includes {}} {words {}} {as ""}} {
 
 # start_deck starts a deck in the background, and finish_deck waits for it
 # and checks its log as simulate does.
-proc start_deck {name {includes {}} {words {}}} {
-    set path [prepare_deck $name $includes $words]
-    set log [file join [file dirname $path] $name.log]
+proc start_deck {name {includes {}} {words {}} {as ""}} {
+    set path [prepare_deck $name $includes $words $as]
+    set log [file rootname $path].log
     set here [pwd]
     cd [file dirname $path]
     set channel [open |[list ngspice -b $path >& $log] w]
@@ -333,8 +333,8 @@ proc main {} {
     set netlist [slurp [need SIGNOFF_NETLIST]]
     set frequency [expr {$tone_cycles / ($tone_samples * $period)}]
 
-    # The transistors' run is the bench's longest and needs none of the
-    # others, so it starts first and runs beside the block runs.
+    # The transistors' runs are the bench's longest and need none of the
+    # others, so they start first and run beside the block runs.
     set text $netlist
     foreach level $upper_levels {
         append text \n [slurp [file join $root $level]]
@@ -342,23 +342,29 @@ proc main {} {
     set stdcells [standard_cells $text $directory]
     set includes [expr {$stdcells eq "" ? {} : [list $stdcells]}]
     set last_sample [expr {$first_sample + ($ramp_samples - 1) * $period}]
-    set switch [expr {$first_sample - 0.75 * $period}]
-    set circuit_run [start_deck model_circuit $includes [list @FREQUENCY@ [format %.12e $frequency] \
-        @SWITCH@ [format %.6e $switch] @FIRST@ [format %.6e $first_sample] @LAST@ [format %.6e $last_sample] \
-        @STOP@ [format %.6e [expr {$last_sample + $period}]]]]
+    set nyquist_stop [expr {$nyquist_first + $nyquist_holds * $period}]
+    set tone_run [start_deck model_circuit $includes [list @FREQUENCY@ [format %.12e $frequency] \
+        @SWITCH@ [format %.6e $nyquist_stop] @FIRST@ [format %.6e $nyquist_stop] \
+        @LAST@ [format %.6e [expr {$nyquist_stop + $period}]] \
+        @STOP@ [format %.6e $nyquist_stop] @OUTPUT@ model_tone.dat] model_tone]
+    set ramp_run [start_deck model_circuit $includes [list @FREQUENCY@ [format %.12e $frequency] \
+        @SWITCH@ 0 @FIRST@ [format %.6e $first_sample] @LAST@ [format %.6e $last_sample] \
+        @STOP@ [format %.6e [expr {$last_sample + $period}]] @OUTPUT@ model_ramp.dat] model_ramp]
     if {[catch {
         set blocks [block_runs $netlist $vdd $kelvin $frequency]
+        finish_deck $tone_run
+        finish_deck $ramp_run
     } message options]} {
-        stop_deck $circuit_run
+        stop_deck $tone_run
+        stop_deck $ramp_run
         return -options $options $message
     }
-    finish_deck $circuit_run
     set parameters [dict get $blocks parameters]
     set ktc_noise [dict get $blocks ktc]
     set ota_noise [dict get $blocks ota]
 
     # the transistors over the ramp, and the phase edges after READY
-    set table [measure::read_table [file join $directory model_circuit.dat]]
+    set table [measure::read_table [file join $directory model_ramp.dat]]
     set time [measure::column $table time]
     set reads [hold_reads $first_sample $ramp_samples]
     set nominal [lmap read $reads {expr {$read - $read_delay}}]
@@ -380,6 +386,8 @@ proc main {} {
     measure::figure hold_delay_ns [expr {$hold_delay * 1e9}]
 
     # the transistors over the tone
+    set table [measure::read_table [file join $directory model_tone.dat]]
+    set time [measure::column $table time]
     set nyquist_reads [hold_reads $nyquist_first $nyquist_holds]
     check_ready $time [measure::column $table ready] $nyquist_reads $vdd "tone near Nyquist"
     set nyquist_transistors [measure::interpolate $time [measure::column $table diff] $nyquist_reads]

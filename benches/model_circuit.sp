@@ -1,4 +1,4 @@
-model circuit: held values of the whole circuit over a full-scale tone near Nyquist, then a slow full-scale ramp
+model circuit: held values of the whole circuit over a full-scale tone near Nyquist or a slow full-scale ramp
 .include $ROOT/benches/harness.spice
 .include $ROOT/spice/sampler.spice
 .include $ROOT/build/rtl/sequencer.spice
@@ -8,9 +8,10 @@ vddclk vddclk 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
 vclock clock 0 pulse({vdd} 0 100n 100p 100p 99.9n 200n)
 
-* The model's tone from time zero, then from the middle of the hold after
-* the tone's last sample -FS, rising from the ramp's first sample to +FS at
-* its last. benches/model.tcl fills in the times.
+* The model's tone from time zero until the switch, then -FS, rising from
+* the ramp's first sample to +FS at its last. benches/model.tcl fills in the
+* times, with the switch at the end of the tone's run or at zero for the
+* ramp's.
 vtone tone 0 sin(0 0.5 @FREQUENCY@)
 vramp ramp 0 pwl(0 -0.5 @FIRST@ -0.5 @LAST@ 0.5)
 blevel level 0 v = time < @SWITCH@ ? v(tone) : v(ramp)
@@ -40,6 +41,6 @@ let ph1e = v(xdut.ph1e)
 let ph2 = v(xdut.ph2)
 set wr_singlescale
 set wr_vecnames
-wrdata model_circuit.dat diff level ready clock ph1e ph2
+wrdata @OUTPUT@ diff level ready clock ph1e ph2
 .endc
 .end

@@ -3,11 +3,6 @@
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/hold_loop.spice
 
-* With the OTA at 240 uA, Newton finds no operating point at ss_1v14_m40c
-* from the output nodesets alone, so the bias lines get a start near their
-* tt values as well.
-.nodeset v(vbpdm)={vdd-0.42} v(vbndm)=0.3 v(vbpcdm)={vdd-0.45} v(vbncdm)=0.43 v(vbcmdm)=0.31
-.nodeset v(vbpcm)={vdd-0.42} v(vbncm)=0.3 v(vbpccm)={vdd-0.45} v(vbnccm)=0.43 v(vbcmcm)=0.31
 
 .control
 @GAIN@
