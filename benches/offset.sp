@@ -18,16 +18,16 @@ rgain1 gain1_level gain1 500
 rgain0 gain0_level gain0 500
 xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 
-* The offset is read at the end of the hold that ends at 2 us, a few holds
+* The offset is read at the end of the hold that ends at 1.8 us, the second
 * after READY. Four mismatch samples at tt_1v20_27c held the same
 * differential output there as four holds later within 10 uV.
 .option method=gear reltol=1e-3
 .control
 save v(outp) v(outn) v(ready)
-tran 1n 2.0u 0 2n
-meas tran held_p find v(outp) at=1.995u
-meas tran held_n find v(outn) at=1.995u
-meas tran ready_v find v(ready) at=1.995u
+tran 1n 1.8u 0 2n
+meas tran held_p find v(outp) at=1.795u
+meas tran held_n find v(outn) at=1.795u
+meas tran ready_v find v(ready) at=1.795u
 let offset_mv = (held_p - held_n) * 1e3
 print offset_mv
 .endc

@@ -7,18 +7,18 @@ set diff [measure::column $table diff]
 set ph2 [measure::column $table ph2]
 set vdd $env(SIGNOFF_VDD)
 
-# the stretched hold starts at the ph2 edge near 2.7 us
+# the stretched hold starts at the ph2 edge near 1.9 us
 set starts {}
 foreach edge [measure::crossings $time $ph2 [expr {$vdd / 2}] rise] {
-    if {$edge > 2.65e-6 && $edge < 2.75e-6} { lappend starts $edge }
+    if {$edge > 1.85e-6 && $edge < 1.95e-6} { lappend starts $edge }
 }
-if {[llength $starts] != 1} { error "settle: expected one ph2 edge near 2.7 us, found [llength $starts]" }
+if {[llength $starts] != 1} { error "settle: expected one ph2 edge near 1.9 us, found [llength $starts]" }
 set start [lindex $starts 0]
 
-set final [measure::interpolate $time $diff 3.69e-6]
+set final [measure::interpolate $time $diff 2.89e-6]
 set band [expr {0.0005 * abs($final)}]
 set settle [measure::settle_time $time $diff $final $band $start]
-set previous [measure::interpolate $time $diff 2.59e-6]
+set previous [measure::interpolate $time $diff 1.79e-6]
 
 measure::figure settle_ns [expr {$settle * 1e9}]
 measure::figure final_v $final

@@ -68,17 +68,17 @@ test function_missing_data_fails {
     fails {post_case function.tcl function_missing function.dat {} {}}
 }
 
-# The stretched hold starts at 2.7 us and settles as exp(-t/5 ns), so it
+# The stretched hold starts at 1.9 us and settles as exp(-t/5 ns), so it
 # enters the 0.05% band of 0.5 V after 5 ns ln(4000) = 41.47 ns.
 proc settle_rows {tau} {
     set rows {}
-    for {set step 0} {$step <= 37000} {incr step} {
+    for {set step 0} {$step <= 29000} {incr step} {
         set t [expr {$step * 1e-10}]
-        set ph2 [expr {($step % 2000 >= 1000 || $step >= 27000) && $step < 36990 ? 1.2 : 0.0}]
-        if {$step < 27000} {
+        set ph2 [expr {($step % 2000 >= 1000 || $step >= 19000) && $step < 28990 ? 1.2 : 0.0}]
+        if {$step < 19000} {
             set diff -0.5
         } else {
-            set diff [expr {0.5 - exp(-($t - 2.7e-6) / $tau)}]
+            set diff [expr {0.5 - exp(-($t - 1.9e-6) / $tau)}]
         }
         lappend rows [list $t $diff $ph2 1.2]
     }

@@ -78,12 +78,12 @@ C {lab_pin.sym} 1020 -800 0 1 {name=l34 lab=VSS}
 T {keeps start low in power-down} 1040 -860 0 0 0.2 0.2 {}
 
 T {VBPC replica: MREPLICATOP sets the fold-source drain voltage, the DTMOS replica tracks the cascode} 0 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MREPLICATOP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MREPLICATOP l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l35 lab=replica_fold}
 C {lab_pin.sym} -20 -200 0 0 {name=l36 lab=VBPC}
 C {lab_pin.sym} 20 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l38 lab=VDD}
-T {sized for a fold-source Vsd of 0.12 V at ss and 0.19 V at ff} 40 -260 0 0 0.2 0.2 {}
+T {sized for a fold-source Vsd of 0.10 V at ss and 0.16 V at ff, which keeps VBPC within 0.46 V of VDD at ss, where a rail hold lifts the fold node to VDD} 40 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREPLICACASCODE l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l39 lab=VBPC}
 C {lab_pin.sym} -20 0 0 0 {name=l40 lab=VBPC}
@@ -181,3 +181,7 @@ C {lab_pin.sym} 450 730 0 1 {name=l98 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=CWIREVBCM model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 670 0 1 {name=l99 lab=VBCM}
 C {lab_pin.sym} 600 730 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CREPLICA model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 1 {name=l101 lab=replica_fold}
+C {lab_pin.sym} 200 30 0 1 {name=l102 lab=VBPC}
+T {0.25 pF holds the replica's source-gate voltage while a rail hold kicks VBPC, which otherwise lifts it to 0.443 V at ss, -40 C} 240 -60 0 0 0.2 0.2 {}

@@ -191,3 +191,16 @@ C {lab_pin.sym} 4180 -600 0 0 {name=l124 lab=fold_low_p}
 C {lab_pin.sym} 4220 -630 0 1 {name=l125 lab=fold_low_n}
 C {lab_pin.sym} 4220 -600 0 1 {name=l126 lab=VBN}
 T {matches MFOLDCLAMPP} 4240 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -300 0 0 {name=MHIGHCLAMPP l=0.15u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -330 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 3580 -300 0 0 {name=l128 lab=fold_high_n}
+C {lab_pin.sym} 3620 -270 0 1 {name=l129 lab=fold_high_p}
+C {lab_pin.sym} 3620 -300 0 1 {name=l130 lab=VSS}
+T {feeds fold_high_p once the N tail, wider than the fold source's share, pulls it towards the tail in a rail hold; the fall of fold_high_p through the cascode's gate otherwise drags VBPC down by 0.13 V at ss, -40 C} 3640 -380 0 0 0.2 0.2 {}
+T {off in range, where the two upper fold nodes sit level} 3640 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -300 0 0 {name=MHIGHCLAMPN l=0.15u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -330 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 4180 -300 0 0 {name=l132 lab=fold_high_p}
+C {lab_pin.sym} 4220 -270 0 1 {name=l133 lab=fold_high_n}
+C {lab_pin.sym} 4220 -300 0 1 {name=l134 lab=VSS}
+T {matches MHIGHCLAMPP} 4240 -380 0 0 0.2 0.2 {}
