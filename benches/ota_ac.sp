@@ -51,6 +51,11 @@ lcommon common vcmfb 1e8
 * 300 uA the bias lines and VCMFB need a start near their tt values as well.
 .nodeset v(outp)={vdd/2+vdiff/2} v(outn)={vdd/2-vdiff/2} v(inp)=0.56 v(inn)=0.56
 .nodeset v(vbp)={vdd-0.42} v(vbn)=0.3 v(vbpc)={vdd-0.45} v(vbnc)=0.43 v(vbcm)=0.31 v(vcmfb)=0.31
+* With the upper fold clamps, Newton at ff_1v26_85c settled on a second
+* solution with both upper fold nodes near 0.1 V and VCMFB below VSS, so the
+* upper fold nodes start high too, under their schematic and extracted names.
+* A nodeset on a missing node must have a plain number, or ngspice stops.
+.nodeset v(xcore.xota.fold_high_p)=1.0 v(xcore.xota.fold_high_n)=1.0 v(xcore.xota_fold_high_p)=1.0 v(xcore.xota_fold_high_n)=1.0
 
 .control
 op
