@@ -142,3 +142,68 @@ Cases 13 to 15 come from the first circuit's own figures. The repaired sampling 
      - serious
      - The PMOS inputs are 16 one-finger devices, each in its own n-well, in the order ABBAABBAABBAABBA with a dummy well on VDD at each end and 1.8 um of p-well between wells (NW.b1). The NMOS input pair is one common-centroid row, the fold sources, sinks and both cascode rows are mirrored about the centre line with dummy fingers at each end, and the CMFB capacitors sit beside the core.
      - layout/ota_cmfb.tcl draws the order from one string; the drc and lvs checks of signoff/ota_cmfb.toml; the planted fault input_well_spacing, which draws the wells 0.35 um closer and must fail drc. The offset bench gives only random mismatch: no gradient is simulated.
+
+Programmable hold gain
+----------------------
+
+The plan for the hold gain of 1, 2 and 4 was given to a reviewer with no part in the change, who read the specification, the plan and the figures of the landed circuit and worked cases 24 to 28 by hand. The same review asked for five repairs of the landed circuit and its benches, a to e below. Each is covered by a bench run in CI or by the run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - ff, 1.26 V, 85 C, gain 4, a sample at the rails: the one flipped 0.25 pF unit cannot take the sampled charge, the whole P tail steers into one DTMOS input, and its fold sink cannot take it; an open-loop run of the case reached 0.589 V.
+     - serious
+     - A PMOS clamp on each lower fold node, gated by the other lower fold node, with its n-well on VBN (MFOLDCLAMPP and MFOLDCLAMPN), holds the steered input's drain in saturation. The same hold at ss then drove the DTMOS cascodes to 0.476 V: the N tail, wider than the fold source's share, pulled the other upper fold node down, and its fall dragged VBPC down by 0.13 V through the cascode's gate. An NMOS clamp from VDD on each upper fold node, gated by the other (MHIGHCLAMPP and MHIGHCLAMPN), a wider replica top device in the bias that keeps VBPC closer to VDD, and 0.25 pF across the replica cascode followed.
+     - dtmos bench, vsg_max_v over rail and over-range holds at gains 1, 2 and 4, every corner; the notes on the rail-hold clamps and on the cascodes in the gain-4 rail hold.
+   * - 25
+     - ss, -40 C, gain 4: VBP and VBN are the gates of the bias's own diodes, so an extra bias leg cannot scale the OTA's current, and settling stays near 110 ns.
+     - serious
+     - The OTA runs at the current that gain 4 needs at every gain: P tail and fold sources 200u, N tail 120u, about 290 uA at tt.
+     - gain bench, gain_settle_ns at every corner (row gain_settling); function bench, power_uw at tt (row active_power).
+   * - 26
+     - ff, 85 C, gain 4, a -FS hold: at twice the current in the same devices the NMOS sink and cascode need 0.41 to 0.46 V against 0.38 V, and the static gain error reaches about 2 %.
+     - serious
+     - Every OTA device was widened with the current, with 10 um fingers for the wide devices, so that the current densities stay where the rows were met; the static gain error is given at every gain.
+     - gain bench, gain_error_pct and gain_inl_lsb at every corner (rows gain_error and gain_linearity); model bench, static_error_pct_g1, _g2 and _g4.
+   * - 27
+     - ff, a change from gain 4 to 1 between holds with a current that follows the gain: the CMFB capacitor carries the old VBCM into the first share, and the output common mode is off by 40 to 75 mV.
+     - serious
+     - The current does not change with the gain (case 25).
+     - gain bench, gain_change_error_pct (row gain_change).
+   * - 28
+     - The Icarus reset test with PD high from power-up: a gain register without a reset leaves FB1 and FB23 unknown.
+     - serious
+     - PD resets the register to gain 1 asynchronously, and FB1 and FB23 join the reset test. They reach the sampling network through latches open in ph1, so that a new gain never changes a hold (the note on the gain register).
+     - logic bench, rows logic_bench and logic_reset.
+   * - a
+     - The wake-up's CMFB-reset hold had run only at zero input, though the summing nodes sit 45 to 110 mV off VCMI for the whole hold.
+     - moderate
+     - The dtmos bench's pattern starts before PD falls, with a rail value in the CMFB-reset hold and the 1.2 times full-scale value among the first holds; the bench fails if the reset hold holds no rail.
+     - dtmos bench, reset_hold_vsg_v (the largest source-gate voltage in that hold) beside vsg_max_v, every corner; tests of the pattern in tests/test_dtmos_bench.tcl.
+   * - b
+     - The model's SNDR rested on a tracking nonlinearity that nothing compared with the transistors: the ramp moves 0.25 V/us against 7.6 V/us for the tone.
+     - moderate
+     - The model bench holds 32 samples of the full-scale tone near Nyquist on the transistors, fits a sine at the known frequency to the held values, and prints the distortion-only SNDR of the transistors and of the model on the same samples, and agree_tone_mv. The model's sample and hold delays come from the phase edges of the transistor run, and its tracking was mended (the note on the model's tracking delay).
+     - model bench, tone_sndr_difference_db at every corner (row model_tone_agreement, at most 1 dB).
+   * - c
+     - The kT/C estimate left out the summing-node capacitance.
+     - minor
+     - The track deck adds the OTA input, the wells and the wire estimates on the summing nodes, and the noise is that of the held charge, (Cs (v_top - v_bottom) + Cp v_top) / Cs.
+     - model bench, ktc_noise_estimate_uv_g1, _g2 and _g4 and sndr_db (stretch row sndr).
+   * - d
+     - Nothing showed that the DTMOS junction current stays far from turning on the vertical PNP to the substrate, and the largest forward bias falls in a rail hold, where body_pct is not taken.
+     - minor
+     - The dtmos bench prints the body current at the run's largest source-gate voltage and the collector current of the kit's vertical PNP (pnpMPA) with the device's junction area at that voltage and the corner's temperature.
+     - dtmos bench, body_at_vsg_max_na, pnp_emitter_um2 and pnp_collector_na at every corner; the datasheet's DTMOS rows.
+   * - e
+     - The fold sources and sinks were mirrored, not interleaved, and their centroids lay about 34 um apart.
+     - moderate
+     - The fold sources share two interleaved rows with the P tail, the upper row the lower one reversed, and the fold sinks fill two interleaved rows, so that the centroids of each pair coincide; the layout script prints them.
+     - layout/ota_cmfb.tcl and its log; drc and lvs of signoff/ota_cmfb.toml.
