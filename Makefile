@@ -59,9 +59,11 @@ build/crossings/%.log: cells rtl layout
 	mv $@.part $@
 
 mismatch: cells rtl layout
-	rm -rf build/mismatch
+	rm -rf build/mismatch build/mismatch_gain4
 	signoff sim signoff/sampler.toml offset --corner tt_1v20_27c --samples 200 --seed 1 -j 8 \
 		--out build/mismatch 2>&1 | tee build/mismatch.log
+	signoff sim crossings/sampler.toml offset_gain4 --corner tt_1v20_27c --samples 50 --seed 1 -j 8 \
+		--out build/mismatch_gain4 2>&1 | tee build/mismatch_gain4.log
 
 # the model's parameters at each corner from the model bench, then 1024 codes
 linearity: cells rtl layout

@@ -11,8 +11,9 @@ set hold_gains {1 2 4}
 
 # The decks' clock source falls at 100 ns and every period after, and each
 # held value is read 95 ns into its hold. From the first hold after READY,
-# one run of the transistors holds 32 samples of the tone near Nyquist and
-# another, beside it, the 21 samples of the ramp.
+# two runs of the transistors hold the first and the last 16 of 32 samples
+# of the tone near Nyquist, and a third, beside them, the 21 samples of the
+# ramp.
 set period 200e-9
 set read_delay 95e-9
 set nyquist_first 1.5e-6
@@ -342,21 +343,31 @@ proc main {} {
     set stdcells [standard_cells $text $directory]
     set includes [expr {$stdcells eq "" ? {} : [list $stdcells]}]
     set last_sample [expr {$first_sample + ($ramp_samples - 1) * $period}]
-    set nyquist_stop [expr {$nyquist_first + $nyquist_holds * $period}]
-    set tone_run [start_deck model_circuit $includes [list @FREQUENCY@ [format %.12e $frequency] \
-        @SWITCH@ [format %.6e $nyquist_stop] @FIRST@ [format %.6e $nyquist_stop] \
-        @LAST@ [format %.6e [expr {$nyquist_stop + $period}]] \
-        @STOP@ [format %.6e $nyquist_stop] @OUTPUT@ model_tone.dat] model_tone]
-    set ramp_run [start_deck model_circuit $includes [list @FREQUENCY@ [format %.12e $frequency] \
-        @SWITCH@ 0 @FIRST@ [format %.6e $first_sample] @LAST@ [format %.6e $last_sample] \
+    # The second half of the tone runs in its own deck, whose tone leads by
+    # the first half's 16 periods, a whole number of clock periods.
+    set tone_holds [expr {$nyquist_holds / 2}]
+    set tone_stop [expr {$nyquist_first + $tone_holds * $period}]
+    set runs {}
+    foreach part {1 2} {
+        set lead [expr {($part - 1) * $tone_holds * $period}]
+        set phase [expr {fmod(360.0 * $frequency * $lead, 360.0)}]
+        lappend runs [start_deck model_circuit $includes [list @FREQUENCY@ [format %.12e $frequency] \
+            @PHASE@ [format %.9f $phase] @SWITCH@ [format %.6e $tone_stop] @FIRST@ [format %.6e $tone_stop] \
+            @LAST@ [format %.6e [expr {$tone_stop + $period}]] \
+            @STOP@ [format %.6e $tone_stop] @OUTPUT@ model_tone_$part.dat] model_tone_$part]
+    }
+    lappend runs [start_deck model_circuit $includes [list @FREQUENCY@ [format %.12e $frequency] \
+        @PHASE@ 0 @SWITCH@ 0 @FIRST@ [format %.6e $first_sample] @LAST@ [format %.6e $last_sample] \
         @STOP@ [format %.6e [expr {$last_sample + $period}]] @OUTPUT@ model_ramp.dat] model_ramp]
     if {[catch {
         set blocks [block_runs $netlist $vdd $kelvin $frequency]
-        finish_deck $tone_run
-        finish_deck $ramp_run
+        foreach run $runs {
+            finish_deck $run
+        }
     } message options]} {
-        stop_deck $tone_run
-        stop_deck $ramp_run
+        foreach run $runs {
+            stop_deck $run
+        }
         return -options $options $message
     }
     set parameters [dict get $blocks parameters]
@@ -385,12 +396,16 @@ proc main {} {
     measure::figure sample_delay_ns [expr {$sample_delay * 1e9}]
     measure::figure hold_delay_ns [expr {$hold_delay * 1e9}]
 
-    # the transistors over the tone
-    set table [measure::read_table [file join $directory model_tone.dat]]
-    set time [measure::column $table time]
+    # the transistors over the tone, the second half's reads moved on by its lead
     set nyquist_reads [hold_reads $nyquist_first $nyquist_holds]
-    check_ready $time [measure::column $table ready] $nyquist_reads $vdd "tone near Nyquist"
-    set nyquist_transistors [measure::interpolate $time [measure::column $table diff] $nyquist_reads]
+    set nyquist_transistors {}
+    foreach part {1 2} {
+        set table [measure::read_table [file join $directory model_tone_$part.dat]]
+        set time [measure::column $table time]
+        set part_reads [hold_reads $nyquist_first $tone_holds]
+        check_ready $time [measure::column $table ready] $part_reads $vdd "tone near Nyquist, part $part"
+        lappend nyquist_transistors {*}[measure::interpolate $time [measure::column $table diff] $part_reads]
+    }
 
     lappend parameters CLOCK_DELAY $clock_delay SAMPLE_DELAY $sample_delay HOLD_DELAY $hold_delay
     set file [open [file join $directory model_parameters.txt] w]

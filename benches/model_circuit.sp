@@ -8,11 +8,11 @@ vddclk vddclk 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
 vclock clock 0 pulse({vdd} 0 100n 100p 100p 99.9n 200n)
 
-* The model's tone from time zero until the switch, then -FS, rising from
-* the ramp's first sample to +FS at its last. benches/model.tcl fills in the
-* times, with the switch at the end of the tone's run or at zero for the
-* ramp's.
-vtone tone 0 sin(0 0.5 @FREQUENCY@)
+* The model's tone from time zero, or from a later instant by its phase,
+* until the switch, then -FS, rising from the ramp's first sample to +FS at
+* its last. benches/model.tcl fills in the times, with the switch at the end
+* of a tone's run or at zero for the ramp's.
+vtone tone 0 sin(0 0.5 @FREQUENCY@ 0 0 @PHASE@)
 vramp ramp 0 pwl(0 -0.5 @FIRST@ -0.5 @LAST@ 0.5)
 blevel level 0 v = time < @SWITCH@ ? v(tone) : v(ramp)
 binp inp_level 0 v = {vdd/2} + v(level)/2
