@@ -422,6 +422,32 @@ foreach sign {-1 1} {
 }
 set vbn_top [expr {$y - 0.6}]
 
+# upper fold clamps in the substrate beside that well: source on an upper
+# fold node, gate on the other, drain on VDD, and a substrate tie each
+foreach {side sign level sources drains} {p -1 2 {0 2} {1 3} n 1 3 {1 3} {0 2}} {
+    set x [expr {$sign < 0 ? -11.0 : 9.11}]
+    device MHIGHCLAMP[string toupper $side] nmos $x $y 10 0.15 3
+    bar $x $y 10 0.15 0 2
+    set xf [finger $x 0.15 1]
+    gate_via $xf $top $level
+    strip_vias $x 0.15 $sources [expr {$y + 1.0}]
+    strip_vias $x 0.15 $drains [expr {$y + 4.0}]
+    set own [expr {$sign * $column(fold_high)}]
+    set xs [lmap j $sources {strip $x 0.15 $j}]
+    track m3 [expr {$y + 1.0}] [expr {min($own, [lindex $xs 0]) - 0.3}] [expr {max($own, [lindex $xs end]) + 0.3}]
+    cut via3 $own [expr {$y + 1.0}]
+    set xd [strip $x 0.15 [expr {$sign < 0 ? 3 : 0}]]
+    track m3 [expr {$y + 4.0}] [expr {$xd - $sign * 0.3}] [expr {$sign * ($vdd_x + 0.3)}]
+    cut via3 [expr {$sign * $vdd_x}] [expr {$y + 4.0}]
+    set center [gate_level $top $level]
+    track m3 $center [expr {$xf + $sign * 0.3}] [expr {-$own - $sign * 0.3}]
+    cut via3 [expr {-$own}] $center
+    set edge [expr {$sign < 0 ? $x + 1.89 : $x}]
+    tie ps $x [expr {$x + 1.89}] $y [lsort -real [list $edge [expr {$sign * ($vss_x + 0.3)}]]]
+    stack [expr {$sign * $vss_x}] [expr {$y - 0.6}]
+}
+set high_clamp_vdd_y [expr {$y + 4.0}]
+
 # DTMOS inputs: one finger per well, A (M1P, INP) and B (M2P, INN), in two
 # rows of ABBA and BAAB order with a dummy well on VDD at each end
 set l 0.25
@@ -647,7 +673,7 @@ vline m4 $column(pd) [expr {$pd_y - 0.25}] [expr {$pd_top + 0.25}]
 vline m4 $column(vcmfb) [expr {$vcmfb_y(MSINKA) - 0.25}] 28.4
 
 # supply columns: VDD and VSS ties of every row meet them through stacks
-vline m4 -$vdd_x [expr {$y_input_a + 10.0}] [expr {$y_source_b - 0.1}] 0.6
+vline m4 -$vdd_x [expr {$high_clamp_vdd_y - 0.3}] [expr {$y_source_b - 0.1}] 0.6
 vline m4 $vdd_x [expr {$y_pmos - 3.3}] [expr {$y_source_b - 0.1}] 0.6
 vline m4 -$vss_x [expr {$y_sink_a - 1.1}] [expr {$clamp_vss_y + 0.3}] 0.6
 vline m4 $vss_x [expr {$y_sink_a - 1.1}] [expr {max($y_nmos + 3.3, $clamp_vss_y + 0.3)}] 0.6
