@@ -70,11 +70,11 @@ Other design figures from the same run: OTA current 120 uA and bias current 28 u
 
 ## Layout
 
-The OTA core `ota_cmfb` (the OTA with its switched-capacitor CMFB) is drawn by layout/ota_cmfb.tcl, a Magic Tcl script that places the kit's device generators and straight wires by coordinates; `make layout` writes build/layout/ota_cmfb.gds. The core measures 107.5 um by 117.7 um (12650 um2). The PMOS inputs are 32 one-finger devices, each in its own n-well, in two rows of ABBA and BAAB order with a dummy well at each end of each row. The NMOS inputs form one common-centroid row of 10 um fingers between the two halves of the N tail. The fold sources share two interleaved rows of 10 um fingers with the P tail, the upper row the lower one reversed, and the fold sinks fill two interleaved rows, so that the centroids of the two fold sources, of the P tail, and of the two fold sinks coincide; the script prints the centroids into build/layout/ota_cmfb.log. Magic extracts 287 MOS devices, one per finger. The cascodes are mirrored about the centre line with dummy fingers at the row ends, the rail-hold clamps share one n-well on VBN, and the four CMFB capacitors sit to the right. Every port is labelled on metal in the top cell.
+The OTA core `ota_cmfb` (the OTA with its switched-capacitor CMFB) is drawn by layout/ota_cmfb.tcl, a Magic Tcl script that places the kit's device generators and straight wires by coordinates; `make layout` writes build/layout/ota_cmfb.gds. The core measures 107.5 um by 117.7 um (12650 um2). The PMOS inputs are 32 one-finger devices, each in its own n-well, in two rows of ABBA and BAAB order with a dummy well at each end of each row. The NMOS inputs form one common-centroid row of 10 um fingers between the two halves of the N tail. The fold sources share two interleaved rows of 10 um fingers with the P tail, the upper row the lower one reversed, and the fold sinks fill two interleaved rows, so that the centroids of the two fold sources, of the P tail, and of the two fold sinks coincide; the script prints the centroids into build/layout/ota_cmfb.log. Magic extracts 293 MOS devices, one per finger. The cascodes are mirrored about the centre line with dummy fingers at the row ends, the rail-hold clamps share one n-well on VBN, the upper fold clamps sit in the substrate either side of that well, each on its own substrate tie, and the four CMFB capacitors sit to the right. Every port is labelled on metal in the top cell.
 
 ![layout of ota_cmfb](doc/ota_cmfb_layout.png)
 
-signoff/ota_cmfb.toml checks the core alone: DRC in the kit's KLayout deck, LVS against the schematic, extraction, the ota_dc_gain row on the extracted core at the three corners, and a planted layout fault that must fail DRC. In signoff/sampler.toml every whole-circuit bench simulates the extracted core, with the bias, sampling network, clock generator and sequencer as schematics. Magic extracts no n-well capacitance, so spice/sampler.spice adds estimates for the input, cascode, sensor and clamp wells.
+signoff/ota_cmfb.toml checks the core alone: DRC in the kit's KLayout deck, LVS against the schematic, extraction, the ota_dc_gain row on the extracted core at the three corners, and a planted layout fault that must fail DRC. In signoff/sampler.toml every whole-circuit bench simulates the extracted core, with the bias, sampling network, clock generator and sequencer as schematics. Magic extracts no n-well capacitance, so spice/sampler.spice adds estimates for the input, cascode, sensor and clamp wells. The upper fold clamps are NMOS in the substrate and add no well to these estimates.
 
 layout/rules.tcl measures two of the kit's rules on the layout's own rectangles, independently of the DRC deck: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR. `make rules` prints the count of violations per rule and fails on any; CI runs it.
 
