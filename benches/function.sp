@@ -37,10 +37,12 @@ rgain1 gain1_level gain1 500
 rgain0 gain0_level gain0 500
 xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 
+* With a 2 ns largest step the tt run of commit 81605f9 stopped at 4.9 us on
+* a time step too small at the input, and 1.9 ns gets past it.
 .option method=gear reltol=1e-3
 .control
 save v(outp) v(outn) v(level) i(vdd)
-tran 1n 5.6u 0 2n
+tran 1n 5.6u 0 1.9n
 let diff = v(outp) - v(outn)
 let level = v(level)
 let supply = -i(vdd)

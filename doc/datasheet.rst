@@ -392,6 +392,96 @@ The sequencer's stock OpenROAD flow (flow bench) routes with 0 violations and le
 
 At ff the model's INL over 1024 codes, 0.32 LSB, is three times the transistors' 0.092 LSB over 16 levels, and its agreement with them over the ramp is 0.77 mV against 0.37 mV at tt. The parabola of gain against output level is the model's only source of static bow, and at ff it bows the held value more than the whole circuit does.
 
+Programmable hold gain
+----------------------
+
+GAIN1 and GAIN0 set the hold gain to 1 (00), 2 (01) or 4 (10 and 11). The sequencer loads them at each rising CLK edge once awake, and PD resets the register to gain 1. The register's outputs FB1 and FB23 reach the sampling network through latches open in ph1, so a change of GAIN takes effect at the next sample phase and never during a hold. At gain G all four 0.25 pF units sample, and in hold 4 / G of them are flipped around the OTA while the bottom plates of the others go to VCMO through S5, which hands their charge to the flipped units; the input full scale is 1 V / G peak-to-peak differential, so the output's stays 1 V. The OTA runs at the same current at every gain.
+
+The figures at gains 2 and 4 come from the gain bench on commit @GAIN_COMMIT@, on the whole circuit with the extracted OTA core, unless the last column names another run. It holds eight levels in bit-reversed order at gain 2 and at gain 4, a 1 V differential step in a stretched hold at gain 4, and two changes of gain between holds. The INL is that of the held values about their fitted line, in LSB of 1 V / 1024, and the offset is the systematic output offset of that fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 10 10 8 24
+
+   * - Parameter
+     - Gain
+     - tt_1v20_27c
+     - ss_1v14_m40c
+     - ff_1v26_85c
+     - Unit
+     - Run
+   * - Gain error
+     - 2
+     - -1.05
+     - -0.83
+     - -1.31
+     - %
+     - gain bench, gain2_error_pct
+   * - Gain error
+     - 4
+     - -2.07
+     - -1.64
+     - -2.56
+     - %
+     - gain bench, gain4_error_pct; row gain_error, at most 3 in magnitude
+   * - Held-value INL
+     - 2
+     - 0.058
+     - 0.049
+     - 0.125
+     - LSB
+     - gain bench, gain2_inl_lsb
+   * - Held-value INL
+     - 4
+     - 0.097
+     - 0.142
+     - 0.145
+     - LSB
+     - gain bench, gain4_inl_lsb; row gain_linearity, at most 1
+   * - Settling of a 1 V step to 0.05 %
+     - 4
+     - 51.1
+     - 70.2
+     - 40.1
+     - ns
+     - gain bench, gain_settle_ns; row gain_settling, at most 80
+   * - First hold after a change of gain, against the third
+     - 1, 2
+     - 0.025
+     - 0.011
+     - 0.030
+     - %
+     - gain bench, gain_change_error_pct; row gain_change, at most 0.1
+   * - Systematic output offset
+     - 2
+     - -0.001
+     - 0.005
+     - 0.012
+     - mV
+     - gain bench, gain2_offset_mv
+   * - Systematic output offset
+     - 4
+     - 0.022
+     - 0.015
+     - 0.024
+     - mV
+     - gain bench, gain4_offset_mv
+   * - Active power
+     - 2 and 4
+     - 398.0
+     - 235.6
+     - 607.5
+     - uW
+     - gain bench, gain_power_uw; row gain_power, at most 450 at tt
+   * - Margin of FB1 and FB23 after the fall of ph2
+     - all
+     - 1.29
+     - 1.61
+     - 1.08
+     - ns
+     - gain bench, gain_switch_margin_ns
+@MODEL_ROWS@
+
 Crossings and mismatch
 ----------------------
 

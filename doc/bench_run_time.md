@@ -13,3 +13,5 @@ The long decks therefore run at reltol 1e-3 with a 2 ns largest step, which is t
 | wakeup | ff_1v26_85c | wake_ns 1376.9, pd_ua 1.6855 | 1377.0, 1.6961 | 14 min 36 s against 7 min 15 s |
 
 The offset deck follows at the same settings. It reads the held output at the end of the second hold after READY and stops there, at 1.8 us, since in four mismatch samples at tt_1v20_27c its differential output there agreed within 10 uV with the output four holds later. The settle deck, whose locked row bounds the settling time itself, keeps reltol 1e-4 and its 0.5 ns step, but takes its -FS and +FS samples in the first two sample phases after READY and stops 1 us into the stretched hold, at 2.9 us instead of 3.7 us. At ss_1v14_m40c, on the circuit of commit 6638d09, the shorter deck gave settle_ns = 26.24 ns against 26.86 ns, final_v 0.49792 V against 0.49795 V, in 4 min 1 s against 6 min 32 s. The dtmos bench runs at reltol 1e-3 and keeps its 0.5 ns step. At ss_1v14_m40c, reltol 1e-3 with a 1 ns step gave a largest source-gate voltage 1.6 mV below the run at reltol 1e-4 and 0.5 ns (0.4647 V against 0.4663 V) in half the time, so the step is kept to hold the peak; that setting has not been timed on its own.
+
+The function deck at tt_1v20_27c on commit 81605f9, with the upper fold clamps, stopped at 4.9 us on a time step too small at the input node, at a falling CLK edge. Scratch copies of the deck stopped at the same point with itl4=40 and with abstol=1e-11 and vntol=1e-5, and ran through with a largest step of 1.9 ns, which the deck now uses.

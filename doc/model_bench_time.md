@@ -21,3 +21,13 @@ The model's three long tones now run at once on a 1 ns step (see the note on sam
 | commit ff97605 | 11.9 min |
 
 The times are `signoff sim` runs of the bench alone on this machine's shared cores, with other work beside them. The transient of the whole circuit over 12.1 us is the bench's critical path, at 11.6 min, with the block runs beside it for the first 4.6 min. The 6 minutes aimed at are not met. The whole circuit spends most of its time evaluating devices, and the tone and the ramp need 53 holds after a wake-up of 1.5 us.
+
+The transistor run then became the critical path of CI's sign-off twice, once in the model bench at each corner and once in the planted fault of the swapped sampling phases, which runs the model bench at tt_1v20_27c after the other benches. The tone and the ramp now run as three decks side by side: the first and the last 16 samples of the tone, each after its own wake-up, the second half's tone leading by 16 periods through the source's phase, and the ramp from the first hold after READY. This spends one wake-up more per corner for a critical path of about 5.9 us instead of 12.1 us. Both are `signoff sim` runs of the bench at tt_1v20_27c with other work beside it, the first before the upper fold clamps:
+
+| Run | Commit | agree_mv | agree_tone_mv | Transistors | Model | Difference | Wall time |
+|---|---|---|---|---|---|---|---|
+| one transistor run | 63e66ae | 0.081 | not kept | not kept | not kept | 0.094 dB | 12 min 28 s |
+| tone and ramp side by side | 6638d09 | 0.077 | 0.529 | 69.69 dB | 69.60 dB | 0.094 dB | 7 min 36 s |
+| two halves of the tone and the ramp | 2c39efc | 0.066 | 0.537 | 69.63 dB | 69.63 dB | 0.001 dB | 5 min 23 s |
+
+The ramp now follows the wake-up rather than the tone, which moved agree_mv by 0.01 mV.
