@@ -14,4 +14,4 @@ The model fault moved the held values by a gain of about 4 % against the model i
 
 Two earlier candidates were dropped because the benches did not catch them. With only the top-plate switches moved to ph1, agree_mv stayed at 0.34 mV; the sample buffer still opens the input switches a little after ph1 falls (about 0.25 ns at ss, in the review of the sampling cell), so the top-plate switches still open first. With the gate of the bias start-up pull-up on EN instead of ENB, so that the pull-up is off once the bias is enabled, bias_start gave 133 ns at tt, 216 ns at ss and 93 ns at ff, inside its 500 ns. The reference starts without its injector in that bench, so bias_start does not show that the injector works; no bench that starts the reference from a state the injector alone can leave has been written.
 
-The gain fault holds about 4/3 where the gain should be 2, far outside the 3 % of gain_error at every corner. A slip in the same place that a designer could also make, the bottom plates of the units that do not flip parked on VCMI instead of VCMO, was not planted: VCMI and VCMO differ by a common-mode voltage that the two sides share, so in the reasoning of the gain bench's fit it moves the held output by a common-mode step and at most an offset, and it was not run. The sampling cell's context in the phase fault's patch was carried over when S4 was widened, without changing the slip.
+The gain fault holds about 4/3 where the gain should be 2, far outside the 3 % of gain_error at every corner. A slip in the same place that a designer could also make, the bottom plates of the units that do not flip parked on VCMI instead of VCMO, was not planted: VCMI and VCMO differ by a voltage that both sides share, so the slip would move both held outputs by about the same step, which the differential output and the gain bench's fit take at most as an offset and not as a gain error. This was reasoned and not run. The sampling cell's context in the phase fault's patch was carried over when S4 was widened, without changing the slip.
