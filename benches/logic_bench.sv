@@ -13,12 +13,11 @@ module logic_bench #(
     // The model's amplifier and loops. The time constants are shorter than
     // the circuit's, so that every hold has settled far below the check's
     // margin when it is read.
-    localparam real GAIN_CENTRE = 850.0;
-    localparam real GAIN_CURVE = -300.0;
-    localparam real GAIN_QUARTIC = -700.0;
-    localparam real BETA_G1 = 0.35;
-    localparam real BETA_G2 = 0.17;
-    localparam real BETA_G4 = 0.085;
+    localparam real LOOP_G1 = 300.0;
+    localparam real LOOP_G2 = 145.0;
+    localparam real LOOP_G4 = 72.0;
+    localparam real LOOP_CURVE = -0.35;
+    localparam real LOOP_QUARTIC = -0.82;
     localparam real TAU = 2.0e-9;
     localparam real SLEW = 50.0e6;
 
@@ -44,12 +43,11 @@ module logic_bench #(
     logic ready;
 
     sampler #(
-        .GAIN_CENTRE(GAIN_CENTRE),
-        .GAIN_CURVE(GAIN_CURVE),
-        .GAIN_QUARTIC(GAIN_QUARTIC),
-        .BETA_G1(BETA_G1),
-        .BETA_G2(BETA_G2),
-        .BETA_G4(BETA_G4),
+        .LOOP_G1(LOOP_G1),
+        .LOOP_G2(LOOP_G2),
+        .LOOP_G4(LOOP_G4),
+        .LOOP_CURVE(LOOP_CURVE),
+        .LOOP_QUARTIC(LOOP_QUARTIC),
         .TAU_G1(TAU),
         .TAU_G2(TAU),
         .TAU_G4(TAU),
@@ -179,9 +177,10 @@ module logic_bench #(
             fail($sformatf("outputs at %0.6f and %0.6f V in power-down, not at VCMO", outp, outn));
     endtask
 
-    // The held value is G times the sample, less the static error. The gain A
-    // falls from GAIN_CENTRE with the output v, so the error is at most
-    // |v|/(1 + A(v) beta), 0.95 mV at 0.5 V and gain 1 and 6.3 mV at gain 4.
+    // The held value is G times the sample, less the static error. The loop
+    // gain T falls from its value at zero output with the output v, so the
+    // error is at most |v|/(1 + T(v)), 1.9 mV at 0.5 V and gain 1 and 7.9 mV
+    // at gain 4.
     // The 10 uV is far above what is left 88 ns into the hold: 40 time
     // constants after a 20 ns slew.
     real sample;
@@ -190,18 +189,18 @@ module logic_bench #(
     task automatic check_held(input string when);
         real ideal;
         real size;
-        real beta;
+        real centre;
         real error;
         real limit;
         if (sample_gain == 0) begin
             fail($sformatf("FB1 FB23 %b at the sample, no gain", expect_feedback));
             return;
         end
-        beta = (sample_gain == 1) ? BETA_G1 : (sample_gain == 2) ? BETA_G2 : BETA_G4;
+        centre = (sample_gain == 1) ? LOOP_G1 : (sample_gain == 2) ? LOOP_G2 : LOOP_G4;
         ideal = sample_gain * sample;
         size = ideal < 0.0 ? -ideal : ideal;
         error = (outp - outn) - ideal;
-        limit = size / (1.0 + (GAIN_CENTRE + size * size * (GAIN_CURVE + size * size * GAIN_QUARTIC)) * beta)
+        limit = size / (1.0 + centre * (1.0 + size * size * (LOOP_CURVE + size * size * LOOP_QUARTIC)))
             + 10.0e-6;
         held_checks++;
         held_at_gain[sample_gain]++;

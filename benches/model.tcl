@@ -30,6 +30,11 @@ set seed 1
 # summing-node capacitance besides Cs, at a frequency where the sampled noise lies
 set summing_frequency 100e6
 
+# Static loop gain in hold, read at a frequency between the DTMOS junctions'
+# leak and the OTA's pole, at output levels that gather where it falls.
+set static_frequency 10e3
+set loop_levels {0 0.25 0.375 0.4375 0.5}
+
 # A deck from its template in benches/, with the given words replaced first,
 # written and run under its own name or the one given.
 proc run_deck {name {includes {}} {words {}} {as ""}} {
@@ -198,7 +203,7 @@ proc loop {} {
 # The model's parameters from the block runs, as a list of names and values,
 # and the noise estimates.
 proc block_runs {netlist vdd kelvin frequency} {
-    global directory root hold_gains
+    global directory root hold_gains static_frequency loop_levels
 
     # sampling network
     set network [sampling_network $netlist $vdd]
@@ -229,20 +234,6 @@ proc block_runs {netlist vdd kelvin frequency} {
     measure::figure top_delay_ns [expr {$top_ohms * ($capacitor + $summing_farads) * 1e9}]
     measure::figure top_delay_fit_ns [expr {$top_delay * 1e9}]
 
-    # OTA gain against output level, fitted as an even quartic
-    set outputs {}
-    for {set k 0} {$k <= 8} {incr k} {
-        lappend outputs [format %.4f [expr {0.0625 * $k}]]
-    }
-    set rows [model::echoed_rows [run_deck model_gain {} [list @LEVELS@ $outputs]] gain_rows 2]
-    if {[llength $rows] != [llength $outputs]} {
-        error "the gain deck gave [llength $rows] levels for [llength $outputs]"
-    }
-    set amplifier [lmap row $rows {lindex $row 1}]
-    lassign [model::polynomial_fit [lmap row $rows {expr {[lindex $row 0] ** 2}}] $amplifier 2] \
-        gain_centre gain_curve gain_quartic
-    measure::figure gain_centre_db [expr {20.0 * log10([lindex $amplifier 0])}]
-    measure::figure gain_edge_db [expr {20.0 * log10([lindex $amplifier end])}]
     set parameters [list VDD $vdd SOURCE_OHMS 500.0 CS $capacitor]
     foreach name {GON_CENTRE GON_SLOPE GON_CURVE GON_CUBIC GON_QUARTIC} value $conductance {
         lappend parameters $name $value
@@ -250,13 +241,11 @@ proc block_runs {netlist vdd kelvin frequency} {
     foreach name {INPUT_CENTRE INPUT_SLOPE INPUT_CURVE INPUT_CUBIC INPUT_QUARTIC} value $input {
         lappend parameters $name $value
     }
-    lappend parameters BOTTOM_FARADS $bottom_farads S1_OHMS $top_ohms SUMMING_FARADS $summing_farads \
-        GAIN_CENTRE $gain_centre GAIN_CURVE $gain_curve GAIN_QUARTIC $gain_quartic
+    lappend parameters BOTTOM_FARADS $bottom_farads S1_OHMS $top_ohms SUMMING_FARADS $summing_farads
 
-    # Feedback factor and time constant in hold at each gain. The OTA's input
-    # capacitance falls from about 1.1 pF per side at 10 kHz to 0.4 pF above
-    # 1 MHz (tt), so the static error takes the feedback factor at DC, and the
-    # slew the one at crossover. The slew comes from the largest output current.
+    # Time constant and slew in hold at each gain. The feedback factor rises
+    # from about 0.2 at 10 kHz to 0.4 at the crossover, so the slew takes the
+    # one at crossover. The slew comes from the largest output current.
     set hold [loop]
     run_deck model_transfer
     set table [measure::read_table [file join $directory model_transfer.dat]]
@@ -265,19 +254,43 @@ proc block_runs {netlist vdd kelvin frequency} {
     measure::figure slew_current_ua [expr {$current * 1e6}]
     foreach gain $hold_gains {
         set figures [dict get $hold $gain]
-        set loop_gain [expr {pow(10, [dict get $figures dm_loop_db] / 20.0)}]
-        set beta [expr {$loop_gain / $gain_centre}]
         set beta_cross [dict get $figures dm_beta_cross]
         set tau [expr {1.0 / (2.0 * acos(-1) * [dict get $figures dm_ugf_hz])}]
         set slew [expr {$current / ($beta_cross * $gm * $tau)}]
         measure::figure loop_gain_db_g$gain [dict get $figures dm_loop_db]
-        measure::figure beta_g$gain $beta
         measure::figure beta_dc_g$gain [dict get $figures dm_beta_dc]
         measure::figure beta_crossover_g$gain $beta_cross
         measure::figure tau_ns_g$gain [expr {$tau * 1e9}]
         measure::figure slew_v_per_us_g$gain [expr {$slew * 1e-6}]
-        lappend parameters BETA_G$gain $beta TAU_G$gain $tau SLEW_G$gain $slew
+        lappend parameters TAU_G$gain $tau SLEW_G$gain $slew
     }
+
+    # Static loop gain in hold, which sets the held value's static error: at
+    # zero output at each gain from the loop runs, and its fall with the
+    # output from the loop deck at gain 1. The fall is the same at gains 2
+    # and 4 within 0.1 % at the three corners.
+    set split [file join $directory core_split.spice]
+    spill $split [split::gates $netlist ota_cmfb VCMFB ota_cmfb_split VCMFB_GATES]
+    foreach gain $hold_gains {
+        set table [measure::read_table [file join $directory loop stability_loop_g$gain.dat]]
+        set static [model::static_loop [measure::column $table frequency] [measure::column $table dm_db] \
+            [measure::column $table dm_phase] $static_frequency]
+        measure::figure static_loop_db_g$gain [expr {20.0 * log10($static)}]
+        lappend parameters LOOP_G$gain $static
+    }
+    set hold_loop [file join $directory model_loop_hold.spice]
+    spill $hold_loop [model::offset_loop [slurp [file join $root benches hold_loop.spice]]]
+    set rows [model::echoed_rows [run_deck model_loop [list $split $hold_loop] [list @LEVELS@ $loop_levels \
+        @FREQUENCY@ [format %.6e $static_frequency]]] loop_rows 3]
+    if {[llength $rows] != [llength $loop_levels]} {
+        error "the loop deck gave [llength $rows] levels for [llength $loop_levels]"
+    }
+    set loops [lmap row $rows {lindex $row 1}]
+    lassign [model::loop_shape [lmap row $rows {lindex $row 0}] $loops] loop_curve loop_quartic
+    measure::figure gain_centre_db [expr {20.0 * log10([lindex $rows 0 2])}]
+    measure::figure gain_edge_db [expr {20.0 * log10([lindex $rows end 2])}]
+    measure::figure loop_edge_fall_pct [expr {100.0 * (1.0 - [lindex $loops end] / [lindex $loops 0])}]
+    lappend parameters LOOP_CURVE $loop_curve LOOP_QUARTIC $loop_quartic
 
     # noise of the resistor and the transistor alone, against theory
     set thermal [expr {4.0 * 1.380649e-23 * $kelvin * [dict get $track resistor_ohms]}]
@@ -297,8 +310,6 @@ proc block_runs {netlist vdd kelvin frequency} {
     if {$ktc_noise <= 0} {
         error "track_noise_v is $ktc_noise"
     }
-    set split [file join $directory core_split.spice]
-    spill $split [split::gates $netlist ota_cmfb VCMFB ota_cmfb_split VCMFB_GATES]
     puts "model: the noise figures are estimates from .noise, since devices are silent in a transient"
     set ota_noises [dict create]
     foreach gain $hold_gains {

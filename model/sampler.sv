@@ -23,13 +23,13 @@ module sampler #(
     parameter real SAMPLE_DELAY = 0.366e-9,
     parameter real HOLD_DELAY = 2.156e-9,
 
-    // amplifier in hold, with the loop of each gain
-    parameter real GAIN_CENTRE = 850.2,
-    parameter real GAIN_CURVE = -301.9,
-    parameter real GAIN_QUARTIC = -715.0,
-    parameter real BETA_G1 = 0.347,
-    parameter real BETA_G2 = 0.174,
-    parameter real BETA_G4 = 0.087,
+    // Loop in hold: the static loop gain at zero output at each gain, and
+    // its fall with the output, which is the same at every gain.
+    parameter real LOOP_G1 = 162.0,
+    parameter real LOOP_G2 = 81.2,
+    parameter real LOOP_G4 = 40.7,
+    parameter real LOOP_CURVE = -0.30,
+    parameter real LOOP_QUARTIC = -0.50,
     parameter real TAU_G1 = 3.05e-9,
     parameter real TAU_G2 = 6.1e-9,
     parameter real TAU_G4 = 12.2e-9,
@@ -100,7 +100,7 @@ module sampler #(
     // the hold's gain and loop, set at the start of each hold
     int flipped = 4;
     real gain = 1.0;
-    real beta = BETA_G1;
+    real loop_centre = LOOP_G1;
     real tau = TAU_G1;
     real slew = SLEW_G1;
     real ota_noise = OTA_NOISE_G1;
@@ -139,11 +139,11 @@ module sampler #(
             + S1_OHMS * (CS + SUMMING_FARADS);
     endfunction
 
-    // OTA gain against its differential output, even in the output
-    function automatic real open_loop_gain(input real differential);
+    // static loop gain against the differential output, even in the output
+    function automatic real loop_gain(input real differential);
         real square;
         square = differential * differential;
-        return GAIN_CENTRE + square * (GAIN_CURVE + square * GAIN_QUARTIC);
+        return loop_centre * (1.0 + square * (LOOP_CURVE + square * LOOP_QUARTIC));
     endfunction
 
     // a first-order hold of the input, exact for an input that ramps over the step
@@ -163,13 +163,16 @@ module sampler #(
         return $dist_normal(seed, 0, 1000000) * 1.0e-6;
     endfunction
 
-    // The OTA's differential input that holds a given output is the integral
-    // of 1/A over the output, taken here by Simpson's rule on eight steps.
-    function automatic real amplifier_input(input real differential);
+    // The static error of a settled hold is the integral of 1/T over the
+    // output, taken here by Simpson's rule on eight steps. T is not the OTA's
+    // gain times one feedback factor: most of the error is charge that nodes
+    // inside the OTA couple back onto the summing nodes, and it grows less
+    // towards full scale than the OTA's own input does.
+    function automatic real static_error(input real differential);
         real sum;
-        sum = 1.0 / open_loop_gain(0.0) + 1.0 / open_loop_gain(differential);
+        sum = 1.0 / loop_gain(0.0) + 1.0 / loop_gain(differential);
         for (int k = 1; k < 8; k++)
-            sum += ((k % 2 == 1) ? 4.0 : 2.0) / open_loop_gain(differential * k / 8.0);
+            sum += ((k % 2 == 1) ? 4.0 : 2.0) / loop_gain(differential * k / 8.0);
         return sum * differential / 24.0;
     endfunction
 
@@ -177,7 +180,7 @@ module sampler #(
     function automatic real static_value(input real ideal);
         real value;
         value = ideal;
-        repeat (4) value = ideal - amplifier_input(value) / beta;
+        repeat (4) value = ideal - static_error(value);
         return value;
     endfunction
 
@@ -253,9 +256,9 @@ module sampler #(
         if ((fb1 ^ fb23) === 1'bx) $fatal(1, "sampler: FB1 FB23 are %b%b at a hold", fb1, fb23);
         flipped = 1 + fb1 + 2 * fb23;
         case (flipped)
-            4: begin beta = BETA_G1; tau = TAU_G1; slew = SLEW_G1; ota_noise = OTA_NOISE_G1; end
-            2: begin beta = BETA_G2; tau = TAU_G2; slew = SLEW_G2; ota_noise = OTA_NOISE_G2; end
-            1: begin beta = BETA_G4; tau = TAU_G4; slew = SLEW_G4; ota_noise = OTA_NOISE_G4; end
+            4: begin loop_centre = LOOP_G1; tau = TAU_G1; slew = SLEW_G1; ota_noise = OTA_NOISE_G1; end
+            2: begin loop_centre = LOOP_G2; tau = TAU_G2; slew = SLEW_G2; ota_noise = OTA_NOISE_G2; end
+            1: begin loop_centre = LOOP_G4; tau = TAU_G4; slew = SLEW_G4; ota_noise = OTA_NOISE_G4; end
             default: $fatal(1, "sampler: FB1 low with FB23 high flips %0d units, which the model cannot hold", flipped);
         endcase
         gain = 4.0 / flipped;

@@ -589,3 +589,66 @@ proc model::gain_error {levels held gain} {
     lassign [measure::line_fit $levels $held] slope intercept
     return [expr {($slope / $gain - 1.0) * 100.0}]
 }
+
+# The hold loop's text with an offset source in series with each of the
+# differential loop's voltage injection sources, driven by the node OFFSET,
+# so that a servo can set the output level. Each source line must appear
+# exactly once.
+proc model::offset_loop {text} {
+    set result {}
+    set found [dict create p 0 n 0]
+    foreach line [split $text \n] {
+        if {[regexp {^vinject([pn])\s+(\S+)\s+(sum[pn]dm)\s+(.*)$} $line -> side input summing rest]} {
+            dict incr found $side
+            set sign [expr {$side eq "p" ? -0.5 : 0.5}]
+            lappend result "vinject$side $input offset$side $rest" "eoffset$side offset$side $summing offset 0 $sign"
+            continue
+        }
+        lappend result $line
+    }
+    dict for {side count} $found {
+        if {$count != 1} {
+            error "the hold loop has $count lines of vinject$side on its summing node, not one"
+        }
+    }
+    return [join $result \n]
+}
+
+# Static loop gain from a loop's magnitude in dB and phase in degrees at one
+# frequency, |T| / cos(phase), which is the real part of 1/T inverted. A leak
+# that lowers the loop gain below that frequency and a pole above it each
+# move only the imaginary part of 1/T to first order. A phase beyond 60
+# degrees leaves no static region to read.
+proc model::static_loop {frequencies decibels degrees frequency} {
+    measure::pair $frequencies $decibels 2
+    measure::pair $frequencies $degrees 2
+    if {![measure::finite $frequency] || $frequency <= 0} {
+        error "frequency [list $frequency] must be a positive number"
+    }
+    lassign [measure::interpolate $frequencies $decibels $frequency] decibel
+    lassign [measure::interpolate $frequencies $degrees $frequency] degree
+    set pi [expr {acos(-1)}]
+    set phase [expr {atan2(sin($degree * $pi / 180.0), cos($degree * $pi / 180.0))}]
+    if {abs($phase) > $pi / 3.0} {
+        error "the loop's phase is [format %.1f $degree] degrees at [format %.4g $frequency] Hz, beyond 60"
+    }
+    return [expr {pow(10.0, $decibel / 20.0) / cos($phase)}]
+}
+
+# The fall of the static loop gain with the output, relative to its value at
+# zero output: the even quartic 1 + curve v^2 + quartic v^4 fitted to loop
+# gains at output levels, as {curve quartic}. Every loop gain must be
+# positive.
+proc model::loop_shape {levels loops} {
+    measure::pair $levels $loops 4
+    foreach loop $loops {
+        if {$loop <= 0} {
+            error "loop gain $loop is not positive"
+        }
+    }
+    lassign [polynomial_fit [lmap level $levels {expr {$level * $level}}] $loops 2] centre curve quartic
+    if {$centre <= 0} {
+        error "the fitted loop gain at zero output is $centre"
+    }
+    return [list [expr {$curve / $centre}] [expr {$quartic / $centre}]]
+}

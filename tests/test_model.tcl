@@ -472,3 +472,85 @@ test gain_error_bad {
     fails {model::gain_error {0 0.1 0.2} {0 0.2 0.4} 0} "*positive*"
     fails {model::gain_error {0 0.1 0.2} {0 0.2 0.4} -2} "*positive*"
 }
+
+test offset_loop_known {
+    set text "vinjectp otainpdm sumpdm dc 0 ac 0\nvinjectn otainndm sumndm dc 0 ac 0\nvinjectcm vcmfbota vcmfbcmfb dc 0 ac 0\n"
+    set lines [split [model::offset_loop $text] \n]
+    same [lindex $lines 0] "vinjectp otainpdm offsetp dc 0 ac 0"
+    same [lindex $lines 1] "eoffsetp offsetp sumpdm offset 0 -0.5"
+    same [lindex $lines 2] "vinjectn otainndm offsetn dc 0 ac 0"
+    same [lindex $lines 3] "eoffsetn offsetn sumndm offset 0 0.5"
+    same [lindex $lines 4] "vinjectcm vcmfbota vcmfbcmfb dc 0 ac 0"
+
+    # the bench's own hold loop
+    set channel [open [file join $root benches hold_loop.spice] r]
+    set real [model::offset_loop [read $channel]]
+    close $channel
+    same [regexp -all -line {^eoffset[pn] } $real] 2
+}
+
+test offset_loop_bad {
+    fails {model::offset_loop "vinjectp otainpdm sumpdm dc 0 ac 0\n"} "*0 lines of vinjectn*"
+    fails {model::offset_loop "vinjectp a sumpdm dc 0\nvinjectp b sumpdm dc 0\nvinjectn c sumndm dc 0\n"} \
+        "*2 lines of vinjectp*"
+    fails {model::offset_loop ""} "*vinject*"
+}
+
+# A loop of static gain 150 with a leak that lowers it below 3 kHz and a
+# pole at 200 kHz: 1/T = (1 + j f/200k - j 3k/f) / 150.
+proc leaky_loop {centre} {
+    set frequencies {}
+    set decibels {}
+    set degrees {}
+    foreach exponent {3.0 3.5 4.0 4.5 5.0 5.5 6.0} {
+        set frequency [expr {10.0 ** $exponent}]
+        set imaginary [expr {$frequency / 200e3 - 3e3 / $frequency}]
+        lappend frequencies $frequency
+        lappend decibels [expr {20.0 * log10($centre / hypot(1.0, $imaginary))}]
+        lappend degrees [expr {-atan($imaginary) * 180.0 / acos(-1)}]
+    }
+    return [list $frequencies $decibels $degrees]
+}
+
+test static_loop_known {
+    lassign [leaky_loop 150.0] frequencies decibels degrees
+    near [model::static_loop $frequencies $decibels $degrees 1e4] 150.0 1e-9
+    near [model::static_loop $frequencies $decibels $degrees 1e5] 150.0 1e-9
+    lassign [leaky_loop 75.0] frequencies decibels degrees
+    near [model::static_loop $frequencies $decibels $degrees 1e4] 75.0 1e-9
+
+    # the magnitude alone is 3 % low at 10 kHz; the phase's sign does not matter
+    near [model::static_loop $frequencies $decibels [lmap degree $degrees {expr {-$degree}}] 1e4] 75.0 1e-9
+    near [model::static_loop $frequencies $decibels [lmap degree $degrees {expr {$degree - 360}}] 1e4] 75.0 1e-9
+}
+
+test static_loop_bad {
+    lassign [leaky_loop 150.0] frequencies decibels degrees
+    fails {model::static_loop $frequencies $decibels $degrees 1e7} "*"
+    fails {model::static_loop $frequencies $decibels $degrees 0} "*positive*"
+    fails {model::static_loop $frequencies $decibels $degrees 1e3x} "*positive*"
+    fails {model::static_loop $frequencies [lreplace $decibels 2 2 x] $degrees 1e4} "*"
+    fails {model::static_loop $frequencies [lrange $decibels 1 end] $degrees 1e4} "*differ in length*"
+    fails {model::static_loop $frequencies $decibels [lmap degree $degrees {expr {$degree + 70}}] 1e4} "*beyond 60*"
+    fails {model::static_loop $frequencies $decibels [lmap degree $degrees {expr {$degree + 180}}] 1e4} "*beyond 60*"
+}
+
+test loop_shape_known {
+    set levels {0 0.25 0.375 0.4375 0.5}
+    set loops [lmap v $levels {expr {150.0 * (1.0 - 0.3 * $v ** 2 - 2.0 * $v ** 4)}}]
+    lassign [model::loop_shape $levels $loops] curve quartic
+    near $curve -0.3 1e-9
+    near $quartic -2.0 1e-9
+
+    # relative to the centre, in either order of the levels, at either sign
+    lassign [model::loop_shape [lreverse [lmap v $levels {expr {-$v}}]] [lreverse [lmap t $loops {expr {2 * $t}}]]] curve quartic
+    near $curve -0.3 1e-9
+    near $quartic -2.0 1e-9
+}
+
+test loop_shape_bad {
+    fails {model::loop_shape {0 0.25 0.5} {150 140 120}} "*at least 4*"
+    fails {model::loop_shape {0 0.25 0.375 0.5} {150 140 -130 120}} "*not positive*"
+    fails {model::loop_shape {0 0.25 0.375 0.5} {150 140 x 120}} "*"
+    fails {model::loop_shape {0 0.25 0.375} {150 140 130 120}} "*differ in length*"
+}
