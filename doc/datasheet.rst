@@ -390,7 +390,7 @@ The figures come from the whole ``.ci/run`` on commit 669f08a in a clean clone, 
 
 The sequencer's stock OpenROAD flow (flow bench) routes with 0 violations and leaves a worst setup slack of 19.40 ns (the 20 ns bound on the asynchronous PD paths) and a worst hold slack of 0.127 ns at the slow and fast Liberty corners with a 5 % derate. The logic bench counts 0 failures and the reset test 0 unknown outputs, on the RTL and on the gate netlist.
 
-At ff the model's INL over 1024 codes, 0.32 LSB, is three times the transistors' 0.092 LSB over 16 levels, and its agreement with them over the ramp is 0.77 mV against 0.37 mV at tt. The parabola of gain against output level is the model's only source of static bow, and at ff it bows the held value more than the whole circuit does.
+At ff the model's INL over 1024 codes, 0.32 LSB, is three times the transistors' 0.092 LSB over 16 levels, and its agreement with them over the ramp is 0.77 mV against 0.37 mV at tt. The parabola of gain against output level is the model's only source of static bow, and at ff it bows the held value more than the whole circuit does. The model now takes its static bow from the hold's static loop gain, and the model bench on commit 7209bdd gives an agreement over the ramp of 0.036 mV at tt, 0.039 mV at ss and 0.033 mV at ff (see the note on the static error of the model's hold).
 
 Crossings and mismatch
 ----------------------
@@ -425,11 +425,11 @@ Model
 
 model/sampler.sv is a real-number SystemVerilog model of the whole macro, module ``sampler``, with the ports of the table above except VDD, VSS and VCMI. It includes the sequencer's own RTL (rtl/sequencer.sv, with rtl/sg13g2_lgcp_1.sv as the simulation model of the kit's clock gate), so PD and READY follow the sequencer's RTL. It compiles in Icarus Verilog 13 with ``iverilog -g2012 model/sampler.sv rtl/sequencer.sv rtl/sg13g2_lgcp_1.sv`` and a testbench; benches/model_bench.sv is an example.
 
-While CLK is high each bottom plate tracks its input through the source resistance, the input switch and the top-plate switch in series with Cs, where the input switch's on-conductance is a parabola in the level about VCMO. The sample is taken SAMPLE_DELAY after CLK falls, with a kT/C noise sample added. From HOLD_DELAY after CLK falls the differential output slews at SLEW and then settles with the time constant TAU to the sampled value times 1/(1 + 1/(A beta)), where the open-loop gain A falls as a parabola from GAIN_CENTRE at zero output to GAIN_EDGE at full scale, and an OTA noise sample is added. The output common mode is VCMO plus CM_ERROR, and OFFSET adds to the held value. Noise samples come from ``$dist_normal`` with the seed SEED, so a run repeats exactly.
+While CLK is high each bottom plate tracks its input through the source resistance, the input switch and the top-plate switch in series with Cs, where the input switch's on-conductance is a parabola in the level about VCMO. The sample is taken SAMPLE_DELAY after CLK falls, with a kT/C noise sample added. From HOLD_DELAY after CLK falls the differential output slews at SLEW and then settles with the time constant TAU to the sampled value times the gain, less the static error, and an OTA noise sample is added. The static error is the integral of 1/T over the output, where the static loop gain T of the hold falls from LOOP_G1, LOOP_G2 or LOOP_G4 at zero output as an even quartic with the relative coefficients LOOP_CURVE and LOOP_QUARTIC. The output common mode is VCMO plus CM_ERROR, and OFFSET adds to the held value. Noise samples come from ``$dist_normal`` with the seed SEED, so a run repeats exactly.
 
-The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the OTA's gain at zero and full-scale output (benches/ota_ac.sp), the differential loop gain and crossover in hold (benches/stability.sp), the OTA's output current against input, which gives the slew rate with the feedback factor at the loop's crossover, an AC run of the kit's MIM capacitor at the sampling cell's size, and .noise of the amplifier in hold and of the sampling network in ph1. The amplifier's noise is taken at the ADC's capacitors, less the ADC's own switch noise, and from 1 MHz to 10 GHz, since S1 resets the summing nodes every period. The note on the model's SNDR gives the reasons. SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
+The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the differential loop gain and crossover in hold at each gain (benches/stability.sp), the static loop gain in hold at output levels across full scale (benches/model_loop.sp), the OTA's output current against input, which gives the slew rate with the feedback factor at the loop's crossover, an AC run of the kit's MIM capacitor at the sampling cell's size, and .noise of the amplifier in hold and of the sampling network in ph1. The amplifier's noise is taken at the ADC's capacitors, less the ADC's own switch noise, and from 1 MHz to 10 GHz, since S1 resets the summing nodes every period. The note on the model's SNDR gives the reasons. SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
 
-The model bench of the CI run on commit 669f08a set these parameters:
+The model bench of the CI run on commit 669f08a set these parameters, except the LOOP rows, which come from the model bench at each corner on commit 7209bdd:
 
 .. list-table::
    :header-rows: 1
@@ -460,16 +460,16 @@ The model bench of the CI run on commit 669f08a set these parameters:
      - 500
      - 500
      - 500
-   * - GAIN_CENTRE, GAIN_EDGE
-     - OTA gain at zero and at full-scale output, V/V
-     - 851, 729
-     - 948, 825
-     - 809, 603
-   * - BETA
-     - effective feedback factor at DC, loop gain over OTA gain
-     - 0.347
-     - 0.380
-     - 0.300
+   * - LOOP_G1, LOOP_G2, LOOP_G4
+     - static loop gain in hold at zero output
+     - 197.9, 98.94, 49.47
+     - 250.8, 125.4, 62.69
+     - 159.7, 80.15, 40.15
+   * - LOOP_CURVE, LOOP_QUARTIC
+     - relative fall of the static loop gain with the output, 1/V2 and 1/V4
+     - -0.176, -0.418
+     - -0.289, 0.114
+     - 0.216, -3.50
    * - TAU
      - loop time constant, s
      - 3.05e-9

@@ -32,7 +32,7 @@ The model takes SAMPLE_DELAY and HOLD_DELAY from the transistor ramp at its corn
 | ss_1v14_m40c | 0.148 ns | 0.494 ns | 2.615 ns |
 | ff_1v26_85c | 0.112 ns | 0.283 ns | 1.848 ns |
 
-Before it was mended, the model gave 75.6 dB at tt against 69.6 dB on the transistors, 64.5 dB at ss against 59.3 dB and 68.4 dB at ff against 73.6 dB. The note on the tracking delay of the model gives the causes and the runs that showed them. The 500 Ohm source charges the whole input, 1.75 to 1.89 pF per side with the input switch's channels and junctions, and at ss the switch's resistance peaks more sharply than a parabola of its conductance can follow. The model now tracks with the delay of the source, the input switch and S1 through the capacitance that each charges, and takes the static error from the integral of 1/A over an even quartic of the gain.
+Before it was mended, the model gave 75.6 dB at tt against 69.6 dB on the transistors, 64.5 dB at ss against 59.3 dB and 68.4 dB at ff against 73.6 dB. The note on the tracking delay of the model gives the causes and the runs that showed them. The 500 Ohm source charges the whole input, 1.75 to 1.89 pF per side with the input switch's channels and junctions, and at ss the switch's resistance peaks more sharply than a parabola of its conductance can follow. The model now tracks with the delay of the source, the input switch and S1 through the capacitance that each charges, and takes the static error from the integral of 1/A over an even quartic of the gain. It now takes it from the integral of 1/T over the hold's static loop gain T, which the note on the static error of the model's hold describes.
 
 ## Noise estimate
 
