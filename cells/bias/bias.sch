@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {weak-inversion beta multiplier: Iref = n kT/q ln(8) / R, about 10 uA at tt} -640 -1060 0 0 0.3 0.3 {}
+T {weak-inversion beta multiplier: Iref = n kT/q ln(8) / R, about 20 uA at tt} -640 -1060 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -900 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -860 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -820 0 0 {name=p3 lab=EN}
@@ -16,34 +16,34 @@ C {opin.sym} -600 -620 0 0 {name=p8 lab=VBNC}
 C {opin.sym} -600 -580 0 0 {name=p9 lab=VBCM}
 
 T {reference core} 0 -1120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MMIRRORP l=0.5u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MMIRRORP l=0.5u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -770 0 1 {name=l1 lab=VBN}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -830 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=VDD}
 T {matches MREFERENCEP} 40 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MREFERENCEP l=0.5u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MREFERENCEP l=0.5u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -770 0 1 {name=l5 lab=VBP}
 C {lab_pin.sym} 280 -800 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 320 -830 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 -800 0 1 {name=l8 lab=VDD}
-T {VBP diode: 18u against the OTA's 80u current sources} 340 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MREFERENCEN l=0.5u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VBP diode: 36u against the OTA's 200u current sources; at half this width and current the reference took 499 ns to settle at ss, -40 C, against the 2.4 pF of OTA gates on VBP} 340 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MREFERENCEN l=0.5u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l9 lab=VBN}
 C {lab_pin.sym} -20 -600 0 0 {name=l10 lab=VBN}
 C {lab_pin.sym} 20 -570 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 -600 0 1 {name=l12 lab=VSS}
-T {VBN diode: 9u against the OTA's 40u NMOS tail} 40 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -600 0 0 {name=MREFERENCEWIDE l=0.5u w=72u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VBN diode: 18u against the OTA's 120u NMOS tail} 40 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -600 0 0 {name=MREFERENCEWIDE l=0.5u w=144u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 1 {name=l13 lab=core_drain}
 C {lab_pin.sym} 280 -600 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 320 -570 0 1 {name=l15 lab=degeneration}
 C {lab_pin.sym} 320 -600 0 1 {name=l16 lab=VSS}
 T {eight times MREFERENCEN, weak inversion} 340 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -400 0 0 {name=RREFERENCE w=1u l=35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -400 0 0 {name=RREFERENCE w=2u l=35u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -430 0 1 {name=l17 lab=degeneration}
 C {lab_pin.sym} 300 -370 0 1 {name=l18 lab=VSS}
-T {about 9 kOhm; sets 10 uA at tt} 320 -420 0 0 0.2 0.2 {}
+T {about 4.5 kOhm; sets 20 uA at tt} 320 -420 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1000 0 0 {name=MCOREENABLE l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -1030 0 1 {name=l101 lab=VBP}
@@ -78,24 +78,24 @@ C {lab_pin.sym} 1020 -800 0 1 {name=l34 lab=VSS}
 T {keeps start low in power-down} 1040 -860 0 0 0.2 0.2 {}
 
 T {VBPC replica: MREPLICATOP sets the fold-source drain voltage, the DTMOS replica tracks the cascode} 0 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MREPLICATOP l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MREPLICATOP l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l35 lab=replica_fold}
 C {lab_pin.sym} -20 -200 0 0 {name=l36 lab=VBPC}
 C {lab_pin.sym} 20 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l38 lab=VDD}
 T {sized for a fold-source Vsd of 0.10 V at ss and 0.16 V at ff, which keeps VBPC within 0.46 V of VDD at ss, where a rail hold lifts the fold node to VDD} 40 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREPLICACASCODE l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREPLICACASCODE l=0.25u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l39 lab=VBPC}
 C {lab_pin.sym} -20 0 0 0 {name=l40 lab=VBPC}
 C {lab_pin.sym} 20 -30 0 1 {name=l41 lab=replica_fold}
 C {lab_pin.sym} 20 0 0 1 {name=l42 lab=VBPC}
 T {DTMOS replica of the OTA cascodes} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MREPLICASINK l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MREPLICASINK l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l43 lab=VBPC}
 C {lab_pin.sym} -20 200 0 0 {name=l44 lab=VBN}
 C {lab_pin.sym} 20 230 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l46 lab=VSS}
-T {about 3 uA from VBN} 40 140 0 0 0.2 0.2 {}
+T {about 6 uA from VBN, so that VBPC falls onto the cascode gates within the bias start} 40 140 0 0 0.2 0.2 {}
 
 T {VBNC replica} 500 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MCASCODESOURCE l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
