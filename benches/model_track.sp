@@ -78,6 +78,13 @@ xtransistor drain gate 0 0 sg13_lv_nmos w=2u l=0.5u
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(outpopen)={vdd/2} v(outnopen)={vdd/2}
 + v(sumpopen)=0.56 v(sumnopen)=0.56
+* With the wider bias reference Newton found no operating point at
+* tt_1v20_27c from these alone, so the bias lines, VCMFB and the upper fold
+* nodes start near their tt values as in the ota_ac deck.
+.nodeset v(vbp)={vdd-0.42} v(vbn)=0.3 v(vbpc)={vdd-0.45} v(vbnc)=0.43 v(vbcm)=0.31 v(vcmfb)=0.31
+.nodeset v(vbpopen)={vdd-0.42} v(vbnopen)=0.3 v(vbpcopen)={vdd-0.45} v(vbncopen)=0.43 v(vbcmopen)=0.31 v(vcmfbopen)=0.31
+.nodeset v(xcore.xota.fold_high_p)=1.0 v(xcore.xota.fold_high_n)=1.0 v(xcore.xota_fold_high_p)=1.0 v(xcore.xota_fold_high_n)=1.0
+.nodeset v(xcore_open.xota.fold_high_p)=1.0 v(xcore_open.xota.fold_high_n)=1.0 v(xcore_open.xota_fold_high_p)=1.0 v(xcore_open.xota_fold_high_n)=1.0
 
 .control
 op

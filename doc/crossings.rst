@@ -100,7 +100,7 @@ The first run of the crossings also found the stability bench measuring about a 
 Mismatch
 --------
 
-``make mismatch`` runs the offset bench at tt_1v20_27c with 200 mismatch samples from seed 1, on the whole circuit with the extracted OTA core. The figures below come from that run on commit 326c877, whose circuit is that of CI on commit dbae0d3 with the 40u/80u input switch. It was not repeated for the 160u/320u switch, which opens after the top-plate switch and so does not enter the sampled charge. The 30 samples of CI on commit 669f08a gave 1.53 mV, as on dbae0d3.
+``make mismatch`` runs the offset bench at tt_1v20_27c with 200 mismatch samples from seed 1, on the whole circuit with the extracted OTA core, and then the same deck at gain 4 with 50 samples. The figures below come from its first part on commit a8d39e8, with the upper fold clamps and the hold gain. Two of the 200 runs, samples 10055 and 10189, stopped on a time step too small at the input node at a falling CLK edge (1.1 us into sample 10055) and gave no figure, so the make target stopped before its gain-4 part; the statistics are over the other 198. A scratch copy of sample 10055's deck ran through with a 1.9 ns largest step, with 50 fF more on each input node, or with rshunt = 1e12, and gave 0.588 mV each time. The bias generator's reference and replica were doubled after this run (commit ca76a34), at the same current densities; that circuit's offset was not run with 200 samples, and the 30 samples of CI give its sigma.
 
 .. list-table::
    :header-rows: 1
@@ -110,12 +110,14 @@ Mismatch
      - Value
      - Note
    * - offset sigma (offset_sigma, at most 4 mV)
-     - 1.43 mV
-     - 200 samples; the 30 samples of CI on commit dbae0d3 gave 1.53 mV
+     - 1.28 mV
+     - 198 of 200 samples at gain 1
    * - mean offset
-     - 0.03 mV
+     - -0.10 mV
      -
    * - worst sample
-     - 5.01 mV
-     - sample 10005; the range is -3.58 mV to +5.01 mV
-
+     - -3.41 mV
+     - sample 10005; the range is -3.41 mV to +2.95 mV
+   * - output offset at gain 4
+     - not run
+     - the make target stopped on the two failed runs before it
