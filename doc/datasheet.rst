@@ -157,7 +157,7 @@ From a release just after a rising CLK edge, READY rises 6.5 clock periods later
 Electrical characteristics
 --------------------------
 
-The figures come from the whole ``.ci/run`` on commit 669f08a in a clean clone, unless the last column names another run. Its sign-off failed only on the planted fault of the swapped sampling phases, whose patch no longer applied to the wider input switch's buffer. The next commit carried the patch over, and the circuit has not changed since. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient.
+The figures come from the whole ``.ci/run`` on commit ca76a34 in a clean clone with an empty HOME, unless the last column names another run. That run's sign-off failed only on the model bench at tt_1v20_27c, whose track deck found no operating point there; the model figures at tt come from the model bench on commit 3ef24d4, which starts that deck's bias lines near their tt values and leaves the circuit unchanged. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient. The figures at gains 2 and 4 are in Programmable hold gain.
 
 .. list-table::
    :header-rows: 1
@@ -172,232 +172,253 @@ The figures come from the whole ``.ci/run`` on commit 669f08a in a clean clone, 
      - Run and netlist
    * - OTA DC gain
      - outputs at VCMO
-     - 58.2 (ff)
-     - 58.6
-     - 59.5 (ss)
+     - 59.1 (ff)
+     - 59.9
+     - 61.1 (ss)
      - dB
      - ota_ac, extracted; row ota_dc_gain, at least 55
    * - OTA DC gain
      - outputs at VCMO +/- 0.25 V
-     - 55.6 (ff)
-     - 57.3
-     - 58.3 (ss)
+     - 57.3 (ff)
+     - 59.0
+     - 60.2 (ss)
      - dB
-     - model bench's run of the ota_ac deck, extracted
+     - ota_ac, extracted
    * - OTA supply current
-     -
-     - 73.0 (ss)
-     - 120.3
-     - 177.2 (ff)
+     - 
+     - 172.3 (ss)
+     - 283.7
+     - 417.3 (ff)
      - uA
      - ota_ac, extracted
    * - Bias supply current
-     -
-     - 17.6 (ss)
-     - 28.3
-     - 41.1 (ff)
+     - 
+     - 31.5 (ss)
+     - 50.8
+     - 74.1 (ff)
      - uA
      - ota_ac, schematic bias
    * - Differential loop gain in hold
-     - 10 kHz
-     - 47.7 (ff)
-     - 49.4
-     - 51.1 (ss)
+     - 10 kHz, gain 1
+     - 43.5 (ff)
+     - 45.8
+     - 47.8 (ss)
      - dB
      - stability, extracted
    * - Differential loop crossover in hold
-     -
-     - 52.2 (tt)
-     - 52.2
-     - 70.8 (ss)
+     - gain 1
+     - 75.8 (tt)
+     - 75.8
+     - 93.7 (ss)
      - MHz
      - stability, extracted
    * - Hold phase margin, differential
-     -
-     - 81.0 (ss)
-     - 87.1
-     - 87.1 (tt)
+     - worst of gains 1, 2 and 4
+     - 62.7 (ss)
+     - 78.2
+     - 78.2 (tt)
      - deg
      - stability, extracted; row hold_phase_margin, at least 60
    * - Hold phase margin, common mode
-     -
-     - 104.7 (tt)
-     - 104.7
-     - 108.0 (ff)
+     - worst of gains 1, 2 and 4
+     - 98.3 (tt)
+     - 98.3
+     - 102.9 (ss)
      - deg
      - stability, extracted; row cm_phase_margin, at least 60
    * - Hold settling to 0.05 %
      - 1 V differential step, load holding -FS
-     - 22.1 (ff)
-     - 31.2
-     - 49.8 (ss)
+     - 17.9 (ff)
+     - 22.5
+     - 29.4 (ss)
      - ns
      - settle, extracted; row hold_settling, at most 80
    * - Static gain error
      - +FS, 1 us hold
-     - -0.447 (ff)
-     - -0.365
-     - -0.290 (ss)
+     - -0.691 (ff)
+     - -0.537
+     - -0.427 (ss)
      - %
      - settle, extracted
    * - Held-value INL
      - 16 levels over full scale, best-fit line
-     - 0.031 (ss)
-     - 0.084
-     - 0.092 (ff)
+     - 0.017 (ss)
+     - 0.028
+     - 0.037 (ff)
      - LSB
      - function, extracted; rows function_typical, at most 0.5 (tt), and function_corners, at most 1
-   * - Held-value INL
-     - 1024 codes over full scale, noise off
-     - 0.097 (ss)
-     - 0.123
-     - 0.317 (ff)
-     - LSB
-     - make linearity on commit 669f08a, model
    * - Untrimmed output offset, sigma
-     - 30 mismatch samples, tt
-     -
-     - 1.53
-     -
+     - 30 mismatch samples, tt, gain 1
+     - 
+     - 0.96
+     - 
      - mV
-     - offset, extracted; row offset_sigma, at most 4 (200 samples of make mismatch on commit 326c877, with the earlier input switch: 1.43)
+     - offset, extracted; row offset_sigma, at most 4 (198 of 200 samples of make mismatch on commit a8d39e8, before the bias was doubled: 1.28)
    * - Wake-up, release to READY and output within 0.1 %
      - worst of four releases
-     - 1376.9 (ff)
-     - 1377.2
-     - 1377.7 (ss)
+     - 1377.0 (ff)
+     - 1377.3
+     - 1377.8 (ss)
      - ns
      - wakeup, extracted; row wake_up, at most 2000
    * - Supply current in power-down
-     -
-     - 0.29 (ss)
-     - 0.33
-     - 1.25 (ff)
+     - 
+     - 0.30 (ss)
+     - 0.36
+     - 1.93 (ff)
      - uA
      - wakeup, extracted; row power_down_current, at most 2 at ff
    * - Active power
      - 5 MS/s
-     - 118.0 (ss)
-     - 195.0
-     - 295.0 (ff)
+     - 248.4 (ss)
+     - 419.7
+     - 641.4 (ff)
      - uW
      - function, extracted; row active_power, at most 450 at tt
    * - Largest DTMOS source-gate forward bias
-     - wake-up, full-scale steps, over-range and rail holds
-     - 0.385 (tt)
-     - 0.385
-     - 0.434 (ff)
+     - wake-up with a rail in the CMFB-reset hold, full-scale steps, over-range and rail holds at gains 1, 2 and 4
+     - 0.314 (ff)
+     - 0.371
+     - 0.437 (ss)
      - V
      - dtmos, extracted; row dtmos_forward_bias, at most 0.45
+   * - Largest DTMOS source-gate voltage in the CMFB-reset hold
+     - rail sample
+     - 0.302 (ff)
+     - 0.361
+     - 0.419 (ss)
+     - V
+     - dtmos, extracted
    * - Largest DTMOS body current share
-     - end of each hold
-     - 5.3e-7 (ss)
-     - 2.5e-4
-     - 0.0073 (ff)
+     - end of each in-range hold
+     - 5.5e-07 (ss)
+     - 0.00028
+     - 0.0085 (ff)
      - %
      - dtmos, extracted; row dtmos_body_current, at most 1
+   * - DTMOS body current at the largest forward bias
+     - that device and instant
+     - 3.3e-05 (ss)
+     - 0.019
+     - 0.81 (ff)
+     - nA
+     - dtmos, extracted
+   * - Vertical PNP collector current at the largest forward bias
+     - kit's pnpMPA with that device's junction area, corner temperature
+     - 1.3e-05 (ss)
+     - 0.013
+     - 0.55 (ff)
+     - nA
+     - dtmos, schematic pnpMPA
    * - Bias start to 1 % of final current
-     -
-     - 132 (ff)
-     - 185
-     - 288 (ss)
+     - 
+     - 157 (ff)
+     - 211
+     - 378 (ss)
      - ns
-     - bias_start, extracted; row bias_start, at most 500
+     - bias_start, schematic; row bias_start, at most 500
    * - Sampling capacitor
      - per side
-     - 0.906 (ff)
-     - 1.006
-     - 1.106 (ss)
+     - 0.901 (ff)
+     - 1.001
+     - 1.099 (ss)
      - pF
      - model bench's AC run of cap_cmim, schematic
    * - Input switch on-resistance
      - at VCMO, from the fitted conductance
      - 11.2 (ff)
-     - 24.8
-     - 118.7 (ss)
+     - 25.7
+     - 174.9 (ss)
      - Ohm
      - model bench's switch sweep, schematic
-   * - Effective feedback factor in hold
-     - loop gain over OTA gain
-     - 0.300 (ff)
-     - 0.347
-     - 0.380 (ss)
-     -
+   * - Static loop gain in hold
+     - gain 1, outputs at VCMO
+     - 43.9 (ff)
+     - 45.8
+     - 47.8 (ss)
+     - dB
      - model bench, extracted
    * - Loop time constant in hold
-     - 1 / (2 pi crossover)
-     - 2.25 (ss)
-     - 3.05
-     - 3.05 (tt)
+     - gain 1, 1 / (2 pi crossover)
+     - 1.70 (ss)
+     - 2.10
+     - 2.10 (tt)
      - ns
      - model bench, extracted
    * - Feedback factor at the loop's crossover
-     - loop gain over the OTA's gain in the loop
-     - 0.535 (ss)
-     - 0.595
-     - 0.595 (tt)
-     -
+     - gain 1
+     - 0.390 (ss)
+     - 0.437
+     - 0.437 (tt)
+     - 
      - stability, extracted
    * - Slew rate, differential
-     -
-     - 40.7 (tt)
-     - 40.7
-     - 56.5 (ff)
+     - gain 1
+     - 72.2 (tt)
+     - 72.2
+     - 98.5 (ff)
      - V/us
      - model bench, from the OTA's largest output current, extracted
-   * - kT/C noise, estimate from .noise
-     - sampling network in ph1
-     - 80.5 (ss)
-     - 95.1
-     - 108.8 (ff)
+   * - kT/C noise of the held charge, estimate from .noise
+     - gain 1
+     - 123.3 (ss)
+     - 157.8
+     - 193.7 (ff)
      - uV rms
      - model bench, schematic
    * - OTA noise in hold, estimate from .noise
-     - at the OTA's outputs, 1 MHz to 10 GHz
-     - 169.1 (tt)
-     - 169.1
-     - 182.5 (ss)
+     - at the OTA's outputs, gain 1
+     - 156.1 (tt)
+     - 156.1
+     - 179.0 (ss)
      - uV rms
      - model bench, extracted
    * - OTA noise in hold, estimate from .noise
-     - at the ADC's capacitors, 1 MHz to 10 GHz, less the ADC's switch
-     - 54.8 (ss)
-     - 95.8
-     - 116.6 (ff)
+     - at the ADC's capacitors, gain 1, less the ADC's switch
+     - 48.2 (ss)
+     - 90.8
+     - 112.4 (ff)
      - uV rms
      - model bench, extracted
    * - Total noise on the held value, estimate from .noise
-     - kT/C and OTA noise at the ADC's capacitors
-     - 97.4 (ss)
-     - 134.9
-     - 159.5 (ff)
+     - gain 1
+     - 132.4 (ss)
+     - 182.1
+     - 223.9 (ff)
      - uV rms
      - model bench
    * - Model against transistors
      - largest held-value difference over a 21-sample ramp
-     - 0.361 (ss)
-     - 0.366
-     - 0.773 (ff)
+     - 0.032 (tt)
+     - 0.032
+     - 0.152 (ff)
      - mV
      - model bench, model and extracted; row model_agreement, at most 1 at tt
-   * - SNDR near Nyquist
-     - 2.43 MHz, 0.5 V amplitude, 4096 samples
-     - 63.8 (ss)
-     - 67.7
-     - 67.7 (tt)
+   * - Model against transistors
+     - distortion-only SNDR of 32 holds of the tone near Nyquist, difference
+     - 0.00 (tt)
+     - 0.00
+     - 0.88 (ff)
      - dB
-     - model bench, model; stretch row sndr, at least 66, met at tt only
+     - model bench, model and extracted; row model_tone_agreement, at most 1
+   * - SNDR near Nyquist
+     - 2.43 MHz, 0.5 V amplitude, 4096 samples, gain 1
+     - 58.6 (ss)
+     - 64.3
+     - 64.3 (tt)
+     - dB
+     - model bench, model; stretch row sndr, at least 66
 
 The sequencer's stock OpenROAD flow (flow bench) routes with 0 violations and leaves a worst setup slack of 19.40 ns (the 20 ns bound on the asynchronous PD paths) and a worst hold slack of 0.127 ns at the slow and fast Liberty corners with a 5 % derate. The logic bench counts 0 failures and the reset test 0 unknown outputs, on the RTL and on the gate netlist.
 
-At ff the model's INL over 1024 codes, 0.32 LSB, is three times the transistors' 0.092 LSB over 16 levels, and its agreement with them over the ramp is 0.77 mV against 0.37 mV at tt. The parabola of gain against output level is the model's only source of static bow, and at ff it bows the held value more than the whole circuit does. The model now takes its static bow from the hold's static loop gain, and the model bench on commit 7209bdd gives an agreement over the ramp of 0.036 mV at tt, 0.039 mV at ss and 0.033 mV at ff (see the note on the static error of the model's hold).
+The model's INL over 1024 codes (``make linearity``) was not run on this circuit; on the model bench's runs of commit 7209bdd, before the upper fold clamps and the doubled bias, it gave 0.028 LSB at tt, 0.034 LSB at ss and 0.065 LSB at ff.
 
 Programmable hold gain
 ----------------------
 
 GAIN1 and GAIN0 set the hold gain to 1 (00), 2 (01) or 4 (10 and 11). The sequencer loads them at each rising CLK edge once awake, and PD resets the register to gain 1. The register's outputs FB1 and FB23 reach the sampling network through latches open in ph1, so a change of GAIN takes effect at the next sample phase and never during a hold. At gain G all four 0.25 pF units sample, and in hold 4 / G of them are flipped around the OTA while the bottom plates of the others go to VCMO through S5, which hands their charge to the flipped units; the input full scale is 1 V / G peak-to-peak differential, so the output's stays 1 V. The OTA runs at the same current at every gain.
 
-The figures at gains 2 and 4 come from the gain bench on commit @GAIN_COMMIT@, on the whole circuit with the extracted OTA core, unless the last column names another run. It holds eight levels in bit-reversed order at gain 2 and at gain 4, a 1 V differential step in a stretched hold at gain 4, and two changes of gain between holds. The INL is that of the held values about their fitted line, in LSB of 1 V / 1024, and the offset is the systematic output offset of that fit.
+The figures at gains 2 and 4 come from the gain bench in the whole ``.ci/run`` on commit ca76a34, on the whole circuit with the extracted OTA core, and the model's from the model bench on commit 3ef24d4 at tt_1v20_27c and on ca76a34 at the other corners, with the same circuit. It holds eight levels in bit-reversed order at gain 2 and at gain 4, a 1 V differential step in a stretched hold at gain 4, and two changes of gain between holds. The INL is that of the held values about their fitted line, in LSB of 1 V / 1024, and the offset is the systematic output offset of that fit.
 
 .. list-table::
    :header-rows: 1
@@ -412,51 +433,51 @@ The figures at gains 2 and 4 come from the gain bench on commit @GAIN_COMMIT@, o
      - Run
    * - Gain error
      - 2
-     - -1.05
+     - -1.04
      - -0.83
      - -1.31
      - %
      - gain bench, gain2_error_pct
    * - Gain error
      - 4
-     - -2.07
+     - -2.06
      - -1.64
-     - -2.56
+     - -2.55
      - %
      - gain bench, gain4_error_pct; row gain_error, at most 3 in magnitude
    * - Held-value INL
      - 2
-     - 0.058
-     - 0.049
-     - 0.125
+     - 0.062
+     - 0.050
+     - 0.128
      - LSB
      - gain bench, gain2_inl_lsb
    * - Held-value INL
      - 4
-     - 0.097
+     - 0.098
      - 0.142
-     - 0.145
+     - 0.144
      - LSB
      - gain bench, gain4_inl_lsb; row gain_linearity, at most 1
    * - Settling of a 1 V step to 0.05 %
      - 4
      - 51.1
-     - 70.2
+     - 70.5
      - 40.1
      - ns
      - gain bench, gain_settle_ns; row gain_settling, at most 80
    * - First hold after a change of gain, against the third
      - 1, 2
-     - 0.025
-     - 0.011
+     - 0.024
+     - 0.010
      - 0.030
      - %
      - gain bench, gain_change_error_pct; row gain_change, at most 0.1
    * - Systematic output offset
      - 2
-     - -0.001
-     - 0.005
-     - 0.012
+     - -0.000
+     - 0.007
+     - 0.014
      - mV
      - gain bench, gain2_offset_mv
    * - Systematic output offset
@@ -468,9 +489,9 @@ The figures at gains 2 and 4 come from the gain bench on commit @GAIN_COMMIT@, o
      - gain bench, gain4_offset_mv
    * - Active power
      - 2 and 4
-     - 398.0
-     - 235.6
-     - 607.5
+     - 419.6
+     - 248.2
+     - 641.3
      - uW
      - gain bench, gain_power_uw; row gain_power, at most 450 at tt
    * - Margin of FB1 and FB23 after the fall of ph2
@@ -480,12 +501,81 @@ The figures at gains 2 and 4 come from the gain bench on commit @GAIN_COMMIT@, o
      - 1.08
      - ns
      - gain bench, gain_switch_margin_ns
-@MODEL_ROWS@
+   * - Static gain error, model
+     - 1
+     - -0.52
+     - -0.43
+     - -0.64
+     - %
+     - model bench, static_error_pct_g1, model
+   * - Static gain error, model
+     - 2
+     - -1.04
+     - -0.84
+     - -1.27
+     - %
+     - model bench, static_error_pct_g2, model
+   * - Static gain error, model
+     - 4
+     - -2.05
+     - -1.64
+     - -2.50
+     - %
+     - model bench, static_error_pct_g4, model
+   * - Total noise on the held value, estimate from .noise
+     - 1
+     - 182
+     - 132
+     - 224
+     - uV rms
+     - model bench, noise_estimate_uv_g1, kT/C of the held charge and OTA noise at the ADC's capacitors
+   * - Total noise on the held value, estimate from .noise
+     - 2
+     - 347
+     - 262
+     - 424
+     - uV rms
+     - model bench, noise_estimate_uv_g2, kT/C of the held charge and OTA noise at the ADC's capacitors
+   * - Total noise on the held value, estimate from .noise
+     - 4
+     - 669
+     - 516
+     - 817
+     - uV rms
+     - model bench, noise_estimate_uv_g4, kT/C of the held charge and OTA noise at the ADC's capacitors
+   * - SNDR near Nyquist, output full scale
+     - 1
+     - 64.3
+     - 58.6
+     - 63.5
+     - dB
+     - model bench, sndr_db, model with noise
+   * - SNDR near Nyquist, output full scale
+     - 2
+     - 60.0
+     - 58.2
+     - 58.3
+     - dB
+     - model bench, sndr_gain2_db, model with noise
+   * - SNDR near Nyquist, output full scale
+     - 4
+     - 54.4
+     - 56.1
+     - 52.6
+     - dB
+     - model bench, sndr_gain4_db, model with noise
+   * - Output offset, sigma
+     - 4
+     - not run
+     - 
+     - 
+     - mV
+     - make mismatch's gain-4 part did not run (Crossings and mismatch)
 
 Crossings and mismatch
 ----------------------
 
-The corners above are typical, slow and cold at low supply, and fast and hot at high supply. ``make -j4 crossings`` on commit 7c6fd38 ran the transistor benches at the four other crossings of the ranges (slow and cold at high supply, fast and hot at low supply, and each extreme with the passives of the other), and every row was met there. The worst DTMOS forward bias is 0.428 V at ss, 1.26 V, -40 C, the least phase margin 78.3 deg at ss with best-case passives, and the least gain at full-scale output 50.3 dB at ff, 1.14 V, 85 C, where the held-value INL is still 0.085 LSB. ``make mismatch`` on commit 326c877, with the earlier 40u/80u input switch, gave an offset sigma of 1.43 mV over 200 samples at tt, with a worst sample of 5.01 mV. Both runs and their tables are in Crossings and mismatch.
+The corners above are typical, slow and cold at low supply, and fast and hot at high supply. ``make -j4 crossings`` and ``make mismatch`` ran on commit a8d39e8, before the bias was doubled, on a machine loaded with both at once; Crossings and mismatch gives their tables, the runs that timed out or stopped, and what was not repeated.
 
 Layout
 ------
@@ -519,7 +609,7 @@ While CLK is high each bottom plate tracks its input through the source resistan
 
 The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the differential loop gain and crossover in hold at each gain (benches/stability.sp), the static loop gain in hold at output levels across full scale (benches/model_loop.sp), the OTA's output current against input, which gives the slew rate with the feedback factor at the loop's crossover, an AC run of the kit's MIM capacitor at the sampling cell's size, and .noise of the amplifier in hold and of the sampling network in ph1. The amplifier's noise is taken at the ADC's capacitors, less the ADC's own switch noise, and from 1 MHz to 10 GHz, since S1 resets the summing nodes every period. The note on the model's SNDR gives the reasons. SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
 
-The model bench of the CI run on commit 669f08a set these parameters, except the LOOP rows, which come from the model bench at each corner on commit 7209bdd:
+The model bench of the CI run on commit 669f08a set these parameters, except the LOOP rows, which come from the model bench at each corner on commit 7209bdd. The table was not refreshed for the widened OTA, the upper fold clamps and the doubled bias; the model bench's logs of each run hold the parameters it used:
 
 .. list-table::
    :header-rows: 1
@@ -601,12 +691,12 @@ The model leaves out charge injection and clock feedthrough, the common-mode loo
 What is not met
 ---------------
 
-The stretch SNDR of 66 dB near Nyquist is met on the model at tt_1v20_27c with 67.7 dB and missed at ss_1v14_m40c with 63.8 dB and at ff_1v26_85c with 64.6 dB, in the CI run on commit 669f08a. At ss the input switch's on-resistance, which peaks near 190 Ohm just above mid-rail, bends the tracked signal, and at ff the estimated noise and the curvature of the OTA's gain against output level share the error. Three attempts on the sampling network are recorded in the note on the model's SNDR. A 2 pF sampling capacitor met the row at tt and ff but forward-biased the DTMOS inputs to 0.494 V in a rail hold at ff, so the capacitors stay at 1 pF. Every other row of the specification is met.
+The stretch SNDR of 66 dB near Nyquist is missed on the model at every corner: 64.3 dB at tt_1v20_27c (model bench on commit 3ef24d4), 58.6 dB at ss_1v14_m40c and 63.5 dB at ff_1v26_85c (CI run on commit ca76a34). At ss the input switch's on-resistance, which peaks near 190 Ohm just above mid-rail, bends the tracked signal, and at ff the estimated noise and the curvature of the OTA's gain against output level share the error. Three attempts on the sampling network are recorded in the note on the model's SNDR. A 2 pF sampling capacitor met the row at tt and ff but forward-biased the DTMOS inputs to 0.494 V in a rail hold at ff, so the capacitors stay at 1 pF. Every other row of the specification is met.
 
 Plots
 -----
 
-The curves are drawn by doc/plots.tcl (``make plots``) from the runs of ``make signoff``. The curves below were drawn by ``tclsh doc/plots.tcl build/signoff/sampler`` from the run folders of the CI run on commit 669f08a. The held-value error is that of the whole circuit over the model bench's ramp, with the input read at each clock fall, so it includes the ramp's movement up to the sampling instant, which the first sample, taken before the ramp starts, does not have. The spectrum is the model's 4096-sample record at tt with its noise on.
+The curves are drawn by doc/plots.tcl (``make plots``) from the runs of ``make signoff``. The curves below were drawn by ``tclsh doc/plots.tcl build/signoff/sampler`` from the run folders of the CI run on commit 669f08a, before the hold gain, and were not redrawn; only the layout picture shows the present core. The held-value error is that of the whole circuit over the model bench's ramp, with the input read at each clock fall, so it includes the ramp's movement up to the sampling instant, which the first sample, taken before the ramp starts, does not have. The spectrum is the model's 4096-sample record at tt with its noise on.
 
 .. image:: held_error.png
 

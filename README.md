@@ -37,36 +37,42 @@ U0 always flips; U1 flips at gains 1 and 2 (FB1), U2 and U3 at gain 1 only (FB23
 
 ## Results
 
-The figures come from the whole `.ci/run` on commit 669f08a in a clean clone with an empty HOME. Its sign-off failed only on the planted fault of the swapped sampling phases, whose patch no longer applied to the wider input switch's buffer. The next commit carried the patch over without changing the circuit, and the whole `.ci/run` on the latest commit ends in `SIGNOFF PASS` for both configurations. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. The ota_dc_gain row is also met on the extracted core alone in signoff/ota_cmfb.toml. Active power at ss and ff, power-down current at tt and ss, and the model's agreement at ss and ff lie outside their rows' corners and come from the same runs. The datasheet, in doc/, gives the electrical characteristics in full.
+The figures come from the whole `.ci/run` on commit ca76a34 in a clean clone with an empty HOME, which took 36.5 minutes on this machine's 8 cores (26.4 for the sampler's spec rows, 9.5 for its planted faults) and ended in `SIGNOFF FAIL` for the sampler alone: the model bench's track deck found no operating point at tt_1v20_27c, so model_agreement had no figure there and the phase fault could catch nothing. The next commit starts that deck's bias lines near their tt values, as the other decks with the bias and the core do, and the model bench's figures at tt below come from `signoff sim signoff/sampler.toml model --corner tt_1v20_27c` on commit 3ef24d4; the circuit is unchanged. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. Active power and the gain rows' power at ss and ff, power-down current at tt and ss, and the model's agreement over the ramp at ss and ff lie outside their rows' corners and come from the same runs. The datasheet, in doc/, gives the electrical characteristics in full.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Bench |
 |---|---|---|---|---|---|
-| ota_dc_gain | at least 55 dB | 58.6 | 59.5 | 58.2 | ota_ac |
-| hold_phase_margin | at least 60 deg | 87.1 | 81.0 | 81.7 | stability |
-| cm_phase_margin | at least 60 deg | 104.7 | 108.0 | 108.0 | stability |
-| dtmos_forward_bias | at most 0.45 V | 0.385 | 0.419 | 0.434 | dtmos |
-| dtmos_body_current | at most 1 % | 2.5e-4 | 5.3e-7 | 0.0073 | dtmos |
-| bias_start | at most 500 ns | 185 | 288 | 132 | bias_start |
-| hold_settling | at most 80 ns | 31.2 | 49.8 | 22.1 | settle |
+| ota_dc_gain | at least 55 dB | 59.9 | 61.1 | 59.1 | ota_ac |
+| hold_phase_margin | at least 60 deg, worst gain | 78.2 | 62.7 | 73.0 | stability |
+| cm_phase_margin | at least 60 deg, worst gain | 98.3 | 102.9 | 100.5 | stability |
+| dtmos_forward_bias | at most 0.45 V | 0.371 | 0.437 | 0.314 | dtmos |
+| dtmos_body_current | at most 1 % | 2.8e-4 | 5.5e-7 | 0.0085 | dtmos |
+| bias_start | at most 500 ns | 211 | 378 | 157 | bias_start |
+| hold_settling | at most 80 ns | 22.5 | 29.4 | 17.9 | settle |
 | wake_up | at most 2000 ns | 1377 | 1378 | 1377 | wakeup |
-| power_down_current | at most 2 uA (ff) | 0.33 | 0.29 | 1.25 | wakeup |
-| active_power | at most 450 uW (tt) | 195.0 | 118.0 | 295.0 | function |
-| function_typical | at most 0.5 LSB (tt) | 0.084 | 0.031 | 0.092 | function |
-| function_corners | at most 1 LSB | 0.084 | 0.031 | 0.092 | function |
-| offset_sigma | at most 4 mV (tt, 30 samples) | 1.53 (sigma) | | | offset |
-| model_agreement | at most 1 mV (tt) | 0.37 | 0.36 | 0.77 | model |
-| sndr (stretch, model) | at least 66 dB | 67.7 | 63.8 | 64.6 | model |
+| power_down_current | at most 2 uA (ff) | 0.36 | 0.30 | 1.93 | wakeup |
+| active_power | at most 450 uW (tt) | 419.7 | 248.4 | 641.4 | function |
+| function_typical | at most 0.5 LSB (tt) | 0.028 | 0.017 | 0.037 | function |
+| function_corners | at most 1 LSB | 0.028 | 0.017 | 0.037 | function |
+| offset_sigma | at most 4 mV (tt, 30 samples) | 0.96 (sigma) | | | offset |
+| model_agreement | at most 1 mV (tt) | 0.032 | 0.062 | 0.152 | model |
+| model_tone_agreement | at most 1 dB | 0.004 | 0.055 | 0.879 | model |
+| sndr (stretch, model) | at least 66 dB | 64.3 | 58.6 | 63.5 | model |
+| gain_error | at most 3 %, gains 2 and 4 | 2.06 | 1.64 | 2.55 | gain |
+| gain_linearity | at most 1 LSB, gains 2 and 4 | 0.098 | 0.142 | 0.144 | gain |
+| gain_settling | at most 80 ns, gain 4 | 51.1 | 70.5 | 40.1 | gain |
+| gain_change | at most 0.1 % | 0.024 | 0.010 | 0.030 | gain |
+| gain_power | at most 450 uW (tt) | 419.6 | 248.2 | 641.3 | gain |
 | logic_bench | 0 failures | 0 | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic |
-| flow_setup_slack | at least 0 ns (slow and fast, 5 % derate) | 19.40 | | | flow |
+| flow_setup_slack | at least 0 ns (slow and fast, 5 % derate) | 19.23 | | | flow |
 | flow_hold_slack | at least 0 ns (slow and fast, 5 % derate) | 0.127 | | | flow |
 | flow_violations | 0 | 0 | | | flow |
 
-Every binding row is met. The stretch SNDR near Nyquist is met at tt and missed at ss and ff, and gates nothing. At ss the input switch's on-resistance, which peaks near 190 Ohm just above mid-rail, bends the tracked signal, and at ff the estimated noise (109 uV rms of kT/C and 117 uV of amplifier noise at the ADC's capacitors, estimates from .noise) and the curvature of the OTA's gain share the error. The note on the model's SNDR in doc/ gives the noise estimate and three recorded attempts on the sampling network, and the miss stands on the pending list.
+The gain rows are the project's own, for the programmable hold gain, and model_tone_agreement compares the model with the transistors on 32 holds of the full-scale tone near Nyquist. The stretch SNDR near Nyquist is missed at every corner and gates nothing; the kT/C noise of the held charge limits tt and ff, and the input switch's resistance peak limits ss, where the transistors show the same distortion. The note on the model's SNDR in doc/ gives the noise estimate and three recorded attempts on the sampling network, and the miss stands on the pending list, beside the sampling network and the bias generator, which are not drawn yet.
 
-The planted faults are caught in CI: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement (61.4 mV in a run of the model bench at tt on a patched copy of commit 7c6fd38), a bias device with its width and length swapped fails ota_dc_gain, and a sequencer whose unused state codes hold fails logic_bench.
+The planted faults are caught in CI: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement, a bias device with its width and length swapped fails ota_dc_gain, a sequencer whose unused state codes hold fails logic_bench, and FB1 and FB23 swapped at the sampling network fail gain_error. In the run on commit ca76a34 the phase fault could not be judged, since model_agreement had no figure without it.
 
-Other design figures from the same run: OTA current 120 uA and bias current 28 uA at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 57.3 dB at tt and 55.6 dB at ff (model bench); static gain error -0.36 % at tt (settle); loop gain in hold 49.4 dB and crossover 52.2 MHz at tt (stability); the largest cascode source-gate voltage over the over-range and rail holds 0.392 V at ss (dtmos); the clamps' current at the end of an in-range hold at most 49 nA at ff (dtmos); in power-down the summing nodes sit within 0.3 mV of VCMI and the outputs within 6.7 mV of VCMO at every corner (wakeup). Outside CI, the model over 1024 codes gives an INL of 0.12 LSB at tt, 0.10 LSB at ss and 0.32 LSB at ff (`make linearity` on commit 669f08a). 200 mismatch samples of the offset bench gave a sigma of 1.43 mV and a worst sample of 5.0 mV (`make mismatch` on commit 326c877, with the earlier 40u/80u input switch). That run was not repeated for the wider switch, which opens after the top-plate switch and so does not enter the sampled charge, and the 30 samples of CI give 1.53 mV as before.
+Other design figures from the same run: OTA current 284 uA and bias current 51 uA at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 59.0 dB at tt and 57.3 dB at ff (ota_ac); static gain error at gain 1 -0.54 % at tt (settle); loop gain in hold at gain 1 45.8 dB and crossover 75.8 MHz at tt (stability); the largest cascode source-gate voltage over the over-range and rail holds 0.399 V at ss and the largest source-gate voltage in the CMFB-reset hold 0.419 V at ss (dtmos); the over-range clamps' current at the end of an in-range hold at most 26 nA at ff (dtmos); in power-down the summing nodes sit within 0.2 mV of VCMI and the outputs within 4.9 mV of VCMO at every corner (wakeup). Outside CI, 198 of 200 mismatch samples of the offset bench on commit a8d39e8 gave a sigma of 1.28 mV and a worst sample of -3.41 mV (`make mismatch`; two runs stopped on a simulator time step, and the bias was doubled afterwards), and Crossings and mismatch in doc/ gives the crossings.
 
 ## Layout
 
