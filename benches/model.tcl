@@ -71,9 +71,14 @@ proc finish_deck {handle} {
     return $text
 }
 
+# A deck that finish_deck has already closed is left alone, so that the first
+# error, and not a missing channel, reaches the report.
 proc stop_deck {handle} {
     lassign $handle channel log
-    foreach process [pid $channel] {
+    if {[catch {pid $channel} processes]} {
+        return
+    }
+    foreach process $processes {
         catch {exec kill $process}
     }
     catch {close $channel}

@@ -6,7 +6,7 @@ The corners of CI cover typical, slow and cold at low supply, and fast and hot a
 Crossings
 ---------
 
-The figures come from ``make -j4 crossings`` on commit 7c6fd38, with the 160u/320u input switch. The fifth corner of the ranges, ss at 1.14 V and -40 C with worst-case passives, is a CI corner, and its figures are in the README. Every row was met at every crossing; no case is listed as missed.
+The figures come from ``make -j4 crossings`` on commit a8d39e8, with the upper fold clamps and the hold gain, before the bias generator's reference and replica were doubled (commit ca76a34). It ran on this machine beside ``make mismatch``, with about twenty simulations on eight cores, and took 37 minutes. The dtmos bench timed out after its 20 minutes at all four crossings and gave no figure, and so did the wakeup bench at ss_1v14_m40c_bcs; both were not repeated. At ss_1v26_m40c Newton found no operating point for the ota_ac and stability decks on that commit; on commit ca76a34 the two benches ran there (``signoff sim crossings/sampler.toml ota_ac stability --corner ss_1v26_m40c``), and those figures are given. The fifth corner of the ranges, ss at 1.14 V and -40 C with worst-case passives, is a CI corner, and its figures are in the README. Every figure that was measured meets its row.
 
 .. list-table::
    :header-rows: 1
@@ -23,77 +23,62 @@ The figures come from ``make -j4 crossings`` on commit 7c6fd38, with the 160u/32
      - ss, 1.14 V, -40 C, bcs
      - ff, 1.26 V, 85 C, wcs
    * - gain_db (ota_dc_gain, at least 55 dB)
-     - 60.6
-     - 57.3
-     - 59.3
-     - 58.6
+     - 62.0 (ca76a34)
+     - 58.3
+     - 60.4
+     - 59.7
    * - gain_edge_db, outputs at VCMO +/- 0.25 V
-     - 59.6
-     - 50.3
-     - 58.1
-     - 56.4
-   * - pm_deg (hold_phase_margin, at least 60 deg)
-     - 94.0
-     - 83.0
-     - 78.3
-     - 82.7
-   * - cm_pm_deg (cm_phase_margin, at least 60 deg)
-     - 101.9
-     - 108.9
-     - 109.6
-     - 104.6
+     - 61.3 (ca76a34)
+     - 51.7
+     - 59.5
+     - 58.3
+   * - pm_deg (hold_phase_margin, at least 60 deg, worst gain)
+     - 79.6 (ca76a34)
+     - 74.4
+     - 61.3
+     - 73.5
+   * - cm_pm_deg (cm_phase_margin, at least 60 deg, worst gain)
+     - 97.1 (ca76a34)
+     - 100.6
+     - 102.0
+     - 97.4
    * - vsg_max_v (dtmos_forward_bias, at most 0.45 V)
-     - 0.428
-     - 0.416
-     - 0.424
-     - 0.411
-   * - body_pct (dtmos_body_current, at most 1 %)
-     - 5.1e-07
-     - 0.0077
-     - 4.9e-07
-     - 0.0080
-   * - overrange_cascode_vsg_v
-     - 0.393
-     - 0.262
-     - 0.398
-     - 0.255
-   * - inrange_clamp_na
-     - 0.034
-     - 142.3
-     - 0.287
-     - 34.8
+     - timed out
+     - timed out
+     - timed out
+     - timed out
    * - start_ns (bias_start, at most 500 ns)
-     - 255.8
-     - 134.8
-     - 250.2
-     - 151.5
+     - 412.6
+     - 227.5
+     - 430.1
+     - 245.6
    * - settle_ns (hold_settling, at most 80 ns)
-     - 44.0
-     - 24.0
-     - 37.5
-     - 27.3
+     - 26.5
+     - 18.6
+     - 21.6
+     - 22.2
    * - wake_ns (wake_up, at most 2000 ns)
      - 1377
      - 1377
-     - 1378
+     - timed out
      - 1377
    * - pd_ua (power_down_current, at most 2 uA)
-     - 0.32
-     - 1.13
-     - 0.29
-     - 1.24
+     - 0.33
+     - 1.72
+     - timed out
+     - 1.89
    * - inl_lsb (function_corners, at most 1 LSB)
-     - 0.069
-     - 0.085
-     - 0.027
-     - 0.083
-   * - power_uw
-     - 140.8
-     - 253.7
-     - 142.9
-     - 241.0
+     - 0.029
+     - 0.298
+     - 0.019
+     - 0.030
+   * - power_uw (active power)
+     - 281.0
+     - 523.5
+     - 288.9
+     - 492.6
 
-The worst DTMOS stress at the crossings is slow and cold at high supply, 0.428 V on a PMOS input, where the run on commit dbae0d3 with the 40u/80u input switch gave 0.432 V. Over the three CI corners the wider switch moved the worst case to ff_1v26_85c, 0.434 V in the hold after a sample of the input at the rails. Fast and hot at low supply has the least headroom at the top of the swing: the clamps draw 142 nA at full scale and the gain with the outputs at full scale falls to 50.3 dB, and the function bench still gives 0.085 LSB.
+Fast and hot at low supply has the least headroom at the top of the swing: the gain with the outputs at full scale falls to 51.7 dB and the held-value INL rises to 0.30 LSB. The bias start at the slow crossings, 413 and 430 ns, was taken before the reference was doubled, which brought ss_1v14_m40c from 499 ns to 378 ns; it was not repeated. The DTMOS stress at the crossings is not known for this circuit.
 
 The first run of the crossings also found the stability bench measuring about a transient operating point at ss_1v14_m40c_bcs; that failure and its fix are in the note on the stability operating point.
 

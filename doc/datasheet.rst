@@ -157,7 +157,7 @@ From a release just after a rising CLK edge, READY rises 6.5 clock periods later
 Electrical characteristics
 --------------------------
 
-The figures come from the whole ``.ci/run`` on commit ca76a34 in a clean clone with an empty HOME, unless the last column names another run. That run's sign-off failed only on the model bench at tt_1v20_27c, whose track deck found no operating point there; the model figures at tt come from the model bench on commit 3ef24d4, which starts that deck's bias lines near their tt values and leaves the circuit unchanged. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient. The figures at gains 2 and 4 are in Programmable hold gain.
+The figures come from the whole ``.ci/run`` on commit 8f88a25 in a clean clone with an empty HOME, unless the last column names another run. That run met every spec row; its sign-off failed only on the planted phase fault, whose model bench stopped on a time step too small, and which stands on the pending list. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient. The figures at gains 2 and 4 are in Programmable hold gain.
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +418,7 @@ Programmable hold gain
 
 GAIN1 and GAIN0 set the hold gain to 1 (00), 2 (01) or 4 (10 and 11). The sequencer loads them at each rising CLK edge once awake, and PD resets the register to gain 1. The register's outputs FB1 and FB23 reach the sampling network through latches open in ph1, so a change of GAIN takes effect at the next sample phase and never during a hold. At gain G all four 0.25 pF units sample, and in hold 4 / G of them are flipped around the OTA while the bottom plates of the others go to VCMO through S5, which hands their charge to the flipped units; the input full scale is 1 V / G peak-to-peak differential, so the output's stays 1 V. The OTA runs at the same current at every gain.
 
-The figures at gains 2 and 4 come from the gain bench in the whole ``.ci/run`` on commit ca76a34, on the whole circuit with the extracted OTA core, and the model's from the model bench on commit 3ef24d4 at tt_1v20_27c and on ca76a34 at the other corners, with the same circuit. It holds eight levels in bit-reversed order at gain 2 and at gain 4, a 1 V differential step in a stretched hold at gain 4, and two changes of gain between holds. The INL is that of the held values about their fitted line, in LSB of 1 V / 1024, and the offset is the systematic output offset of that fit.
+The figures at gains 2 and 4 come from the gain bench in the whole ``.ci/run`` on commit 8f88a25, on the whole circuit with the extracted OTA core, and the model's from the model bench of the same run. It holds eight levels in bit-reversed order at gain 2 and at gain 4, a 1 V differential step in a stretched hold at gain 4, and two changes of gain between holds. The INL is that of the held values about their fitted line, in LSB of 1 V / 1024, and the offset is the systematic output offset of that fit.
 
 .. list-table::
    :header-rows: 1
@@ -691,7 +691,7 @@ The model leaves out charge injection and clock feedthrough, the common-mode loo
 What is not met
 ---------------
 
-The stretch SNDR of 66 dB near Nyquist is missed on the model at every corner: 64.3 dB at tt_1v20_27c (model bench on commit 3ef24d4), 58.6 dB at ss_1v14_m40c and 63.5 dB at ff_1v26_85c (CI run on commit ca76a34). At ss the input switch's on-resistance, which peaks near 190 Ohm just above mid-rail, bends the tracked signal, and at ff the estimated noise and the curvature of the OTA's gain against output level share the error. Three attempts on the sampling network are recorded in the note on the model's SNDR. A 2 pF sampling capacitor met the row at tt and ff but forward-biased the DTMOS inputs to 0.494 V in a rail hold at ff, so the capacitors stay at 1 pF. Every other row of the specification is met.
+The stretch SNDR of 66 dB near Nyquist is missed on the model at every corner: 64.3 dB at tt_1v20_27c, 58.6 dB at ss_1v14_m40c and 63.5 dB at ff_1v26_85c (CI run on commit 8f88a25). At ss the input switch's on-resistance, which peaks near 190 Ohm just above mid-rail, bends the tracked signal, and at ff the estimated noise and the curvature of the OTA's gain against output level share the error. Three attempts on the sampling network are recorded in the note on the model's SNDR. A 2 pF sampling capacitor met the row at tt and ff but forward-biased the DTMOS inputs to 0.494 V in a rail hold at ff, so the capacitors stay at 1 pF. Every other row of the specification is met.
 
 Plots
 -----

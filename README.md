@@ -37,7 +37,7 @@ U0 always flips; U1 flips at gains 1 and 2 (FB1), U2 and U3 at gain 1 only (FB23
 
 ## Results
 
-The figures come from the whole `.ci/run` on commit ca76a34 in a clean clone with an empty HOME, which took 36.5 minutes on this machine's 8 cores (26.4 for the sampler's spec rows, 9.5 for its planted faults) and ended in `SIGNOFF FAIL` for the sampler alone: the model bench's track deck found no operating point at tt_1v20_27c, so model_agreement had no figure there and the phase fault could catch nothing. The next commit starts that deck's bias lines near their tt values, as the other decks with the bias and the core do, and the model bench's figures at tt below come from `signoff sim signoff/sampler.toml model --corner tt_1v20_27c` on commit 3ef24d4; the circuit is unchanged. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. Active power and the gain rows' power at ss and ff, power-down current at tt and ss, and the model's agreement over the ramp at ss and ff lie outside their rows' corners and come from the same runs. The datasheet, in doc/, gives the electrical characteristics in full.
+The figures come from the whole `.ci/run` on commit 8f88a25 in a clean clone with an empty HOME, which took 37.9 minutes on this machine's 8 cores (26.5 for the sampler's spec rows, 10.7 for its planted faults), over the plan's 30 minutes. The OTA core's configuration ended in `SIGNOFF PASS`, and the sampler met all 25 spec rows, but its sign-off failed on the planted phase fault: the model bench on the patched copy stopped on a time step too small in its ramp deck, so the fault could not be judged. That fault now stands on the pending list with its reason, and the commits after 8f88a25 change only that list, these documents and the model bench's handling of a failed deck; the whole `.ci/run` was not repeated on them. The run on commit ca76a34, with the same circuit, gave the same figures except at the model bench at tt, where its track deck found no operating point. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. Active power and the gain rows' power at ss and ff, power-down current at tt and ss, and the model's agreement over the ramp at ss and ff lie outside their rows' corners and come from the same runs. The datasheet, in doc/, gives the electrical characteristics in full.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Bench |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The figures come from the whole `.ci/run` on commit ca76a34 in a clean clone wit
 
 The gain rows are the project's own, for the programmable hold gain, and model_tone_agreement compares the model with the transistors on 32 holds of the full-scale tone near Nyquist. The stretch SNDR near Nyquist is missed at every corner and gates nothing; the kT/C noise of the held charge limits tt and ff, and the input switch's resistance peak limits ss, where the transistors show the same distortion. The note on the model's SNDR in doc/ gives the noise estimate and three recorded attempts on the sampling network, and the miss stands on the pending list, beside the sampling network and the bias generator, which are not drawn yet.
 
-The planted faults are caught in CI: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement, a bias device with its width and length swapped fails ota_dc_gain, a sequencer whose unused state codes hold fails logic_bench, and FB1 and FB23 swapped at the sampling network fail gain_error. In the run on commit ca76a34 the phase fault could not be judged, since model_agreement had no figure without it.
+The planted faults are caught in CI: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement, a bias device with its width and length swapped fails ota_dc_gain, a sequencer whose unused state codes hold fails logic_bench, and FB1 and FB23 swapped at the sampling network fail gain_error. In the run on commit 8f88a25 the phase fault could not be judged: its model bench stopped on a time step too small in the ramp deck of the patched copy, and the fault stands on the pending list.
 
 Other design figures from the same run: OTA current 284 uA and bias current 51 uA at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 59.0 dB at tt and 57.3 dB at ff (ota_ac); static gain error at gain 1 -0.54 % at tt (settle); loop gain in hold at gain 1 45.8 dB and crossover 75.8 MHz at tt (stability); the largest cascode source-gate voltage over the over-range and rail holds 0.399 V at ss and the largest source-gate voltage in the CMFB-reset hold 0.419 V at ss (dtmos); the over-range clamps' current at the end of an in-range hold at most 26 nA at ff (dtmos); in power-down the summing nodes sit within 0.2 mV of VCMI and the outputs within 4.9 mV of VCMO at every corner (wakeup). Outside CI, 198 of 200 mismatch samples of the offset bench on commit a8d39e8 gave a sigma of 1.28 mV and a worst sample of -3.41 mV (`make mismatch`; two runs stopped on a simulator time step, and the bias was doubled afterwards), and Crossings and mismatch in doc/ gives the crossings.
 

@@ -15,3 +15,7 @@ The long decks therefore run at reltol 1e-3 with a 2 ns largest step, which is t
 The offset deck follows at the same settings. It reads the held output at the end of the second hold after READY and stops there, at 1.8 us, since in four mismatch samples at tt_1v20_27c its differential output there agreed within 10 uV with the output four holds later. The settle deck, whose locked row bounds the settling time itself, keeps reltol 1e-4 and its 0.5 ns step, but takes its -FS and +FS samples in the first two sample phases after READY and stops 1 us into the stretched hold, at 2.9 us instead of 3.7 us. At ss_1v14_m40c, on the circuit of commit 6638d09, the shorter deck gave settle_ns = 26.24 ns against 26.86 ns, final_v 0.49792 V against 0.49795 V, in 4 min 1 s against 6 min 32 s. The dtmos bench runs at reltol 1e-3 and keeps its 0.5 ns step. At ss_1v14_m40c, reltol 1e-3 with a 1 ns step gave a largest source-gate voltage 1.6 mV below the run at reltol 1e-4 and 0.5 ns (0.4647 V against 0.4663 V) in half the time, so the step is kept to hold the peak; that setting has not been timed on its own.
 
 The function deck at tt_1v20_27c on commit 81605f9, with the upper fold clamps, stopped at 4.9 us on a time step too small at the input node, at a falling CLK edge. Scratch copies of the deck stopped at the same point with itl4=40 and with abstol=1e-11 and vntol=1e-5, and ran through with a largest step of 1.9 ns, which the deck now uses.
+
+The whole `.ci/run` on commit ca76a34, in a clean clone with an empty HOME and nothing else running, took 36.5 minutes: 26.4 for the sampler's spec rows, 9.5 for its planted faults and under a minute for the build, the tests, the rule count and the OTA core's sign-off. Signoff starts the runs in the order of the rows, the locked rows first, on eight workers. The transistor benches of the locked rows and the 30 offset samples kept all eight busy for the first 14 minutes; the model benches at the three corners, each with three transistor decks and its block runs beside them, and the gain benches then shared the cores and ended together after 26 minutes. In the faults, which run side by side, the gain decode fault's three gain runs took 9.5 minutes and set the time. The spec rows are bound by the cores: about 200 CPU-minutes of whole-circuit transients at 952 MOS devices each. The 30 minutes of the plan are not met.
+
+The run on commit 8f88a25 took 37.9 minutes: 26.5 for the spec rows and 10.7 for the faults.
