@@ -7,7 +7,7 @@ SHELL := /bin/bash
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # layout/ is also a folder, so its target must be phony to be made at all
-.PHONY: all cells rtl flow layout rules test signoff crossings mismatch linearity plots clean
+.PHONY: all cells rtl flow layout rules test signoff crossings mismatch mismatch_gain1 mismatch_gain4 linearity plots clean
 
 all: signoff
 
@@ -58,10 +58,16 @@ build/crossings/%.log: cells rtl layout
 		--out build/crossings/$* 2>&1 | tee $@.part
 	mv $@.part $@
 
-mismatch: cells rtl layout
-	rm -rf build/mismatch build/mismatch_gain4
+# make -k mismatch runs the gain-4 part even when a run of the first fails
+mismatch: mismatch_gain1 mismatch_gain4
+
+mismatch_gain1: cells rtl layout
+	rm -rf build/mismatch
 	signoff sim signoff/sampler.toml offset --corner tt_1v20_27c --samples 200 --seed 1 -j 8 \
 		--out build/mismatch 2>&1 | tee build/mismatch.log
+
+mismatch_gain4: cells rtl layout
+	rm -rf build/mismatch_gain4
 	signoff sim crossings/sampler.toml offset_gain4 --corner tt_1v20_27c --samples 50 --seed 1 -j 8 \
 		--out build/mismatch_gain4 2>&1 | tee build/mismatch_gain4.log
 

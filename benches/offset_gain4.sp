@@ -19,8 +19,8 @@ rgain0 gain0_level gain0 500
 xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 
 * The offset is read at the end of the hold that ends at 1.8 us, the second
-* after READY. Four mismatch samples at tt_1v20_27c held the same
-* differential output there as four holds later within 10 uV.
+* after READY, as in the offset bench; at gain 4 that hold has not been
+* compared with later ones.
 .option method=gear reltol=1e-3
 .control
 save v(outp) v(outn) v(ready)

@@ -101,7 +101,7 @@ Longer runs stay outside CI:
 |---|---|
 | `make rules` | the project's own LU.b and wide-metal spacing count on the drawn core |
 | `make -j4 crossings` | the crossings of supply, temperature and passives (crossings/sampler.toml), recorded in Crossings and mismatch (doc/) |
-| `make mismatch` | 200 mismatch samples of the offset bench at tt_1v20_27c, and 50 of the same deck at gain 4, recorded in Crossings and mismatch (doc/) |
+| `make -k mismatch` | 200 mismatch samples of the offset bench at tt_1v20_27c, and 50 of the gain-4 offset deck, each part run even when the other fails, recorded in Crossings and mismatch (doc/) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow in build/flow, as the flow bench does |
 | `make linearity` | the model bench at the three corners, then the model over 1024 codes at each, recorded in the datasheet |
 | `make plots` | redraws doc/ota_cmfb_layout.png from the built GDS and the datasheet's curves from the runs of `make signoff` |
