@@ -68,7 +68,7 @@ mismatch_gain1: cells rtl layout
 
 mismatch_gain4: cells rtl layout
 	rm -rf build/mismatch_gain4
-	signoff sim crossings/sampler.toml offset_gain4 --corner tt_1v20_27c --samples 50 --seed 1 -j 8 \
+	signoff sim signoff/sampler.toml offset_gain4 --corner tt_1v20_27c --samples 200 --seed 1 -j 8 \
 		--out build/mismatch_gain4 2>&1 | tee build/mismatch_gain4.log
 
 # the model's parameters at each corner from the model bench, then 1024 codes

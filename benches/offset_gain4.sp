@@ -21,10 +21,13 @@ xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 * The offset is read at the end of the hold that ends at 1.8 us, the second
 * after READY, as in the offset bench; at gain 4 that hold has not been
 * compared with later ones.
+* Two of 200 mismatch samples of the 2 ns step stopped on a time step too
+* small at the input at a falling CLK edge; a scratch copy of the first ran
+* through with 1.9 ns.
 .option method=gear reltol=1e-3
 .control
 save v(outp) v(outn) v(ready)
-tran 1n 1.8u 0 2n
+tran 1n 1.8u 0 1.9n
 meas tran held_p find v(outp) at=1.795u
 meas tran held_n find v(outn) at=1.795u
 meas tran ready_v find v(ready) at=1.795u
