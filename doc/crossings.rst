@@ -59,7 +59,7 @@ The figures come from ``make -j4 crossings`` on commit a8d39e8, with the upper f
      - 22.2
    * - wake_ns (wake_up, at most 2000 ns)
      - 1377
-     - 1377
+     - 1377, with the bench's 0.4 V differential input; with a full-scale input the first hold after READY fails the 0.1 % band here
      - timed out
      - 1377
    * - pd_ua (power_down_current, at most 2 uA)

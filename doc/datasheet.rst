@@ -1,7 +1,7 @@
 foyle-sampler
 =============
 
-The sampler is a fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a full scale of 1 V peak-to-peak differential. It samples the input on a pair of 1 pF MIM capacitors while CLK is high and holds it while CLK is low by flipping the capacitors around an inverter-based, single-stage, fully differential folded-cascode OTA. The OTA's PMOS inputs and PMOS cascodes are DTMOS devices, each in its own n-well with its body tied to its gate, which lowers their threshold enough for a current-source tail above and below each input inverter at 1.14 V. A switched-capacitor CMFB sets the output common mode to VCMO, a constant-gm generator biases the macro from one rppd resistor, and a small sequencer wakes the macro from power-down and raises READY once the held output is valid.
+The sampler is a fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a full scale of 1 V peak-to-peak differential. It samples the input on a pair of 1 pF MIM capacitors while CLK is high and holds it while CLK is low by flipping the capacitors around an inverter-based, single-stage, fully differential folded-cascode OTA. The OTA's PMOS inputs and PMOS cascodes are DTMOS devices, each in its own n-well with its body tied to its gate, which lowers their threshold enough for a current-source tail above and below each input inverter at 1.14 V. A switched-capacitor CMFB sets the output common mode to VCMO, a constant-gm generator biases the macro from one rppd resistor, and a small sequencer wakes the macro from power-down and raises READY at the end of its wake-up sequence.
 
 Function
 --------
@@ -45,8 +45,8 @@ Ports
      - differential input, 1 V peak-to-peak differential full scale
    * - OUTP, OUTN
      - out
-     - VCMO +/- 0.25 V each
-     - held output, valid while CLK is low and READY is high
+     - VCMO +/- 0.25 V each; the common mode is still below VCMO at READY and settles over the following holds
+     - held output, valid while CLK is low and READY is high (see READY)
    * - VCMI
      - in
      - 0.56 V
@@ -66,7 +66,7 @@ Ports
    * - READY
      - out
      - CMOS
-     - high once the held output is valid after a wake-up
+     - high from the first hold after the wake-up sequence; at fast, hot, low supply with an input near full scale that hold can still be outside 0.1 %, and the output is valid from the next
    * - GAIN1, GAIN0
      - in
      - CMOS, synchronous to CLK
@@ -152,7 +152,7 @@ When PD falls the bias starts at once, since bias_en is the inverse of PD. Two f
      - until PD
      - READY rises at the next falling edge
 
-From a release just after a rising CLK edge, READY rises 6.5 clock periods later, 1.3 us, and the output is within 0.1 % of its held value 80 ns into that hold. The wakeup bench measures the whole of it from four releases at different phases of CLK at every corner (table below).
+From a release just after a rising CLK edge, READY rises 6.5 clock periods later, 1.3 us. At the corners where the wakeup bench ran, with its 0.4 V differential input, the output is within 0.1 % of its held value 80 ns into that hold; at ff, 1.14 V, 85 C with a full-scale input the first hold after READY is outside 0.1 %, and the output is within it one hold later, inside the 2 us row. The wakeup bench measures the whole of it from four releases at different phases of CLK at every corner (table below).
 
 Electrical characteristics
 --------------------------

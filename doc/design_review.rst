@@ -207,3 +207,8 @@ The plan for the hold gain of 1, 2 and 4 was given to a reviewer with no part in
      - moderate
      - The fold sources share two interleaved rows with the P tail, the upper row the lower one reversed, and the fold sinks fill two interleaved rows, so that the centroids of each pair coincide; the layout script prints them.
      - layout/ota_cmfb.tcl and its log; drc and lvs of signoff/ota_cmfb.toml.
+   * - f
+     - At ff, 1.14 V, 85 C, full-scale input: the first hold after READY is outside 0.1 %, yet the documents called READY a valid flag.
+     - minor
+     - READY documented as the end of wake-up; output valid one hold later there.
+     - README; datasheet.

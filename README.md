@@ -1,6 +1,6 @@
 # foyle-sampler
 
-A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a 1 V peak-to-peak differential output full scale. It samples on four 0.25 pF MIM units per side and holds by flipping one, two or all four of them around an inverter-based, single-stage, fully differential folded-cascode OTA whose PMOS inputs and PMOS cascodes are DTMOS (body tied to gate, each in its own n-well), which gives a hold gain of 4, 2 or 1. A switched-capacitor CMFB sets the output common mode, a constant-gm generator biases the macro, and a small sequencer wakes it from power-down, registers the gain and raises READY once the held output is valid.
+A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a 1 V peak-to-peak differential output full scale. It samples on four 0.25 pF MIM units per side and holds by flipping one, two or all four of them around an inverter-based, single-stage, fully differential folded-cascode OTA whose PMOS inputs and PMOS cascodes are DTMOS (body tied to gate, each in its own n-well), which gives a hold gain of 4, 2 or 1. A switched-capacitor CMFB sets the output common mode, a constant-gm generator biases the macro, and a small sequencer wakes it from power-down, registers the gain and raises READY at the end of its wake-up sequence.
 
 ```
                                  unit Uk, k = 0..3, per side
@@ -27,12 +27,12 @@ U0 always flips; U1 flips at gains 1 and 2 (FB1), U2 and U3 at gain 1 only (FB23
 |---|---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V | one supply for the analog blocks and the sequencer |
 | INP, INN | in | VCMO +/- 0.25 V / G each | differential input, 1 V / G peak-to-peak differential full scale at hold gain G |
-| OUTP, OUTN | out | VCMO +/- 0.25 V each | held output, G times the sampled input, valid while CLK is low and READY is high |
+| OUTP, OUTN | out | VCMO +/- 0.25 V each; the common mode is still below VCMO at READY and settles over the following holds | held output, G times the sampled input, valid while CLK is low and READY is high (see READY) |
 | VCMI | in | 0.56 V | OTA input common mode |
 | VCMO | in | VDD/2 | output common mode |
 | CLK | in | CMOS, 5 MHz, 50% duty | sample while high, hold while low |
 | PD | in | CMOS, asynchronous | power-down while high; must be high while VDD ramps, since the macro has no power-on reset |
-| READY | out | CMOS | high once the held output is valid after a wake-up |
+| READY | out | CMOS | high from the first hold after the wake-up sequence; at fast, hot, low supply with an input near full scale that hold can still be outside 0.1 %, and the output is valid from the next |
 | GAIN1, GAIN0 | in | CMOS, synchronous to CLK | hold gain, 1 at 00, 2 at 01 and 4 at 10 or 11; loaded at each rising CLK edge once awake, and gain 1 in power-down |
 
 ## Results
