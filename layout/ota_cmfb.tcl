@@ -305,7 +305,9 @@ tie ps -29.0 29.0 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
 # keeps the 5 um fingers of its VBN diode
 set y $y_tail
 set top [expr {$y + 5}]
-foreach {name x} {MTAILNL -18.17 MTAILNR 5.55} {
+set x_tail_left -26.19
+set x_tail_right 13.57
+foreach {name x} [list MTAILNL $x_tail_left MTAILNR $x_tail_right] {
     device $name nmos $x $y 5 0.5 14
     dummies $x $y 5 0.5 14
     bar $x $y 5 0.5 1 12
@@ -323,31 +325,33 @@ foreach {name x} {MTAILNL -18.17 MTAILNR 5.55} {
     }
     cut via3 [expr {$sign * $column(vbn)}] $center
 }
-set x -4.55
+# eight 10 um fingers per input at l=1u: four of 20 um would raise every
+# row above by 10 um, while the wider row fits in the core's width
+set x -12.57
 set top [expr {$y + 10}]
-device MINPUTN nmos $x $y 10 0.5 10
-dummies $x $y 10 0.5 10
-gate_groups $x $y 10 0.5 {1 2 0 3 6 1 7 8 0}
-strip_vias $x 0.5 [concat 0 [odd 1 9] 10] [expr {$y + 1.5}]
-track m3 [expr {$y + 1.5}] [expr {[strip -18.17 0.5 2] - 0.3}] [expr {[strip 5.55 0.5 12] + 0.3}]
-set found [drains $x $y 0.5 {a b b a} [list a [expr {$y + 2.75}] b [expr {$y + 4.0}]]]
+device MINPUTN nmos $x $y 10 1 18
+dummies $x $y 10 1 18
+gate_groups $x $y 10 1 {1 2 0 3 6 1 7 10 0 11 14 1 15 16 0}
+strip_vias $x 1 [concat 0 [odd 1 17] 18] [expr {$y + 1.5}]
+track m3 [expr {$y + 1.5}] [expr {[strip $x_tail_left 0.5 2] - 0.3}] [expr {[strip $x_tail_right 0.5 12] + 0.3}]
+set found [drains $x $y 1 {a b b a a b b a} [list a [expr {$y + 2.75}] b [expr {$y + 4.0}]]]
 centroid M1N [list [lindex [dict get $found a] 0] [expr {$y + 5}] [lindex [dict get $found a] 1]]
 centroid M2N [list [lindex [dict get $found b] 0] [expr {$y + 5}] [lindex [dict get $found b] 1]]
-track m3 [expr {$y + 2.75}] [expr {[strip $x 0.5 2] - 0.3}] [expr {$column(fold_high) + 0.3}]
+track m3 [expr {$y + 2.75}] [expr {[strip $x 1 2] - 0.3}] [expr {$column(fold_high) + 0.3}]
 cut via3 $column(fold_high) [expr {$y + 2.75}]
-track m3 [expr {$y + 4.0}] [expr {-$column(fold_high) - 0.3}] [expr {[strip $x 0.5 6] + 0.3}]
+track m3 [expr {$y + 4.0}] [expr {-$column(fold_high) - 0.3}] [expr {[strip $x 1 14] + 0.3}]
 cut via3 -$column(fold_high) [expr {$y + 4.0}]
 set center [gate_level $top 0]
-track m3 $center [expr {[finger $x 0.5 1] - 0.3}] [expr {[finger $x 0.5 8] + 0.3}]
+track m3 $center [expr {[finger $x 1 1] - 0.3}] [expr {[finger $x 1 16] + 0.3}]
 cut via3 -$column(input) $center
 set input_n(0) $center
 set center [gate_level $top 1]
-track m3 $center [expr {[finger $x 0.5 3] - 0.3}] [expr {$column(input) + 0.3}]
+track m3 $center [expr {[finger $x 1 3] - 0.3}] [expr {[finger $x 1 14] + 0.3}]
 cut via3 $column(input) $center
 set input_n(1) $center
 set top [expr {$y + 5}]
 
-set x -19.4
+set x -27.42
 device MPOWERDOWN nmos $x $y 1 0.13 1
 jumpers $x $y 0.13 1
 cut via2 [strip $x 0.13 0] [expr {$y + 0.5}]
@@ -358,7 +362,7 @@ set center [gate_via [finger $x 0.13 0] [expr {$y + 1}] 6]
 track m3 $center [expr {[finger $x 0.13 0] - 0.2}] [expr {$column(pd) + 0.2}]
 cut via3 $column(pd) $center
 set pd_top $center
-tie ps -19.4 18.17 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
+tie ps -27.42 26.19 $y [list [expr {-$vss_x - 0.3}] [expr {$vss_x + 0.3}]]
 
 # NMOS cascodes in 10 um fingers, mirrored about the centre
 set y $y_cascode_n

@@ -120,14 +120,16 @@ C {lab_pin.sym} 3020 10 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 3020 -20 0 1 {name=l118 lab=VSS}
 T {matches MSENSEOFFP} 3040 -80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1N l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1N l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l37 lab=fold_high_n}
 C {lab_pin.sym} -20 -400 0 0 {name=l38 lab=INP}
 C {lab_pin.sym} 20 -370 0 1 {name=l39 lab=tail_n}
 C {lab_pin.sym} 20 -400 0 1 {name=l40 lab=VSS}
-T {weak inversion, 20 um2 for offset; kept small for input capacitance; 10 um fingers} 40 -460 0 0 0.2 0.2 {}
+T {weak inversion; 80 um2 for offset, four times the area of 40u/0.5u at the same W/L, which halves the pair's share} 40 -510 0 0 0.2 0.2 {}
+T {of the input-referred offset: 0.27 mV sigma against 0.53 mV (op-point mismatch on the pair alone, 200 samples, schematic, tt)} 40 -485 0 0 0.2 0.2 {}
+T {gate capacitance 316 fF against 69 fF (op, schematic, tt); eight 10 um fingers, since 20 um ones would make the layout row 10 um taller} 40 -460 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M2N l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M2N l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l41 lab=fold_high_p}
 C {lab_pin.sym} 580 -400 0 0 {name=l42 lab=INN}
 C {lab_pin.sym} 620 -370 0 1 {name=l43 lab=tail_n}
