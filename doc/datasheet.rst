@@ -580,7 +580,7 @@ The corners above are typical, slow and cold at low supply, and fast and hot at 
 Layout
 ------
 
-Only the OTA core ``ota_cmfb`` (the OTA with its switched-capacitor CMFB) is drawn. It measures 107.5 um by 117.7 um (12650 um2) and is drawn by layout/ota_cmfb.tcl with the kit's device generators. The PMOS inputs are 32 one-finger devices, each in its own n-well, in two rows of ABBA and BAAB order with a dummy well at each end of each row. The NMOS inputs form one common-centroid row of 10 um fingers between the halves of the N tail. The fold sources and the P tail share two interleaved rows of 10 um fingers, and the fold sinks fill two more, so that the centroids of each matched pair coincide. The cascode rows are mirrored about the centre line with end dummies, the rail-hold clamps share one n-well on VBN, the upper fold clamps sit in the substrate either side of that well on substrate ties, and the CMFB capacitors sit to the right. Magic extracts 293 MOS devices, one per finger. The bias, sampling network, clock generator and sequencer are not drawn.
+Only the OTA core ``ota_cmfb`` (the OTA with its switched-capacitor CMFB) is drawn. It measures 107.5 um by 117.7 um (12650 um2) and is drawn by layout/ota_cmfb.tcl with the kit's device generators. The PMOS inputs are 32 one-finger devices, each in its own n-well, in two rows of ABBA and BAAB order with a dummy well at each end of each row. The NMOS inputs, 80u/1u each, form one common-centroid row of eight 10 um fingers each, in ABBAABBA order with two fingers to a drain and a dummy finger at each end, between the halves of the N tail. The fold sources and the P tail share two interleaved rows of 10 um fingers, and the fold sinks fill two more, so that the centroids of each matched pair coincide. The cascode rows are mirrored about the centre line with end dummies, the rail-hold clamps share one n-well on VBN, the upper fold clamps sit in the substrate either side of that well on substrate ties, and the CMFB capacitors sit to the right. Magic extracts 301 MOS devices, one per finger. The bias, sampling network, clock generator and sequencer are not drawn.
 
 .. list-table::
    :header-rows: 1

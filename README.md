@@ -76,7 +76,7 @@ Other design figures from the same run: OTA current 284 uA and bias current 51 u
 
 ## Layout
 
-The OTA core `ota_cmfb` (the OTA with its switched-capacitor CMFB) is drawn by layout/ota_cmfb.tcl, a Magic Tcl script that places the kit's device generators and straight wires by coordinates; `make layout` writes build/layout/ota_cmfb.gds. The core measures 107.5 um by 117.7 um (12650 um2). The PMOS inputs are 32 one-finger devices, each in its own n-well, in two rows of ABBA and BAAB order with a dummy well at each end of each row. The NMOS inputs form one common-centroid row of 10 um fingers between the two halves of the N tail. The fold sources share two interleaved rows of 10 um fingers with the P tail, the upper row the lower one reversed, and the fold sinks fill two interleaved rows, so that the centroids of the two fold sources, of the P tail, and of the two fold sinks coincide; the script prints the centroids into build/layout/ota_cmfb.log. Magic extracts 293 MOS devices, one per finger. The cascodes are mirrored about the centre line with dummy fingers at the row ends, the rail-hold clamps share one n-well on VBN, the upper fold clamps sit in the substrate either side of that well, each on its own substrate tie, and the four CMFB capacitors sit to the right. Every port is labelled on metal in the top cell.
+The OTA core `ota_cmfb` (the OTA with its switched-capacitor CMFB) is drawn by layout/ota_cmfb.tcl, a Magic Tcl script that places the kit's device generators and straight wires by coordinates; `make layout` writes build/layout/ota_cmfb.gds. The core measures 107.5 um by 117.7 um (12650 um2). The PMOS inputs are 32 one-finger devices, each in its own n-well, in two rows of ABBA and BAAB order with a dummy well at each end of each row. The NMOS inputs, 80u/1u each, form one common-centroid row of eight 10 um fingers each, in ABBAABBA order with two fingers to a drain and a dummy finger at each end, between the two halves of the N tail. The fold sources share two interleaved rows of 10 um fingers with the P tail, the upper row the lower one reversed, and the fold sinks fill two interleaved rows, so that the centroids of the two fold sources, of the P tail, and of the two fold sinks coincide; the script prints the centroids into build/layout/ota_cmfb.log. Magic extracts 301 MOS devices, one per finger. The cascodes are mirrored about the centre line with dummy fingers at the row ends, the rail-hold clamps share one n-well on VBN, the upper fold clamps sit in the substrate either side of that well, each on its own substrate tie, and the four CMFB capacitors sit to the right. Every port is labelled on metal in the top cell.
 
 ![layout of ota_cmfb](doc/ota_cmfb_layout.png)
 

@@ -12,4 +12,4 @@ A later scratch sweep at a fixed gate voltage (0.35 V to 0.5 V, drain at 0.2 V f
 
 Figures at a gate voltage of 0.45 V. The PMOS shift is the same at every corner, so the P tail and the fold sources use 10 um fingers against the 4.5 um fingers of the VBP diode, and their width absorbs the 3 %. The NMOS shift moves with the corner, so the N tail keeps the 4.5 to 5 um fingers of its VBN diode, and the fold sinks keep the 5 um fingers at the density of the VBCM replica. The NMOS inputs, the NMOS cascodes, the rail-hold clamps and the upper fold clamps carry currents set elsewhere, and use 10 um fingers.
 
-No device in the OTA or the bias uses fingers wider than 10 um. The extracted core had 287 MOS devices, one per finger, against 345 before the current sources, NMOS inputs, NMOS cascodes and clamps moved to 10 um fingers. The two upper fold clamps, three fingers each, bring it to 293.
+No device in the OTA or the bias uses fingers wider than 10 um. The extracted core had 287 MOS devices, one per finger, against 345 before the current sources, NMOS inputs, NMOS cascodes and clamps moved to 10 um fingers. The two upper fold clamps, three fingers each, bring it to 293. The NMOS inputs at 80u/1u, eight fingers each where they had four at 40u/0.5u, bring it to 301.
