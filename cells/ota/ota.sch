@@ -155,7 +155,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l53 lab=tail_n}
 C {lab_pin.sym} -20 -200 0 0 {name=l54 lab=VBN}
 C {lab_pin.sym} 20 -170 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l56 lab=VSS}
-T {135 uA at tt, the larger share of gm, since the NMOS inputs add little input capacitance; 5 um fingers like the 9u VBN diode} 40 -260 0 0 0.2 0.2 {}
+T {135 uA at tt, the larger share of gm, since per unit of gm the NMOS inputs add less input capacitance than the DTMOS ones; 5 um fingers like the 9u VBN diode} 40 -260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MSINKP l=2u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l57 lab=fold_low_p}
