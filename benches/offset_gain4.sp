@@ -16,14 +16,17 @@ vgain1 gain1_level 0 {vdd}
 vgain0 gain0_level 0 0
 rgain1 gain1_level gain1 500
 rgain0 gain0_level gain0 500
+* Each input has 100 fF of pad capacitance. Held through 500 Ohm alone, the
+* input node stopped two of 200 mismatch samples on a 2 ns step, and gain-4
+* sample 99 on a 1.9 ns step, on a time step too small at a falling CLK
+* edge; with the pad sample 99 ran through.
+cpadp inp 0 100f
+cpadn inn 0 100f
 xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler
 
 * The offset is read at the end of the hold that ends at 1.8 us, the second
 * after READY, as in the offset bench; at gain 4 that hold has not been
 * compared with later ones.
-* Two of 200 mismatch samples of the 2 ns step stopped on a time step too
-* small at the input at a falling CLK edge; a scratch copy of the first ran
-* through with 1.9 ns.
 .option method=gear reltol=1e-3
 .control
 save v(outp) v(outn) v(ready)
