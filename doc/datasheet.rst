@@ -1,7 +1,7 @@
 foyle-sampler
 =============
 
-The sampler is a fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a full scale of 1 V peak-to-peak differential. It samples the input on a pair of 1 pF MIM capacitors while CLK is high and holds it while CLK is low by flipping the capacitors around an inverter-based, single-stage, fully differential folded-cascode OTA. The OTA's PMOS inputs and PMOS cascodes are DTMOS devices, each in its own n-well with its body tied to its gate, which lowers their threshold enough for a current-source tail above and below each input inverter at 1.14 V. A switched-capacitor CMFB sets the output common mode to VCMO, a constant-gm generator biases the macro from one rppd resistor, and a small sequencer wakes the macro from power-down and raises READY at the end of its wake-up sequence.
+The sampler is a fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a full scale of 1 V peak-to-peak differential. It samples the input on four 0.375 pF MIM units per side while CLK is high and holds it while CLK is low by flipping one, two or all four of them around an inverter-based, single-stage, fully differential folded-cascode OTA. The OTA's PMOS inputs and PMOS cascodes are DTMOS devices, each in its own n-well with its body tied to its gate, which lowers their threshold enough for a current-source tail above and below each input inverter at 1.14 V. A switched-capacitor CMFB sets the output common mode to VCMO, a constant-gm generator biases the macro from one rppd resistor, and a small sequencer wakes the macro from power-down and raises READY at the end of its wake-up sequence.
 
 Function
 --------
@@ -416,7 +416,7 @@ The model's INL over 1024 codes (``make linearity``) was not run on this circuit
 Programmable hold gain
 ----------------------
 
-GAIN1 and GAIN0 set the hold gain to 1 (00), 2 (01) or 4 (10 and 11). The sequencer loads them at each rising CLK edge once awake, and PD resets the register to gain 1. The register's outputs FB1 and FB23 reach the sampling network through latches open in ph1, so a change of GAIN takes effect at the next sample phase and never during a hold. At gain G all four 0.25 pF units sample, and in hold 4 / G of them are flipped around the OTA while the bottom plates of the others go to VCMO through S5, which hands their charge to the flipped units; the input full scale is 1 V / G peak-to-peak differential, so the output's stays 1 V. The OTA runs at the same current at every gain.
+GAIN1 and GAIN0 set the hold gain to 1 (00), 2 (01) or 4 (10 and 11). The sequencer loads them at each rising CLK edge once awake, and PD resets the register to gain 1. The register's outputs FB1 and FB23 reach the sampling network through latches open in ph1, so a change of GAIN takes effect at the next sample phase and never during a hold. At gain G all four 0.375 pF units sample, and in hold 4 / G of them are flipped around the OTA while the bottom plates of the others go to VCMO through S5, which hands their charge to the flipped units; the input full scale is 1 V / G peak-to-peak differential, so the output's stays 1 V. The OTA runs at the same current at every gain.
 
 The figures at gains 2 and 4 come from the gain bench in the whole ``.ci/run`` on commit 8f88a25, on the whole circuit with the extracted OTA core, and the model's from the model bench of the same run. It holds eight levels in bit-reversed order at gain 2 and at gain 4, a 1 V differential step in a stretched hold at gain 4, and two changes of gain between holds. The INL is that of the held values about their fitted line, in LSB of 1 V / 1024, and the offset is the systematic output offset of that fit.
 

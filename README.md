@@ -1,6 +1,6 @@
 # foyle-sampler
 
-A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a 1 V peak-to-peak differential output full scale. It samples on four 0.25 pF MIM units per side and holds by flipping one, two or all four of them around an inverter-based, single-stage, fully differential folded-cascode OTA whose PMOS inputs and PMOS cascodes are DTMOS (body tied to gate, each in its own n-well), which gives a hold gain of 4, 2 or 1. A switched-capacitor CMFB sets the output common mode, a constant-gm generator biases the macro, and a small sequencer wakes it from power-down, registers the gain and raises READY at the end of its wake-up sequence.
+A fully differential switched-capacitor sample-and-hold for IHP SG13G2 that drives a 10-bit monitor ADC at 5 MS/s with a 1 V peak-to-peak differential output full scale. It samples on four 0.375 pF MIM units per side and holds by flipping one, two or all four of them around an inverter-based, single-stage, fully differential folded-cascode OTA whose PMOS inputs and PMOS cascodes are DTMOS (body tied to gate, each in its own n-well), which gives a hold gain of 4, 2 or 1. A switched-capacitor CMFB sets the output common mode, a constant-gm generator biases the macro, and a small sequencer wakes it from power-down, registers the gain and raises READY at the end of its wake-up sequence.
 
 ```
                                  unit Uk, k = 0..3, per side
