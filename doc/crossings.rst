@@ -6,7 +6,7 @@ The corners of CI cover typical, slow and cold at low supply, and fast and hot a
 Crossings
 ---------
 
-The figures come from ``make -j4 crossings`` on commit a8d39e8, with the upper fold clamps and the hold gain, before the bias generator's reference and replica were doubled (commit ca76a34). It ran on this machine beside ``make mismatch``, with about twenty simulations on eight cores, and took 37 minutes. The dtmos bench timed out after its 20 minutes at all four crossings and gave no figure, and so did the wakeup bench at ss_1v14_m40c_bcs; both were not repeated. At ss_1v26_m40c Newton found no operating point for the ota_ac and stability decks on that commit; on commit ca76a34 the two benches ran there (``signoff sim crossings/sampler.toml ota_ac stability --corner ss_1v26_m40c``), and those figures are given. The fifth corner of the ranges, ss at 1.14 V and -40 C with worst-case passives, is a CI corner, and its figures are in the README. Every figure that was measured meets its row.
+The figures come from ``make -j4 crossings`` on commit a8d39e8, with the upper fold clamps and the hold gain, before the bias generator's reference and replica were doubled (commit ca76a34). It ran on this machine beside ``make mismatch``, with about twenty simulations on eight cores, and took 37 minutes. The dtmos bench timed out after its 20 minutes at all four crossings and gave no figure, and so did the wakeup bench at ss_1v14_m40c_bcs; both were not repeated. At ss_1v26_m40c Newton found no operating point for the ota_ac and stability decks on that commit; on commit ca76a34 the two benches ran there (``signoff sim crossings/sampler.toml ota_ac stability --corner ss_1v26_m40c``), and those figures are given. The fifth corner of the ranges, ss at 1.14 V and -40 C with worst-case passives, is a CI corner, and its figures are in the README. Every figure that was measured meets its row. The NMOS inputs (80u/1u) and the sampling units (0.375 pF) were enlarged after this run, on commit f40d6c3, for the offset at gain 4; the crossings were not repeated on that circuit.
 
 .. list-table::
    :header-rows: 1
@@ -85,24 +85,27 @@ The first run of the crossings also found the stability bench measuring about a 
 Mismatch
 --------
 
-``make mismatch`` runs the offset bench at tt_1v20_27c with 200 mismatch samples from seed 1, on the whole circuit with the extracted OTA core, and then the same deck at gain 4 with 50 samples. The figures below come from its first part on commit a8d39e8, with the upper fold clamps and the hold gain. Two of the 200 runs, samples 10055 and 10189, stopped on a time step too small at the input node at a falling CLK edge (1.1 us into sample 10055) and gave no figure, so the make target stopped before its gain-4 part; the statistics are over the other 198. A scratch copy of sample 10055's deck ran through with a 1.9 ns largest step, with 50 fF more on each input node, or with rshunt = 1e12, and gave 0.588 mV each time. The bias generator's reference and replica were doubled after this run (commit ca76a34), at the same current densities; that circuit's offset was not run with 200 samples, and the 30 samples of CI give its sigma.
+``make mismatch`` runs the offset bench (gain 1) and then the offset_gain4 bench at tt_1v20_27c, each with 200 mismatch samples from seed 1, on the whole circuit with the extracted OTA core. The figures below come from the commands of its two parts, run with three workers on commit f40d6c3 (gain 1) and with five on commit 56e9551 (gain 4), whose circuit and decks differ from f40d6c3 only in a comment, with 80u/1u NMOS inputs and 0.375 pF units. Two gain-4 samples, 10054 and 10123, stopped on a time step too small at 1.1 us (the note on bench run time), so the gain-4 statistics are over 198. Five gain-4 samples, 10016 to 10020, were stopped by the command's 30-minute time-out while their processes were held during the CI run, and were run again alone from the decks the command wrote. All 200 gain-1 samples ran through; the command was stopped after sample 10175 for lack of time, and samples 10176 to 10200 were run alone from copies of its deck with their own seeds.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 34 22 22 22
 
    * - Figure
-     - Value
-     - Note
-   * - offset sigma (offset_sigma, at most 4 mV)
-     - 1.28 mV
-     - 198 of 200 samples at gain 1
+     - Gain 1 (offset)
+     - Gain 4 (offset_gain4)
+     - Limit
+   * - offset sigma
+     - 0.78 mV, 200 of 200
+     - 3.08 mV, 198 of 200
+     - 4 mV (offset_sigma, offset_sigma_gain4)
    * - mean offset
-     - -0.10 mV
+     - 0.00 mV
+     - 0.03 mV
      -
    * - worst sample
-     - -3.41 mV
-     - sample 10005; the range is -3.41 mV to +2.95 mV
-   * - output offset at gain 4
-     - not run
-     - the make target stopped on the two failed runs before it
+     - -2.15 mV, sample 10111; range -2.15 to +1.77 mV
+     - -8.37 mV, sample 10111; range -8.37 to +7.01 mV
+     -
+
+On the earlier circuit of commit a8d39e8, with 40u/0.5u NMOS inputs and 0.25 pF units, 198 of 200 gain-1 samples gave a sigma of 1.28 mV, and on that of commit 9cf1ec0 the first 119 gain-4 samples gave 5.43 mV (the note on the gain-4 offset).

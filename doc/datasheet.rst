@@ -157,7 +157,7 @@ From a release just after a rising CLK edge, READY rises 6.5 clock periods later
 Electrical characteristics
 --------------------------
 
-The figures come from the whole ``.ci/run`` on commit 8f88a25 in a clean clone with an empty HOME, unless the last column names another run. That run met every spec row; its sign-off failed only on the planted phase fault, whose model bench stopped on a time step too small, and which stands on the pending list. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient. The figures at gains 2 and 4 are in Programmable hold gain.
+The figures come from the whole ``.ci/run`` on commit f40d6c3 in a clean clone with an empty HOME, unless the last column names another run. That run met every spec row, caught every planted fault and ended in SIGNOFF PASS for both configurations. The least and greatest figures are over tt_1v20_27c, ss_1v14_m40c and ff_1v26_85c, with the corner that gave them, and the typical figure is tt_1v20_27c's. Extracted means the whole circuit, or the block, with the OTA core ``ota_cmfb`` as its extracted layout and the bias, sampling network and clock generator as schematics with estimated wire loads. Schematic means schematics alone, and model means the real-number model. Every noise figure is an estimate from .noise, since ngspice's devices are silent in a transient. The figures at gains 2 and 4 are in Programmable hold gain.
 
 .. list-table::
    :header-rows: 1
@@ -172,23 +172,23 @@ The figures come from the whole ``.ci/run`` on commit 8f88a25 in a clean clone w
      - Run and netlist
    * - OTA DC gain
      - outputs at VCMO
-     - 59.1 (ff)
-     - 59.9
-     - 61.1 (ss)
+     - 59.6 (ff)
+     - 60.5
+     - 61.7 (ss)
      - dB
      - ota_ac, extracted; row ota_dc_gain, at least 55
    * - OTA DC gain
      - outputs at VCMO +/- 0.25 V
-     - 57.3 (ff)
-     - 59.0
-     - 60.2 (ss)
+     - 57.7 (ff)
+     - 59.6
+     - 60.8 (ss)
      - dB
      - ota_ac, extracted
    * - OTA supply current
      - 
-     - 172.3 (ss)
-     - 283.7
-     - 417.3 (ff)
+     - 172.5 (ss)
+     - 284.1
+     - 417.8 (ff)
      - uA
      - ota_ac, extracted
    * - Bias supply current
@@ -200,212 +200,212 @@ The figures come from the whole ``.ci/run`` on commit 8f88a25 in a clean clone w
      - ota_ac, schematic bias
    * - Differential loop gain in hold
      - 10 kHz, gain 1
-     - 43.5 (ff)
-     - 45.8
-     - 47.8 (ss)
+     - 45.8 (ff)
+     - 48.0
+     - 50.1 (ss)
      - dB
      - stability, extracted
    * - Differential loop crossover in hold
      - gain 1
-     - 75.8 (tt)
-     - 75.8
-     - 93.7 (ss)
+     - 67.5 (tt)
+     - 67.5
+     - 81.3 (ss)
      - MHz
      - stability, extracted
    * - Hold phase margin, differential
      - worst of gains 1, 2 and 4
-     - 62.7 (ss)
-     - 78.2
-     - 78.2 (tt)
+     - 65.3 (ss)
+     - 76.2
+     - 76.2 (tt)
      - deg
      - stability, extracted; row hold_phase_margin, at least 60
    * - Hold phase margin, common mode
      - worst of gains 1, 2 and 4
-     - 98.3 (tt)
-     - 98.3
-     - 102.9 (ss)
+     - 98.7 (tt)
+     - 98.7
+     - 102.4 (ss)
      - deg
      - stability, extracted; row cm_phase_margin, at least 60
    * - Hold settling to 0.05 %
      - 1 V differential step, load holding -FS
-     - 17.9 (ff)
-     - 22.5
-     - 29.4 (ss)
+     - 19.1 (ff)
+     - 24.0
+     - 31.7 (ss)
      - ns
      - settle, extracted; row hold_settling, at most 80
    * - Static gain error
      - +FS, 1 us hold
-     - -0.691 (ff)
-     - -0.537
-     - -0.427 (ss)
+     - -0.545 (ff)
+     - -0.421
+     - -0.332 (ss)
      - %
      - settle, extracted
    * - Held-value INL
      - 16 levels over full scale, best-fit line
-     - 0.017 (ss)
+     - 0.016 (ss)
      - 0.028
-     - 0.037 (ff)
+     - 0.038 (ff)
      - LSB
      - function, extracted; rows function_typical, at most 0.5 (tt), and function_corners, at most 1
    * - Untrimmed output offset, sigma
      - 30 mismatch samples, tt, gain 1
      - 
-     - 0.96
+     - 0.64
      - 
      - mV
-     - offset, extracted; row offset_sigma, at most 4 (198 of 200 samples of make mismatch on commit a8d39e8, before the bias was doubled: 1.28)
+     - offset, extracted; row offset_sigma, at most 4 (make mismatch on the circuit of commit f40d6c3: 0.78 over 200 samples, Crossings and mismatch)
    * - Wake-up, release to READY and output within 0.1 %
      - worst of four releases
      - 1377.0 (ff)
      - 1377.3
-     - 1377.8 (ss)
+     - 1377.9 (ss)
      - ns
      - wakeup, extracted; row wake_up, at most 2000
    * - Supply current in power-down
      - 
      - 0.30 (ss)
      - 0.36
-     - 1.93 (ff)
+     - 1.89 (ff)
      - uA
      - wakeup, extracted; row power_down_current, at most 2 at ff
    * - Active power
      - 5 MS/s
-     - 248.4 (ss)
-     - 419.7
-     - 641.4 (ff)
+     - 252.6 (ss)
+     - 424.8
+     - 647.3 (ff)
      - uW
      - function, extracted; row active_power, at most 450 at tt
    * - Largest DTMOS source-gate forward bias
      - wake-up with a rail in the CMFB-reset hold, full-scale steps, over-range and rail holds at gains 1, 2 and 4
-     - 0.314 (ff)
-     - 0.371
+     - 0.320 (ff)
+     - 0.379
      - 0.437 (ss)
      - V
      - dtmos, extracted; row dtmos_forward_bias, at most 0.45
    * - Largest DTMOS source-gate voltage in the CMFB-reset hold
      - rail sample
-     - 0.302 (ff)
-     - 0.361
-     - 0.419 (ss)
+     - 0.303 (ff)
+     - 0.364
+     - 0.421 (ss)
      - V
      - dtmos, extracted
    * - Largest DTMOS body current share
      - end of each in-range hold
-     - 5.5e-07 (ss)
-     - 0.00028
-     - 0.0085 (ff)
+     - 5.7e-07 (ss)
+     - 0.00029
+     - 0.0087 (ff)
      - %
      - dtmos, extracted; row dtmos_body_current, at most 1
    * - DTMOS body current at the largest forward bias
      - that device and instant
      - 3.3e-05 (ss)
-     - 0.019
-     - 0.81 (ff)
+     - 0.022
+     - 0.9 (ff)
      - nA
      - dtmos, extracted
    * - Vertical PNP collector current at the largest forward bias
      - kit's pnpMPA with that device's junction area, corner temperature
      - 1.3e-05 (ss)
-     - 0.013
-     - 0.55 (ff)
+     - 0.017
+     - 0.67 (ff)
      - nA
      - dtmos, schematic pnpMPA
    * - Bias start to 1 % of final current
      - 
-     - 157 (ff)
-     - 211
-     - 378 (ss)
+     - 162 (ff)
+     - 217
+     - 377 (ss)
      - ns
      - bias_start, schematic; row bias_start, at most 500
    * - Sampling capacitor
      - per side
-     - 0.901 (ff)
-     - 1.001
-     - 1.099 (ss)
+     - 1.352 (ff)
+     - 1.500
+     - 1.649 (ss)
      - pF
      - model bench's AC run of cap_cmim, schematic
    * - Input switch on-resistance
      - at VCMO, from the fitted conductance
-     - 11.2 (ff)
-     - 25.7
-     - 174.9 (ss)
+     - 7.5 (ff)
+     - 17.1
+     - 116.6 (ss)
      - Ohm
      - model bench's switch sweep, schematic
    * - Static loop gain in hold
      - gain 1, outputs at VCMO
-     - 43.9 (ff)
-     - 45.8
-     - 47.8 (ss)
+     - 45.8 (ff)
+     - 48.0
+     - 50.1 (ss)
      - dB
      - model bench, extracted
    * - Loop time constant in hold
      - gain 1, 1 / (2 pi crossover)
-     - 1.70 (ss)
-     - 2.10
-     - 2.10 (tt)
+     - 1.96 (ss)
+     - 2.36
+     - 2.36 (tt)
      - ns
      - model bench, extracted
    * - Feedback factor at the loop's crossover
      - gain 1
-     - 0.390 (ss)
-     - 0.437
-     - 0.437 (tt)
+     - 0.402 (ss)
+     - 0.438
+     - 0.438 (tt)
      - 
      - stability, extracted
    * - Slew rate, differential
      - gain 1
-     - 72.2 (tt)
-     - 72.2
-     - 98.5 (ff)
+     - 62.8 (tt)
+     - 62.8
+     - 86.7 (ff)
      - V/us
      - model bench, from the OTA's largest output current, extracted
    * - kT/C noise of the held charge, estimate from .noise
      - gain 1
-     - 123.3 (ss)
-     - 157.8
-     - 193.7 (ff)
+     - 103.9 (ss)
+     - 132.8
+     - 162.5 (ff)
      - uV rms
      - model bench, schematic
    * - OTA noise in hold, estimate from .noise
      - at the OTA's outputs, gain 1
-     - 156.1 (tt)
-     - 156.1
-     - 179.0 (ss)
+     - 141.3 (tt)
+     - 141.3
+     - 155.1 (ss)
      - uV rms
      - model bench, extracted
    * - OTA noise in hold, estimate from .noise
      - at the ADC's capacitors, gain 1, less the ADC's switch
-     - 48.2 (ss)
-     - 90.8
-     - 112.4 (ff)
+     - 42.9 (ss)
+     - 82.3
+     - 101.8 (ff)
      - uV rms
      - model bench, extracted
    * - Total noise on the held value, estimate from .noise
      - gain 1
-     - 132.4 (ss)
-     - 182.1
-     - 223.9 (ff)
+     - 112.4 (ss)
+     - 156.2
+     - 191.8 (ff)
      - uV rms
      - model bench
    * - Model against transistors
      - largest held-value difference over a 21-sample ramp
-     - 0.032 (tt)
-     - 0.032
-     - 0.152 (ff)
+     - 0.038 (tt)
+     - 0.038
+     - 0.178 (ff)
      - mV
      - model bench, model and extracted; row model_agreement, at most 1 at tt
    * - Model against transistors
      - distortion-only SNDR of 32 holds of the tone near Nyquist, difference
-     - 0.00 (tt)
-     - 0.00
-     - 0.88 (ff)
+     - 0.06 (ss)
+     - 0.20
+     - 0.54 (ff)
      - dB
      - model bench, model and extracted; row model_tone_agreement, at most 1
    * - SNDR near Nyquist
      - 2.43 MHz, 0.5 V amplitude, 4096 samples, gain 1
-     - 58.6 (ss)
-     - 64.3
-     - 64.3 (tt)
+     - 59.4 (ss)
+     - 64.2
+     - 64.2 (tt)
      - dB
      - model bench, model; stretch row sndr, at least 66
 
@@ -418,7 +418,7 @@ Programmable hold gain
 
 GAIN1 and GAIN0 set the hold gain to 1 (00), 2 (01) or 4 (10 and 11). The sequencer loads them at each rising CLK edge once awake, and PD resets the register to gain 1. The register's outputs FB1 and FB23 reach the sampling network through latches open in ph1, so a change of GAIN takes effect at the next sample phase and never during a hold. At gain G all four 0.375 pF units sample, and in hold 4 / G of them are flipped around the OTA while the bottom plates of the others go to VCMO through S5, which hands their charge to the flipped units; the input full scale is 1 V / G peak-to-peak differential, so the output's stays 1 V. The OTA runs at the same current at every gain.
 
-The figures at gains 2 and 4 come from the gain bench in the whole ``.ci/run`` on commit 8f88a25, on the whole circuit with the extracted OTA core, and the model's from the model bench of the same run. It holds eight levels in bit-reversed order at gain 2 and at gain 4, a 1 V differential step in a stretched hold at gain 4, and two changes of gain between holds. The INL is that of the held values about their fitted line, in LSB of 1 V / 1024, and the offset is the systematic output offset of that fit.
+The figures at gains 2 and 4 come from the gain bench in the whole ``.ci/run`` on commit f40d6c3, on the whole circuit with the extracted OTA core, and the model's from the model bench of the same run. It holds eight levels in bit-reversed order at gain 2 and at gain 4, a 1 V differential step in a stretched hold at gain 4, and two changes of gain between holds. The INL is that of the held values about their fitted line, in LSB of 1 V / 1024, and the offset is the systematic output offset of that fit.
 
 .. list-table::
    :header-rows: 1
@@ -433,149 +433,149 @@ The figures at gains 2 and 4 come from the gain bench in the whole ``.ci/run`` o
      - Run
    * - Gain error
      - 2
-     - -1.04
-     - -0.83
-     - -1.31
+     - -0.81
+     - -0.64
+     - -1.03
      - %
      - gain bench, gain2_error_pct
    * - Gain error
      - 4
-     - -2.06
-     - -1.64
-     - -2.55
+     - -1.61
+     - -1.27
+     - -2.01
      - %
      - gain bench, gain4_error_pct; row gain_error, at most 3 in magnitude
    * - Held-value INL
      - 2
-     - 0.062
-     - 0.050
-     - 0.128
+     - 0.061
+     - 0.040
+     - 0.140
      - LSB
      - gain bench, gain2_inl_lsb
    * - Held-value INL
      - 4
-     - 0.098
-     - 0.142
-     - 0.144
+     - 0.107
+     - 0.131
+     - 0.141
      - LSB
      - gain bench, gain4_inl_lsb; row gain_linearity, at most 1
    * - Settling of a 1 V step to 0.05 %
      - 4
-     - 51.1
-     - 70.5
-     - 40.1
+     - 51.6
+     - 70.2
+     - 41.5
      - ns
      - gain bench, gain_settle_ns; row gain_settling, at most 80
    * - First hold after a change of gain, against the third
      - 1, 2
-     - 0.024
-     - 0.010
+     - 0.027
+     - 0.013
      - 0.030
      - %
      - gain bench, gain_change_error_pct; row gain_change, at most 0.1
    * - Systematic output offset
      - 2
-     - -0.000
-     - 0.007
-     - 0.014
+     - -0.004
+     - 0.003
+     - 0.015
      - mV
      - gain bench, gain2_offset_mv
    * - Systematic output offset
      - 4
-     - 0.022
-     - 0.015
-     - 0.024
+     - 0.016
+     - 0.011
+     - 0.019
      - mV
      - gain bench, gain4_offset_mv
    * - Active power
      - 2 and 4
-     - 419.6
-     - 248.2
-     - 641.3
+     - 424.7
+     - 252.4
+     - 647.2
      - uW
      - gain bench, gain_power_uw; row gain_power, at most 450 at tt
    * - Margin of FB1 and FB23 after the fall of ph2
      - all
-     - 1.29
-     - 1.61
-     - 1.08
+     - 1.31
+     - 1.64
+     - 1.10
      - ns
      - gain bench, gain_switch_margin_ns
    * - Static gain error, model
      - 1
-     - -0.52
-     - -0.43
-     - -0.64
+     - -0.41
+     - -0.34
+     - -0.51
      - %
      - model bench, static_error_pct_g1, model
    * - Static gain error, model
      - 2
-     - -1.04
-     - -0.84
-     - -1.27
+     - -0.81
+     - -0.65
+     - -1.00
      - %
      - model bench, static_error_pct_g2, model
    * - Static gain error, model
      - 4
-     - -2.05
-     - -1.64
-     - -2.50
+     - -1.59
+     - -1.28
+     - -1.96
      - %
      - model bench, static_error_pct_g4, model
    * - Total noise on the held value, estimate from .noise
      - 1
-     - 182
-     - 132
-     - 224
+     - 156
+     - 112
+     - 192
      - uV rms
      - model bench, noise_estimate_uv_g1, kT/C of the held charge and OTA noise at the ADC's capacitors
    * - Total noise on the held value, estimate from .noise
      - 2
-     - 347
-     - 262
-     - 424
+     - 296
+     - 222
+     - 361
      - uV rms
      - model bench, noise_estimate_uv_g2, kT/C of the held charge and OTA noise at the ADC's capacitors
    * - Total noise on the held value, estimate from .noise
      - 4
-     - 669
-     - 516
-     - 817
+     - 569
+     - 438
+     - 694
      - uV rms
      - model bench, noise_estimate_uv_g4, kT/C of the held charge and OTA noise at the ADC's capacitors
    * - SNDR near Nyquist, output full scale
      - 1
-     - 64.3
-     - 58.6
-     - 63.5
+     - 64.2
+     - 59.4
+     - 64.1
      - dB
      - model bench, sndr_db, model with noise
    * - SNDR near Nyquist, output full scale
      - 2
-     - 60.0
-     - 58.2
-     - 58.3
+     - 61.3
+     - 58.9
+     - 59.7
      - dB
      - model bench, sndr_gain2_db, model with noise
    * - SNDR near Nyquist, output full scale
      - 4
-     - 54.4
-     - 56.1
-     - 52.6
+     - 55.8
+     - 57.4
+     - 54.0
      - dB
      - model bench, sndr_gain4_db, model with noise
    * - Output offset, sigma
      - 4
-     - not run
+     - 3.42
      - 
      - 
      - mV
-     - make mismatch's gain-4 part did not run (Crossings and mismatch)
+     - offset_gain4 bench, 100 mismatch samples, extracted; row offset_sigma_gain4, at most 4 (make mismatch_gain4 on the circuit of commit f40d6c3: 3.08 over 198 of 200 samples, Crossings and mismatch)
 
 Crossings and mismatch
 ----------------------
 
-The corners above are typical, slow and cold at low supply, and fast and hot at high supply. ``make -j4 crossings`` and ``make mismatch`` ran on commit a8d39e8, before the bias was doubled, on a machine loaded with both at once; Crossings and mismatch gives their tables, the runs that timed out or stopped, and what was not repeated.
+The corners above are typical, slow and cold at low supply, and fast and hot at high supply. ``make -j4 crossings`` ran on commit a8d39e8, on an earlier circuit, and was not repeated; ``make mismatch`` ran on the circuit of commit f40d6c3. Crossings and mismatch gives their tables, the runs that timed out or stopped, and what was not repeated.
 
 Layout
 ------
@@ -609,7 +609,7 @@ While CLK is high each bottom plate tracks its input through the source resistan
 
 The model bench (benches/model.tcl) sets the parameters of the switches, the amplifier, the loop and the noise at each corner from short runs of the blocks on transistors: a DC sweep of the input and top-plate switches at the sampling cell's sizes, the differential loop gain and crossover in hold at each gain (benches/stability.sp), the static loop gain in hold at output levels across full scale (benches/model_loop.sp), the OTA's output current against input, which gives the slew rate with the feedback factor at the loop's crossover, an AC run of the kit's MIM capacitor at the sampling cell's size, and .noise of the amplifier in hold and of the sampling network in ph1. The amplifier's noise is taken at the ADC's capacitors, less the ADC's own switch noise, and from 1 MHz to 10 GHz, since S1 resets the summing nodes every period. The note on the model's SNDR gives the reasons. SAMPLE_DELAY and HOLD_DELAY keep their defaults, and CM_ERROR and OFFSET stay at zero. The defaults in the file are the bench's figures at tt_1v20_27c, with the noise off.
 
-The model bench of the CI run on commit 669f08a set these parameters, except the LOOP rows, which come from the model bench at each corner on commit 7209bdd. The table was not refreshed for the widened OTA, the upper fold clamps and the doubled bias; the model bench's logs of each run hold the parameters it used:
+The model bench of the CI run on commit 669f08a set these parameters, except the LOOP rows, which come from the model bench at each corner on commit 7209bdd. The table was not refreshed for the widened OTA, the upper fold clamps, the doubled bias, the 80u/1u NMOS inputs and the 0.375 pF units, and the model has parameters that it does not list; the model bench's run folders of each run hold the parameters it used, in model_icarus_ramp_parameters.sv:
 
 .. list-table::
    :header-rows: 1
@@ -691,7 +691,7 @@ The model leaves out charge injection and clock feedthrough, the common-mode loo
 What is not met
 ---------------
 
-The stretch SNDR of 66 dB near Nyquist is missed on the model at every corner: 64.3 dB at tt_1v20_27c, 58.6 dB at ss_1v14_m40c and 63.5 dB at ff_1v26_85c (CI run on commit 8f88a25). At ss the input switch's on-resistance, which peaks near 190 Ohm just above mid-rail, bends the tracked signal, and at ff the estimated noise and the curvature of the OTA's gain against output level share the error. Three attempts on the sampling network are recorded in the note on the model's SNDR. A 2 pF sampling capacitor met the row at tt and ff but forward-biased the DTMOS inputs to 0.494 V in a rail hold at ff, so the capacitors stay at 1 pF. Every other row of the specification is met.
+The stretch SNDR of 66 dB near Nyquist is missed on the model at every corner: 64.2 dB at tt_1v20_27c, 59.4 dB at ss_1v14_m40c and 64.1 dB at ff_1v26_85c (CI run on commit f40d6c3). At ss the input switch's on-resistance, which peaks just above mid-rail, bends the tracked signal, and at ff the estimated noise and the curvature of the OTA's gain against output level share the error. Three attempts on the sampling network are recorded in the note on the model's SNDR. A 2 pF sampling capacitor met the row at tt and ff but forward-biased the DTMOS inputs to 0.494 V in a rail hold at ff; the units now make 1.5 pF per side, for the offset at gain 4. Every other row of the specification is met.
 
 Plots
 -----

@@ -213,7 +213,7 @@ The plan for the hold gain of 1, 2 and 4 was given to a reviewer with no part in
      - READY documented as the end of wake-up; output valid one hold later there.
      - README; datasheet.
    * - g
-     - Gain 4, tt, mismatch: the OTA offset reaches the output times 4 + Cp/Cu, 7.8 with 0.25 pF units, about 4.8 mV sigma against 4 mV.
+     - Gain 4, tt, mismatch: the OTA offset reaches the output times 4 + Cp/Cu (7.8 with 0.25 pF units), 5.4 mV sigma over 119 samples.
      - serious
-     - NMOS inputs 80u/1u and 0.375 pF units (the note on the gain-4 offset).
-     - row offset_sigma_gain4, 100 samples.
+     - NMOS inputs 80u/1u; 0.375 pF units.
+     - row offset_sigma_gain4.

@@ -37,42 +37,43 @@ U0 always flips; U1 flips at gains 1 and 2 (FB1), U2 and U3 at gain 1 only (FB23
 
 ## Results
 
-The figures come from the whole `.ci/run` on commit 8f88a25 in a clean clone with an empty HOME, which took 37.9 minutes on this machine's 8 cores (26.5 for the sampler's spec rows, 10.7 for its planted faults), over the plan's 30 minutes. The OTA core's configuration ended in `SIGNOFF PASS`, and the sampler met all 25 spec rows, but its sign-off failed on the planted phase fault: the model bench on the patched copy stopped on a time step too small in its ramp deck, so the fault could not be judged. That fault now stands on the pending list with its reason, and the commits after 8f88a25 change only that list, these documents and the model bench's handling of a failed deck; the whole `.ci/run` was not repeated on them. The run on commit ca76a34, with the same circuit, gave the same figures except at the model bench at tt, where its track deck found no operating point. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. Active power and the gain rows' power at ss and ff, power-down current at tt and ss, and the model's agreement over the ramp at ss and ff lie outside their rows' corners and come from the same runs. The datasheet, in doc/, gives the electrical characteristics in full.
+The figures come from the whole `.ci/run` on commit f40d6c3 in a clean clone with an empty HOME, which took 60.6 minutes on this machine's 8 cores (48 for the sampler's spec rows and 12 for its planted faults), twice the plan's 30 minutes. Both configurations ended in `SIGNOFF PASS`: the sampler met all 26 spec rows, the four planted faults were caught, and the OTA core met its row, drc and lvs. The commits after f40d6c3 change only documents; the whole `.ci/run` was not repeated on them. Every whole-circuit bench simulates the OTA core `ota_cmfb` as its extracted layout (Magic, wiring capacitance, with estimated n-well capacitance added at the top level) and the bias, sampling network and clock generator as xschem schematics with estimated wire loads; the sequencer is its Yosys gate netlist. The model rows come from the real-number model with its parameters from block runs at the same corner. Active power and the gain rows' power at ss and ff, power-down current at tt and ss, and the model's agreement over the ramp at ss and ff lie outside their rows' corners and come from the same runs. The datasheet, in doc/, gives the electrical characteristics in full.
 
 | Row | Limit | tt_1v20_27c | ss_1v14_m40c | ff_1v26_85c | Bench |
 |---|---|---|---|---|---|
-| ota_dc_gain | at least 55 dB | 59.9 | 61.1 | 59.1 | ota_ac |
-| hold_phase_margin | at least 60 deg, worst gain | 78.2 | 62.7 | 73.0 | stability |
-| cm_phase_margin | at least 60 deg, worst gain | 98.3 | 102.9 | 100.5 | stability |
-| dtmos_forward_bias | at most 0.45 V | 0.371 | 0.437 | 0.314 | dtmos |
-| dtmos_body_current | at most 1 % | 2.8e-4 | 5.5e-7 | 0.0085 | dtmos |
-| bias_start | at most 500 ns | 211 | 378 | 157 | bias_start |
-| hold_settling | at most 80 ns | 22.5 | 29.4 | 17.9 | settle |
+| ota_dc_gain | at least 55 dB | 60.5 | 61.7 | 59.6 | ota_ac |
+| hold_phase_margin | at least 60 deg, worst gain | 76.2 | 65.3 | 71.9 | stability |
+| cm_phase_margin | at least 60 deg, worst gain | 98.7 | 102.4 | 100.8 | stability |
+| dtmos_forward_bias | at most 0.45 V | 0.379 | 0.437 | 0.320 | dtmos |
+| dtmos_body_current | at most 1 % | 0.00029 | 5.7e-07 | 0.0087 | dtmos |
+| bias_start | at most 500 ns | 217 | 377 | 162 | bias_start |
+| hold_settling | at most 80 ns | 24.0 | 31.7 | 19.1 | settle |
 | wake_up | at most 2000 ns | 1377 | 1378 | 1377 | wakeup |
-| power_down_current | at most 2 uA (ff) | 0.36 | 0.30 | 1.93 | wakeup |
-| active_power | at most 450 uW (tt) | 419.7 | 248.4 | 641.4 | function |
-| function_typical | at most 0.5 LSB (tt) | 0.028 | 0.017 | 0.037 | function |
-| function_corners | at most 1 LSB | 0.028 | 0.017 | 0.037 | function |
-| offset_sigma | at most 4 mV (tt, 30 samples) | 0.96 (sigma) | | | offset |
-| model_agreement | at most 1 mV (tt) | 0.032 | 0.062 | 0.152 | model |
-| model_tone_agreement | at most 1 dB | 0.004 | 0.055 | 0.879 | model |
-| sndr (stretch, model) | at least 66 dB | 64.3 | 58.6 | 63.5 | model |
-| gain_error | at most 3 %, gains 2 and 4 | 2.06 | 1.64 | 2.55 | gain |
-| gain_linearity | at most 1 LSB, gains 2 and 4 | 0.098 | 0.142 | 0.144 | gain |
-| gain_settling | at most 80 ns, gain 4 | 51.1 | 70.5 | 40.1 | gain |
-| gain_change | at most 0.1 % | 0.024 | 0.010 | 0.030 | gain |
-| gain_power | at most 450 uW (tt) | 419.6 | 248.2 | 641.3 | gain |
+| power_down_current | at most 2 uA (ff) | 0.36 | 0.30 | 1.89 | wakeup |
+| active_power | at most 450 uW (tt) | 424.8 | 252.6 | 647.3 | function |
+| function_typical | at most 0.5 LSB (tt) | 0.028 | 0.016 | 0.038 | function |
+| function_corners | at most 1 LSB | 0.028 | 0.016 | 0.038 | function |
+| offset_sigma | at most 4 mV (tt, 30 samples) | 0.64 (sigma) | | | offset |
+| offset_sigma_gain4 | at most 4 mV (tt, 100 samples, gain 4) | 3.42 (sigma) | | | offset_gain4 |
+| model_agreement | at most 1 mV (tt) | 0.038 | 0.064 | 0.178 | model |
+| model_tone_agreement | at most 1 dB | 0.197 | 0.058 | 0.539 | model |
+| sndr (stretch, model) | at least 66 dB | 64.2 | 59.4 | 64.1 | model |
+| gain_error | at most 3 %, gains 2 and 4 | 1.61 | 1.27 | 2.01 | gain |
+| gain_linearity | at most 1 LSB, gains 2 and 4 | 0.107 | 0.131 | 0.141 | gain |
+| gain_settling | at most 80 ns, gain 4 | 51.6 | 70.2 | 41.5 | gain |
+| gain_change | at most 0.1 % | 0.027 | 0.013 | 0.030 | gain |
+| gain_power | at most 450 uW (tt) | 424.7 | 252.4 | 647.2 | gain |
 | logic_bench | 0 failures | 0 | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | logic |
 | flow_setup_slack | at least 0 ns (slow and fast, 5 % derate) | 19.23 | | | flow |
 | flow_hold_slack | at least 0 ns (slow and fast, 5 % derate) | 0.127 | | | flow |
 | flow_violations | 0 | 0 | | | flow |
 
-The gain rows are the project's own, for the programmable hold gain, and model_tone_agreement compares the model with the transistors on 32 holds of the full-scale tone near Nyquist. The stretch SNDR near Nyquist is missed at every corner and gates nothing; the kT/C noise of the held charge limits tt and ff, and the input switch's resistance peak limits ss, where the transistors show the same distortion. The note on the model's SNDR in doc/ gives the noise estimate and three recorded attempts on the sampling network, and the miss stands on the pending list, beside the sampling network and the bias generator, which are not drawn yet.
+The gain rows and offset_sigma_gain4 are the project's own, for the programmable hold gain; offset_sigma_gain4 holds the output offset at gain 4 to the specification's 4 mV on 100 mismatch samples, since the sigma of 30 samples is uncertain by about 13 %. model_tone_agreement compares the model with the transistors on 32 holds of the full-scale tone near Nyquist. The stretch SNDR near Nyquist is missed at every corner and gates nothing; the kT/C noise of the held charge limits tt and ff, and the input switch's resistance peak limits ss, where the transistors show the same distortion. The note on the model's SNDR in doc/ gives the noise estimate and three recorded attempts on the sampling network, and the miss stands on the pending list, beside the sampling network and the bias generator, which are not drawn yet.
 
-The planted faults are caught in CI: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement, a bias device with its width and length swapped fails ota_dc_gain, a sequencer whose unused state codes hold fails logic_bench, and FB1 and FB23 swapped at the sampling network fail gain_error. In the run on commit 8f88a25 the phase fault could not be judged: its model bench stopped on a time step too small in the ramp deck of the patched copy, and the fault stands on the pending list.
+The planted faults are caught in CI: a layout fault in signoff/ota_cmfb.toml fails drc, swapped phases of the input and top-plate switches fail model_agreement, a bias device with its width and length swapped fails ota_dc_gain, a sequencer whose unused state codes hold fails logic_bench, and FB1 and FB23 swapped at the sampling network fail gain_error.
 
-Other design figures from the same run: OTA current 284 uA and bias current 51 uA at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 59.0 dB at tt and 57.3 dB at ff (ota_ac); static gain error at gain 1 -0.54 % at tt (settle); loop gain in hold at gain 1 45.8 dB and crossover 75.8 MHz at tt (stability); the largest cascode source-gate voltage over the over-range and rail holds 0.399 V at ss and the largest source-gate voltage in the CMFB-reset hold 0.419 V at ss (dtmos); the over-range clamps' current at the end of an in-range hold at most 26 nA at ff (dtmos); in power-down the summing nodes sit within 0.2 mV of VCMI and the outputs within 4.9 mV of VCMO at every corner (wakeup). Outside CI, 198 of 200 mismatch samples of the offset bench on commit a8d39e8 gave a sigma of 1.28 mV and a worst sample of -3.41 mV (`make mismatch`; two runs stopped on a simulator time step, and the bias was doubled afterwards), and Crossings and mismatch in doc/ gives the crossings.
+Other design figures from the same run: OTA current 284 uA and bias current 51 uA at tt (ota_ac); gain with the outputs at VCMO +/- 0.25 V 59.6 dB at tt and 57.7 dB at ff (ota_ac); static gain error at gain 1 -0.42 % at tt (settle); loop gain in hold at gain 1 48.0 dB and crossover 67.5 MHz at tt (stability); the largest cascode source-gate voltage over the over-range and rail holds 0.399 V at ss and the largest source-gate voltage in the CMFB-reset hold 0.421 V at ss (dtmos); the over-range clamps' current at the end of an in-range hold at most 25 nA at ff (dtmos); in power-down the summing nodes sit within 0.2 mV of VCMI and the outputs within 4.7 mV of VCMO at every corner (wakeup). Outside CI, the commands of `make -k mismatch` on the circuit of commit f40d6c3 gave an offset sigma of 0.78 mV at gain 1 over 200 of 200 samples and 3.08 mV at gain 4 over 198 of 200, two gain-4 samples having stopped on a simulator time step (Crossings and mismatch in doc/). Crossings and mismatch in doc/ gives the crossings, which ran on an earlier circuit.
 
 ## Layout
 
@@ -101,7 +102,7 @@ Longer runs stay outside CI:
 |---|---|
 | `make rules` | the project's own LU.b and wide-metal spacing count on the drawn core |
 | `make -j4 crossings` | the crossings of supply, temperature and passives (crossings/sampler.toml), recorded in Crossings and mismatch (doc/) |
-| `make -k mismatch` | 200 mismatch samples of the offset bench at tt_1v20_27c, and 50 of the gain-4 offset deck, each part run even when the other fails, recorded in Crossings and mismatch (doc/) |
+| `make -k mismatch` | 200 mismatch samples of the offset bench and 200 of the gain-4 offset bench at tt_1v20_27c, each part run even when the other fails, recorded in Crossings and mismatch (doc/) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow in build/flow, as the flow bench does |
 | `make linearity` | the model bench at the three corners, then the model over 1024 codes at each, recorded in the datasheet |
 | `make plots` | redraws doc/ota_cmfb_layout.png from the built GDS and the datasheet's curves from the runs of `make signoff` |

@@ -19,3 +19,7 @@ The function deck at tt_1v20_27c on commit 81605f9, with the upper fold clamps, 
 The whole `.ci/run` on commit ca76a34, in a clean clone with an empty HOME and nothing else running, took 36.5 minutes: 26.4 for the sampler's spec rows, 9.5 for its planted faults and under a minute for the build, the tests, the rule count and the OTA core's sign-off. Signoff starts the runs in the order of the rows, the locked rows first, on eight workers. The transistor benches of the locked rows and the 30 offset samples kept all eight busy for the first 14 minutes; the model benches at the three corners, each with three transistor decks and its block runs beside them, and the gain benches then shared the cores and ended together after 26 minutes. In the faults, which run side by side, the gain decode fault's three gain runs took 9.5 minutes and set the time. The spec rows are bound by the cores: about 200 CPU-minutes of whole-circuit transients at 952 MOS devices each. The 30 minutes of the plan are not met.
 
 The run on commit 8f88a25 took 37.9 minutes: 26.5 for the spec rows and 10.7 for the faults.
+
+The run on commit f40d6c3 took 60.6 minutes: 48.1 for the spec rows and 11.8 for the faults. Its new row, offset_sigma_gain4, runs the 1.8 us offset deck at gain 4 on 100 mismatch samples, about 70 s of one core each, so it adds about two hours of CPU time, the largest block of the run. Fewer samples would leave the row's sigma uncertain by more than 10 %.
+
+In the offset decks the time step too small came at 1.1 us, where the bench's ideal CLOCK pulse starts its fall after the release: in sample 10055 of the gain-1 deck on commit a8d39e8, and in gain-4 samples 99 and 10054 of the circuit of commit f40d6c3, the last two with the step cut to 2.4e-21 s. Sample 10054 also stopped there on the circuit of commit 9cf1ec0, and on f40d6c3 it stopped with the 100 fF pads and the 1.9 ns step. Scratch copies of its deck stopped at the same instant with a 0.7 ns print step, and ran through with the pulse's delay moved from 100 ns to 100.0137 ns. The stop therefore follows the source's breakpoint rather than the circuit's edge. The decks keep their clock as it is, since the 100 samples of CI and the 30 of the offset row run through on it.
