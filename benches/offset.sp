@@ -16,10 +16,10 @@ vgain1 gain1_level 0 0
 vgain0 gain0_level 0 0
 rgain1 gain1_level gain1 500
 rgain0 gain0_level gain0 500
-* Each input has 100 fF of pad capacitance. Held through 500 Ohm alone, the
-* input node stopped two of 200 mismatch samples on a 2 ns step, and gain-4
-* sample 99 on a 1.9 ns step, on a time step too small at a falling CLK
-* edge; with the pad sample 99 ran through.
+* Each input has 100 fF of pad capacitance, a workaround: gain-4 sample 99
+* stopped on a time step too small at the CLK source's breakpoint at 1.1 us
+* without it and ran through with it, while samples 10054 and 10123 still
+* stop there (the note on bench run time gives the cause).
 cpadp inp 0 100f
 cpadn inn 0 100f
 xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler

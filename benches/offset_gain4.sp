@@ -16,10 +16,7 @@ vgain1 gain1_level 0 {vdd}
 vgain0 gain0_level 0 0
 rgain1 gain1_level gain1 500
 rgain0 gain0_level gain0 500
-* Each input has 100 fF of pad capacitance. Held through 500 Ohm alone, the
-* input node stopped two of 200 mismatch samples on a 2 ns step, and gain-4
-* sample 99 on a 1.9 ns step, on a time step too small at a falling CLK
-* edge; with the pad sample 99 ran through.
+* pads on the inputs as in the offset bench
 cpadp inp 0 100f
 cpadn inn 0 100f
 xdut vdd 0 inp inn outp outn vcmi vcmo clk pd ready gain1 gain0 sampler

@@ -613,13 +613,13 @@ C {lab_pin.sym} 420 4740 0 1 {name=l406 lab=VSS}
 
 T {off level of U0's S5: its PMOS gate is a net of its own rather than VDD, since a PMOS whose gate and body share a net is a DTMOS connection} 980 2260 0 0 0.2 0.2 {}
 T {and would carry junction leakage against no drain current} 980 2285 0 0 0.2 0.2 {}
-T {holds PARK0B high; minimum size, it drives a static gate} 980 2320 0 0 0.2 0.2 {}
+T {holds PARK0B high; it drives a static gate, so minimum size would do, and 0.75u came with the scaling of the buffers} 980 2320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2360 0 0 {name=MPARK0U l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2390 0 1 {name=l407 lab=PARK0B}
 C {lab_pin.sym} 1180 2360 0 0 {name=l408 lab=VSS}
 C {lab_pin.sym} 1220 2330 0 1 {name=l409 lab=VDD}
 C {lab_pin.sym} 1220 2360 0 1 {name=l410 lab=VDD}
-T {holds PARK0 low; minimum size, it drives a static gate} 980 2440 0 0 0.2 0.2 {}
+T {holds PARK0 low; as the device that holds PARK0B} 980 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2480 0 0 {name=MPARK0D l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2450 0 1 {name=l411 lab=PARK0}
 C {lab_pin.sym} 1180 2480 0 0 {name=l412 lab=VDD}
